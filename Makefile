@@ -1,0 +1,39 @@
+CONFIG ?= signoff/kavra.toml
+BENCH ?= regulate
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup tools rtl regulate sim test pending clean
+
+all: regulate
+
+setup:
+	@bash tools/setup.sh
+
+tools:
+	@test -n "$$PDK_ROOT" -a -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: the sky130A kit was not found under PDK_ROOT"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
+	@command -v verilator >/dev/null || { echo "error: verilator is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff is not installed"; exit 1; }
+
+rtl: tools
+	@$(MAKE) --no-print-directory -C rtl
+
+# the whole circuit at the typical corner
+regulate: setup rtl
+	@$(MAKE) --no-print-directory sim BENCH=regulate CORNER=tt
+
+sim: tools rtl
+	@grep -q '^name = "$(CORNER)"' $$(sed -n 's/^include = "\(.*\)"/\1/p' $(CONFIG)) || { echo "error: corner $(CORNER) is not in $(CONFIG)"; exit 1; }
+	@grep -q '^name = "$(BENCH)"' $(CONFIG) || { echo "error: bench $(BENCH) is not in $(CONFIG)"; exit 1; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: setup rtl
+	@bash tools/test.sh $(CONFIGS)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

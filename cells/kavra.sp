@@ -1,0 +1,37 @@
+* kavra
+.subckt kavra vdd vss clk en vref vout trip
+
+* clock gate and phases
+xclock clk run pa pb vdd vss kavra_clockgen
+
+* pump core
+xcore pa pb en vout vdd vss kavra_core
+
+* regulator
+xdivider vout tap en vdd vss kavra_divider
+xcomparator tap vref en trip run vdd vss kavra_comparator
+
+* output load, 20 pf of mim in ten 2 pf units
+xload1 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload2 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload3 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload4 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload5 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload6 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload7 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload8 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload9 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload10 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* estimated wire loads between blocks, until the blocks are drawn
+cwclk clk vss 10f
+cwpa pa vss 25f
+cwpb pb vss 25f
+cwen en vss 30f
+cwrun run vss 10f
+cwtrip trip vss 15f
+cwtap tap vss 3f
+cwvref vref vss 10f
+cwvout vout vss 60f
+
+.ends kavra

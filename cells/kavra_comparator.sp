@@ -1,0 +1,72 @@
+* kavra_comparator
+.subckt kavra_comparator tap vref en trip run vdd vss
+
+* enable buffers
+xenablebn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenablebp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenablen en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xenablep en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias, 1 ua at typical
+* the unit is wide so that the tail keeps saturation on 0.2 v at slow
+xbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbias pbias bias_foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=238
+xbiason bias_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiasoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* tail, four bias units for 4 ua
+xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail parked at vdd while disabled
+* the stage then follows it high through the vref side and the mirror is off, so no
+* current flows, and at enable the tail falls, which kicks the tap down and not above vdd
+xtailoff tail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* input pair in its own n-well, tied to the tail
+* w x l of 40.6 um2 holds the pair to 2.4 mv sigma, and 14 um is narrow enough
+* that the pair would miss 5 mv at minimum length
+* the tap drives the mirror side, where the swing is small, to keep kickback off the tap
+xintap mirror tap tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=2.9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xinref stage vref tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=2.9 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* mirror load
+* 9 um2 at w/l of 1, which leaves the pair 0.3 v of drain headroom at fast
+xmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload stage mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+
+* decision inverter
+* the stage only reaches the tail voltage when high, so a long pmos limits the crowbar
+xdecisionn above_b stage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdecisionp above_b stage vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xaboven above above_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xabovep above above_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready delay, 1.0 us at typical
+* at least seven times the tap's settling time constant at every corner, charged from en_buf
+* so that nothing flows while disabled, and cleared at once by en_b
+xrready en_buf ready_rc vss sky130_fd_pr__res_xhigh_po w=0.69 l=548
+* bottom plate on vss, so it needs no parasitic estimate
+xcready ready_rc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xclear ready_rc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadyn ready_b ready_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadyp ready_b ready_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trip, nor of ready_b and above_b
+* ready_b sits next to the output, so that the series node never floats at vdd when
+* ready_b rises and is not kicked above the rail
+xtripn1 trip ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtripn2 trip above_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtripp1 trip_series above_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtripp2 trip ready_b trip_series vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* run, nor of ready_b and above
+xrunn1 run ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunn2 run above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunp1 run_series above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrunp2 run ready_b run_series vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends kavra_comparator

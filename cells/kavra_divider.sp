@@ -1,0 +1,28 @@
+* kavra_divider
+.subckt kavra_divider vout tap en vdd vss
+
+* five equal units of 1.00 megohm, tap above the bottom one
+* the trip is 5 x vref, and 0.69 um keeps the poly parasitic low enough
+* that one speed-up cap compensates the string
+xr4 vout upper3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xr3 upper3 upper2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xr2 upper2 upper1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xr1 upper1 tap vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xr0 tap foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
+
+* speed-up cap across the upper four, 30 ff
+* a quarter of the tap's own load (comparator input, poly ends, 3 ff of wire)
+* bottom plate on vout, where its parasitic does no harm
+xspeedup tap vout sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* bottom-plate parasitic, estimate
+cspeedup vout vss 3f
+
+* foot, on while enabled
+* 4 um keeps its 200 ohm at 0.02 % of the bottom unit, out of the trip
+xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tap hold at vdd while disabled
+* vout drains into vdd through it, so the comparator inputs never see the rail
+xhold tap en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends kavra_divider

@@ -1,0 +1,13 @@
+#!/usr/bin/env bash
+# signoff on every configuration, then the open items
+set -uo pipefail
+
+status=0
+for config in "$@"; do
+  echo "== signoff run $config"
+  signoff run "$config" || status=1
+done
+
+echo "== open items (signoff/pending)"
+cat signoff/pending
+exit $status
