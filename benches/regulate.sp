@@ -22,7 +22,8 @@ cgates vout 0 2p
 iload vout 0 {iload}
 
 * supply charge, integrated by the simulator itself because i(vdd) chatters between time points
-bcharge 0 charge i=i(vsense)
+* the integrator starts after the operating point, where its capacitor is open
+bcharge 0 charge i={i(vsense)*u(time-1n)}
 ccharge charge 0 100p
 
 .save v(vout) v(en) v(trip) v(vdd) v(charge)

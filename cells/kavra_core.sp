@@ -18,10 +18,16 @@ xstage1 vdd v1 pla1 plb1 kavra_stage
 xstage2 v1 vout pla2 plb2 kavra_stage
 
 * well junctions, areas estimated for a 28 x 15 um deep n-well per stage
-xdpw1 vdd v1 sky130_fd_pr__model__parasitic__diode_pw2dn area=110 perim=42
-xdsub1 vss v1 sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=86
-xdpw2 v1 vout sky130_fd_pr__model__parasitic__diode_pw2dn area=110 perim=42
-xdsub2 vss vout sky130_fd_pr__model__parasitic__diode_ps2dn area=420 perim=86
+* the kit's pw2dn and ps2dn cards are replaced by the same junction figures in plain diode cards,
+* because in ngspice the kit's cards lose tens of microamps of anode current to rounding
+dpw1 vdd v1 pwell_dnwell area=110 pj=42
+dsub1 vss v1 substrate_dnwell area=420 pj=86
+dpw2 v1 vout pwell_dnwell area=110 pj=42
+dsub2 vss vout substrate_dnwell area=420 pj=86
+.model pwell_dnwell d (is=1.4693e-17 jsw=7.41e-18 n=1.0791 cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758
++ cjsw=3.743e-16 mjsw=0.23357 php=0.5348 bv=16.38 ibv=1e-10 xti=3 eg=1.17)
+.model substrate_dnwell d (is=6.1049e-17 jsw=8.1115e-16 n=1.0791 cjo={sw_dnw_sub_cj*1e-12} m=0.49 vj=0.5348
++ cjsw=8.1664e-16 mjsw=0.20024 php=0.5348 bv=16.95 ibv=1e-10 xti=1 eg=1.17)
 
 * v1 reservoir and bleed
 xres v1 vss sky130_fd_pr__cap_mim_m3_1 w=38.75 l=38.75 $ 3 pf, absorbs stage 1 delivery against stage 2 intake on each edge
