@@ -17,7 +17,7 @@ rrail rail_source vout 1k
 crail vout 0 22p
 
 xdivider vout tap en vdd vss kavra_divider
-xcomparator tap vref en trip run vdd vss kavra_comparator
+xcomparator tap vref en trip run ready vdd vss kavra_comparator
 
 * wire and latch loads, estimates
 ctap tap 0 3f

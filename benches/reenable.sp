@@ -16,13 +16,13 @@ vrail3 rail3 0 2.95
 vrail4 rail4 0 3.05
 
 xdivider1 rail1 tap1 en vdd vss kavra_divider
-xcomparator1 tap1 vref en trip1 run1 vdd vss kavra_comparator
+xcomparator1 tap1 vref en trip1 run1 ready1 vdd vss kavra_comparator
 xdivider2 rail2 tap2 en vdd vss kavra_divider
-xcomparator2 tap2 vref en trip2 run2 vdd vss kavra_comparator
+xcomparator2 tap2 vref en trip2 run2 ready2 vdd vss kavra_comparator
 xdivider3 rail3 tap3 en vdd vss kavra_divider
-xcomparator3 tap3 vref en trip3 run3 vdd vss kavra_comparator
+xcomparator3 tap3 vref en trip3 run3 ready3 vdd vss kavra_comparator
 xdivider4 rail4 tap4 en vdd vss kavra_divider
-xcomparator4 tap4 vref en trip4 run4 vdd vss kavra_comparator
+xcomparator4 tap4 vref en trip4 run4 ready4 vdd vss kavra_comparator
 
 * wire and latch loads, estimates
 ctap1 tap1 0 3f
@@ -34,7 +34,7 @@ ctrip2 trip2 0 20f
 ctrip3 trip3 0 20f
 ctrip4 trip4 0 20f
 
-.save v(vdd) v(trip1) v(trip2) v(trip3) v(trip4)
+.save v(en) v(vdd) v(trip1) v(trip2) v(trip3) v(trip4)
 
 .control
 set num_threads=1
@@ -56,5 +56,11 @@ if vecmax(v(trip4)) < half
 end
 let wrong_decisions = false_trips + missed_trips
 print false_trips missed_trips wrong_decisions
+
+* enable to the first trip with the rail above the trip point, the ready delay
+meas tran en_rise when v(en)=$&half rise=1
+meas tran trip_rise when v(trip4)=$&half rise=1
+let ready_us = (trip_rise - en_rise)*1e6
+print ready_us
 .endc
 .end

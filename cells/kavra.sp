@@ -5,11 +5,11 @@
 xclock clk run pa pb vdd vss kavra_clockgen
 
 * pump core
-xcore pa pb en vout vdd vss kavra_core
+xcore pa pb ready vout vdd vss kavra_core
 
 * regulator
 xdivider vout tap en vdd vss kavra_divider
-xcomparator tap vref en trip run vdd vss kavra_comparator
+xcomparator tap vref en trip run ready vdd vss kavra_comparator
 
 * output load, 20 pf of mim in ten 2 pf units
 xload1 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -29,6 +29,7 @@ cwpa pa vss 25f
 cwpb pb vss 25f
 cwen en vss 30f
 cwrun run vss 10f
+cwready ready vss 30f
 cwtrip trip vss 15f
 cwtap tap vss 3f
 cwvref vref vss 10f

@@ -1,5 +1,5 @@
 * kavra_comparator
-.subckt kavra_comparator tap vref en trip run vdd vss
+.subckt kavra_comparator tap vref en trip run ready vdd vss
 
 * enable buffers
 xenablebn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -52,8 +52,19 @@ xrready en_buf ready_rc vss sky130_fd_pr__res_xhigh_po w=0.69 l=548
 * bottom plate on vss, so it needs no parasitic estimate
 xcready ready_rc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xclear ready_rc en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xreadyn ready_b ready_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xreadyp ready_b ready_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready threshold, a schmitt trigger
+* the rc ramp is about 1 us long, and a plain inverter passed it to run as a 150 ns edge
+xreadyp1 ready_p ready_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyp2 ready_b ready_rc ready_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyp3 ready_p ready_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadyn1 ready_n ready_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadyn2 ready_b ready_rc ready_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadyn3 ready_n ready_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ready out, releases the park switches in the core
+xreadyon ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreadyop ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trip, nor of ready_b and above_b
 * ready_b sits next to the output, so that the series node never floats at vdd when

@@ -1,4 +1,4 @@
-.subckt kavra_core pa pb en vout vdd vss
+.subckt kavra_core pa pb ready vout vdd vss
 
 * plate drivers
 * pa drives the a plates of both stages, so both stages transfer on the same edge
@@ -33,7 +33,7 @@ dsub2 vss vout substrate_dnwell area=420 pj=86
 xres v1 vss sky130_fd_pr__cap_mim_m3_1 w=38.75 l=38.75 $ 3 pf, absorbs stage 1 delivery against stage 2 intake on each edge
 xbleed v1 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=1355 $ 10 mohm, about 30 us with the reservoir
 
-* disable park
-xpark en v1 vout vdd vss kavra_park
+* park, held until the comparator is ready, so the load cannot pull vout under v1 in the ready delay
+xpark ready v1 vout vdd vss kavra_park
 
 .ends kavra_core
