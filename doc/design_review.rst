@@ -19,37 +19,37 @@ Findings
      - The delivering PMOS stops near in + \|Vtp\|, and \|Vtp\| of pfet_01v8 is about 1.0 V at ss and -40 C against a 1.38 V plate swing. With 0.5 pF a stage gives 4.5 to 5.8 uA against 4.7 uA, and start-up at slow takes 20 to 80 us.
      - serious
      - Pump capacitors of 1.0 pF a node (two 0.5 pF halves), short PMOS switches (64/0.15 um).
-     - regulate at slow: start-up 4.05 us (limit 15 us). Open-loop core at slow, 5 uA, every edge: 3.88 V against 3.12 V (pump-core bench with ideal phases, not a signoff bench). The model's start-up is not built.
+     - regulate at slow: start-up 5.22 us (limit 15 us). Open-loop core at slow, 5 uA, every edge: 3.88 V against 3.12 V (pump-core bench with ideal phases, not a signoff bench). The model's start-up is not built.
    * - R2
      - One fired whole cycle at fast adds about 100 mV, and a 150 ns comparator with tap lag gives bursts of 3 to 5 cycles, 160 to 240 mV of ripple.
      - serious
      - Single clk edges gated and sampled on both clk edges, compensated tap, 4 uA tail.
-     - regulate at fast: ripple FAST_RIPPLE (limit 150 mV). Loop delay from a tap step to run at fast, comparator bench: 15 to 30 ns. The crossings run at fast with 1.62 V has not been run on the whole circuit.
+     - regulate at fast: ripple 112 mV (limit 150 mV), 88 mV at tt and 67 mV at slow. Loop delay from a tap step to run at fast, comparator bench: 15 to 30 ns. The crossings run at fast with 1.62 V has not been run on the whole circuit.
    * - R3
      - An ordinary PMOS input pair at a 0.6 V common mode needs 1.75 V of supply at ss and -40 C, so the tail collapses.
      - serious
      - pfet_01v8_lvt input pair of 14/2.9 um (40.6 um²), tail from four 4/1 um units.
-     - Comparator bench at ss, 1.62 V, -40 C: tail 2.15 uA (3.96 uA at tt) with 0.285 V across it, loop delay 40 to 58 ns on a step. regulate at slow regulates (2.998 V).
+     - Comparator bench at ss, 1.62 V, -40 C: tail 2.15 uA (3.96 uA at tt) with 0.285 V across it, loop delay 40 to 58 ns on a step. regulate at slow regulates at 3.001 V.
    * - R4
      - At enable the tap starts at vdd and the comparator is released at once, so trip pulses within 0.2 us and start-up reads 0.1 us.
      - serious
-     - Ready delay from res_xhigh_po and MIM (0.99 us at tt) that holds trip and run low after en, and clears at once when en falls.
-     - regulate prints vout at the first trip: 3.092 V at tt and 3.047 V at slow, against the 3.00 V static trip. No false early trip occurs, but at typical the first trip lies 92 mV above the static trip, more than the 50 mV asked for, because the output rises in steps of one pump edge. Not met at typical, and open.
+     - Ready delay from res_xhigh_po and MIM with a Schmitt threshold (1.58 us at tt, 2.28 us at slow, 1.16 us at fast) that holds trip and run low after en, and clears at once when en falls.
+     - regulate prints vout at the first trip: 3.068 V at tt, 3.039 V at slow and 3.093 V at fast, against the 3.00 V static trip, and the same within 11 mV after the re-enable. No false early trip occurs, but at typical and fast the first trip lies 68 and 93 mV above the static trip, more than the 50 mV asked for, because the output rises in steps of one pump edge. Not met at tt and fast, and open.
    * - R5
      - After disable v1 had no discharge path and vout fell below it after 75 us, forward-biasing stage 2's p-well to deep n-well junction by 0.5 V.
      - serious
      - 10 MOhm bleed on v1, and the park cell (C2) that ties vdd, v1 and vout together while en is low.
-     - stress at fast, -40 C and 105 C: junction forward bias STRESS_JUNCTION over the whole sequence including 60 us off and the re-enable. p-well to deep n-well alone: STRESS_WELL.
+     - stress at fast, -40 C and 105 C: the well junctions reach 0.135 V (-40 C) and 0.162 V (105 C) over the whole sequence including 60 us off and the re-enable, within 0.3 V. The junction row now also counts the drain junctions (C1), and fails.
    * - R6
      - Plates both low in the dead time pull v1 below vdd and forward-bias stage 1's p-well junction at the first edge.
      - serious
      - Plates never both low: the clock generator's NAND pair overlaps the phases high by 0.7 to 1.3 ns, and v1 has a 3 pF reservoir.
-     - stress at fast, both temperatures: p-well to deep n-well STRESS_WELL. The overlap widens the drain forward bias (C1).
+     - stress at fast, both temperatures: well junctions 0.135 V and 0.162 V. The overlap widens the drain forward bias (C1).
    * - R7
      - A 2.95 V trip with loop undershoot at slow puts the average at 2.87 V at 3 sigma.
      - serious
      - Trip at 3.00 V from five equal 1 MOhm units.
-     - regulate average output: 3.012 V (tt), 2.998 V (slow), FAST_AVG (fast). offset trip sigma 16.4 mV over 50 samples.
+     - regulate average output: 3.008 V (tt), 3.001 V (slow), 3.017 V (fast). offset trip sigma 16.5 mV over 50 samples.
    * - R8
      - With the foot at vdd while disabled, the tap sits at 2.2 V at fast, above 2.1 V against OTA nodes near vss.
      - minor
@@ -64,22 +64,22 @@ Findings
      - About 20 whole-circuit runs of 3 min take 60 min in series.
      - minor
      - signoff runs benches in parallel, stress has a 6 min budget.
-     - CI run time is recorded in the README. A regulate run at slow takes 6.9 min of CPU, over its 3 min budget.
+     - The whole CI run took 3.4 min of wall time on 8 cores. A regulate run takes 91 to 95 s and a stress run 161 to 166 s.
    * - C1
      - The junction row left out the drain junctions that the plate overlap forward-biases: at fast a rising pump node follows its plate until the other plate falls, and its p+ drain forward-biases the n-well by about 0.6 V.
      - serious
      - junction_forward_v now includes every source and drain junction of the stage and park switches to its own well. Switches of 32/0.35 um (NMOS) and 64/0.15 um (PMOS). The plates must cross near mid-swing (0.1 to 0.5 ns of overlap at the driver inputs).
-     - stress at fast: junction_forward_v STRESS_JUNCTION, of which the drain junctions STRESS_DIFFUSION. Still open: the clock generator overlaps by 0.7 to 1.3 ns, and at -40 C the delivering node rests near in + \|Vtp\| after each transfer, 0.5 to 0.6 V above the stage output (pump-core bench), which timing and width cannot remove with pfet_01v8.
+     - stress at fast: junction_forward_v 0.914 V (-40 C) and 0.653 V (105 C), all of it from the drain junctions. Listed in signoff/pending. Still open: the clock generator overlaps by 0.7 to 1.3 ns, and at -40 C the delivering node rests near in + \|Vtp\| after each transfer, 0.5 to 0.6 V above the stage output (pump-core bench), which timing and width cannot remove with pfet_01v8.
    * - C2
      - With the 4 uA load connected while disabled, vout falls below v1 and settles about 1.4 V below vdd on the well junctions, and the next start-up is late.
      - serious
      - kavra_park: two pfet_g5v0d10v5 switches, vdd to v1 to vout, on while en is low, gates from a level shifter in the vout domain.
-     - regulate keeps the load on from rest and re-enables after 2 us off: start-up after re-enable 2.66 us (tt), 4.01 us (slow).
+     - regulate keeps the load on from rest and re-enables after 2 us off: start-up after re-enable 3.16 us (tt), 5.17 us (slow), 2.31 us (fast). The park is held until the comparator is ready, so the load cannot pull vout under v1 during the ready delay.
    * - C3
      - Trip pulses shorter than a clk period, or trips around skipped falling edges only, can be missed by a synchronizer on rising clk edges.
      - serious
      - trip sets a flop cleared while en is low, and that flop feeds the two-flop synchronizer.
-     - testmode: count error 0.36 cycles at tt. The d_cosim check with 30 ns trips around alternate falling edges counted 60 against 60.1. The sweep of en-to-clk phase and short trips belongs to the sequencer bench, which is not built yet.
+     - testmode: count error 0.28, 0.23 and 0.07 cycles at tt, slow and fast. The d_cosim check with 30 ns trips around alternate falling edges counted 60 against 60.1. The sweep of en-to-clk phase and short trips belongs to the sequencer bench, which is not built yet.
    * - C4
      - Re-enabling a partly decayed rail ends a 1 us ready delay with 50 mV of tap settling left, so trip fires 200 mV below the trip point.
      - serious

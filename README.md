@@ -18,28 +18,31 @@ Each stage's NMOS pair sits in its own isolated p-well tied to the stage input, 
 
 ## Results
 
-All figures below come from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from `signoff sim signoff/kavra.toml BENCH --corner CORNER` runs of the first whole circuit. No layout exists yet, so no figure comes from an extracted layout, and the specification's rows on extracted transistors are not yet signed off. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance).
+Every figure below comes from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from one `signoff run signoff/kavra.toml` made by `make test` on a clean clone with an empty HOME. No layout exists yet, so no figure comes from an extracted layout, and the rows that the specification judges on extracted transistors are not yet signed off. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C for the overstress rows).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.012 V | 2.998 V | FAST_AVG | regulate | met on the schematic |
-| Ripple, peak to peak, same window | at most 150 mV | 113 mV | 73 mV | FAST_RIPPLE | regulate | met on the schematic |
-| Ripple, stretch | at most 80 mV | 113 mV | 73 mV | FAST_RIPPLE | regulate | missed at typical (stretch, gates nothing) |
-| Start-up, enable to first trip, 4 uA | at most 15 us | 2.66 us | 4.05 us | FAST_STARTUP | regulate | met on the schematic |
-| Start-up, stretch | at most 8 us | 2.66 us | 4.05 us | FAST_STARTUP | regulate | met on the schematic |
-| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | TT_SUPPLY | | | regulate | met on the schematic |
-| Output peak, no load, from enable | at most 3.4 V | | | STRESS_PEAK | stress | STRESS_PEAK_STATUS |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | STRESS_PAIR | stress | STRESS_PAIR_STATUS |
-| Junction forward bias | at most 0.3 V | | | STRESS_JUNCTION | stress | STRESS_JUNCTION_STATUS |
-| Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met on the schematic |
-| Trip point sigma at the output | at most 25 mV | 16.4 mV | | | offset, 50 samples | met on the schematic |
-| Test-mode count against the start-up | within 2 cycles | 0.36 | TS_COUNT | TF_COUNT | testmode | met on the schematic |
-| Model start-up against transistors | within 10 % | | | | model | not built (pending) |
-| Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met on the schematic |
+| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.008 V | 3.001 V | 3.017 V | regulate | met |
+| Ripple, peak to peak, same window | at most 150 mV | 88 mV | 67 mV | 112 mV | regulate | met |
+| Ripple, stretch | at most 80 mV | 88 mV | 67 mV | 112 mV | regulate | missed at tt and fast (stretch, gates nothing) |
+| Start-up, enable to first trip, 4 uA | at most 15 us | 3.17 us | 5.22 us | 2.31 us | regulate | met |
+| Start-up, stretch | at most 8 us | 3.17 us | 5.22 us | 2.31 us | regulate | met |
+| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.7 uA | | | regulate | met |
+| Output peak, no load, from enable | at most 3.4 V | | | 3.068 V (-40 C), 3.091 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.026 V (-40 C), 0.941 V (105 C) | stress | met |
+| Junction forward bias | at most 0.3 V | | | 0.914 V (-40 C), 0.653 V (105 C) | stress | **not met**, pending |
+| Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
+| Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
+| Test-mode count against the start-up | within 2 cycles | 0.28 | 0.23 | 0.07 | testmode | met |
+| Model start-up against transistors | within 10 % | | | | model | not built, pending |
+| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
+| Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
 
-The fast overstress column lists the worse of -40 C and 105 C. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and park switches to its own well (diffusion_forward_v, printed on its own too). The test-mode count, the model, the sequencer bench, the reset test and the flow rows that are not met or not built stand in signoff/pending with their reasons, and CI prints that list.
+The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
 
-The vout at the first trip lies 92 mV above the 3.00 V static trip at typical (3.092 V) and 47 mV above at slow (3.047 V), because the output rises in steps of about one pump edge (50 to 90 mV) and the trip follows the comparator's loop delay. The design review asks for 50 mV, so this check is not met at typical. It has no row of the specification.
+The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
+
+signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
 ## Ports
 
@@ -72,13 +75,13 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
-| regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 3.7 min (tt), 6.9 min (slow) |
-| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | STRESS_CPU |
+| regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 91 to 95 s (wall, one thread) |
+| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 161 to 166 s |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
-| testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 2.2 min (tt) TESTMODE_CPU |
+| testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 65 to 72 s |
 
-The regulate run at slow exceeds the 3 min CPU budget of one whole-circuit run. Every simulation carries rshunt=1e12 (set in signoff/kavra.toml), because without it the floating pump nodes make the trapezoidal method ring and the run can stop on a time step too small.
+The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-trapezoidal-ringing.rst).
 
 ## Repository
 
@@ -89,5 +92,5 @@ The regulate run at slow exceeds the 3 min CPU budget of one whole-circuit run. 
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | signoff/ | the configuration, the copied locked limits and the pending list |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, the waveform reading at typical, and design failure notes in doc/failures/ |
 | tools/ | set-up and test scripts |
