@@ -27,6 +27,8 @@ bcharge 0 charge i={i(vsense)*u(time-1n)}
 ccharge charge 0 100p
 
 .save v(vout) v(en) v(trip) v(vdd) v(charge)
+.save @m.xkavra.xcomparator.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xkavra.xcomparator.xtail2.msky130_fd_pr__pfet_01v8[id]
++ @m.xkavra.xcomparator.xtail3.msky130_fd_pr__pfet_01v8[id] @m.xkavra.xcomparator.xtail4.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -49,6 +51,12 @@ meas tran charge_start find v(charge) at=$&trip_first
 meas tran charge_end find v(charge) at=$&window_end
 let supply_ua = (charge_end - charge_start)*100e-12/5e-6*1e6
 
+* comparator tail current over the window
+let tail = @m.xkavra.xcomparator.xtail1.msky130_fd_pr__pfet_01v8[id] + @m.xkavra.xcomparator.xtail2.msky130_fd_pr__pfet_01v8[id]
+let tail = tail + @m.xkavra.xcomparator.xtail3.msky130_fd_pr__pfet_01v8[id] + @m.xkavra.xcomparator.xtail4.msky130_fd_pr__pfet_01v8[id]
+meas tran tail_avg avg tail from=$&trip_first to=$&window_end
+let tail_ua = abs(tail_avg)*1e6
+
 * re-enable with the load still connected
 meas tran en_rise_again when v(en)=$&half rise=2
 meas tran trip_again when v(trip)=$&half rise=1 from=$&en_rise_again
@@ -59,6 +67,6 @@ let startup_us = startup_rest_us
 if startup_reenable_us > startup_us
   let startup_us = startup_reenable_us
 end
-print startup_rest_us startup_reenable_us startup_us vout_avg_v ripple_mv supply_ua
+print startup_rest_us startup_reenable_us startup_us vout_avg_v ripple_mv supply_ua tail_ua
 .endc
 .end

@@ -29,7 +29,7 @@ Findings
      - An ordinary PMOS input pair at a 0.6 V common mode needs 1.75 V of supply at ss and -40 C, so the tail collapses.
      - serious
      - pfet_01v8_lvt input pair of 14/2.9 um (40.6 um²), tail from four 4/1 um units.
-     - Comparator bench at ss, 1.62 V, -40 C: tail 2.15 uA (3.96 uA at tt) with 0.285 V across it, loop delay 40 to 58 ns on a step. regulate at slow regulates at 3.001 V.
+     - regulate at slow prints the tail current over the regulation window: 2.15 uA, and the loop regulates at 3.001 V. Comparator block testbench at ss, 1.62 V, -40 C: 0.285 V across the tail, loop delay 40 to 58 ns on a 5 mV tap step. The tail sits at half its typical 4 uA because its bias follows vdd less the PMOS threshold.
    * - R4
      - At enable the tap starts at vdd and the comparator is released at once, so trip pulses within 0.2 us and start-up reads 0.1 us.
      - serious
