@@ -12,7 +12,7 @@ Each stage's NMOS pair sits in its own isolated p-well tied to the stage input, 
           │                                               ▼
  vref ─► kavra_comparator ◄─ tap ─ kavra_divider ◄─ vout ◄─ kavra_stage ◄─ v1 ◄─ kavra_stage ◄─ vdd
           │ trip                                 20 pF load ┘   (stage 2)   │     (stage 1)
-          ▼                                                    reservoir, bleed, kavra_park (en)
+          ▼                                                    reservoir, bleed, kavra_park (ready)
  kavra_sequencer ◄─ clk, en, test_en, window_min, window_max ─► count, done, pass
 ```
 
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
 
-The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
+The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
 
 The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
 
