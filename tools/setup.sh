@@ -10,5 +10,3 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
   apt-get install -y -qq patch rsync python3
 fi
-
-python3 -m pip install -q -r tools/requirements.txt
