@@ -45,7 +45,7 @@ xdecisionp above_b stage vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=
 xaboven above above_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xabovep above above_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready delay, 1.0 us at typical
+* ready delay, 1.6 us at typical with the schmitt threshold
 * at least seven times the tap's settling time constant at every corner, charged from en_buf
 * so that nothing flows while disabled, and cleared at once by en_b
 xrready en_buf ready_rc vss sky130_fd_pr__res_xhigh_po w=0.69 l=548

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# installs what the benches and tests use beyond the machine's EDA tools
+# installs what signoff's fault check uses beyond the machine's EDA tools
 set -euo pipefail
 
 missing=()
-for command in patch rsync python3; do
+for command in patch; do
   command -v "$command" >/dev/null || missing+=("$command")
 done
 if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -qq
-  apt-get install -y -qq patch rsync python3
+  apt-get install -y -qq patch
 fi

@@ -1,5 +1,5 @@
-Whole-circuit transients stopped on a time step too small
-=========================================================
+Kit diode cards broke the current balance of the core
+=====================================================
 
 Failure
 -------
@@ -34,7 +34,9 @@ emission coefficient, junction and sidewall capacitance with the kit's corner
 parameter, grading and built-in voltage). The regulate testbench takes the
 supply current from a charge integrated by the simulator through a sense
 source. Every run also carries rshunt=1e12 and abstol=1e-10, set once in the
-signoff configuration.
+signoff configuration. They were added while the cause was still sought and
+are kept because every recorded figure was made with them; the diode cards
+were the fix.
 
 Note that the extracted netlists will carry the kit's diode devices from the
 layout, so this must be revisited when the core is drawn.
