@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tools rtl regulate sim test pending clean
+.PHONY: all setup tools rtl layout regulate sim test pending clean
 
 all: regulate
 
@@ -20,16 +20,21 @@ tools:
 rtl: tools
 	@$(MAKE) --no-print-directory -C rtl
 
+# the drawn pump core, one gds a cell
+layout: tools
+	@test -n "$$PYTHON_EXE" || { echo "error: PYTHON_EXE does not name a python with the klayout module"; exit 1; }
+	$$PYTHON_EXE layout/pump.py build/gds
+
 # the whole circuit at the typical corner
-regulate: setup rtl
+regulate: setup rtl layout
 	@$(MAKE) --no-print-directory sim BENCH=regulate CORNER=tt
 
-sim: tools rtl
+sim: tools rtl layout
 	@grep -q '^name = "$(CORNER)"' $$(sed -n 's/^include = "\(.*\)"/\1/p' $(CONFIG)) || { echo "error: corner $(CORNER) is not in $(CONFIG)"; exit 1; }
 	@grep -q '^name = "$(BENCH)"' $(CONFIG) || { echo "error: bench $(BENCH) is not in $(CONFIG)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: setup rtl
+test: setup rtl layout
 	@bash tools/test.sh $(CONFIGS)
 
 pending:
