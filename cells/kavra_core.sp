@@ -7,23 +7,25 @@ xdrvb1 pb plb1 vdd vss kavra_driver
 xdrva2 pa pla2 vdd vss kavra_driver
 xdrvb2 pb plb2 vdd vss kavra_driver
 
-* mim bottom-plate parasitics, estimate (10 % of the pump capacitor)
-cbpa1 pla1 vss 0.1p
-cbpb1 plb1 vss 0.1p
-cbpa2 pla2 vss 0.1p
-cbpb2 plb2 vss 0.1p
+* plate wires from driver to stage, estimated until the core is drawn
+* the bottom plates' own capacitance comes with the extracted stage
+cwpa1 pla1 vss 10f
+cwpb1 plb1 vss 10f
+cwpa2 pla2 vss 10f
+cwpb2 plb2 vss 10f
 
 * stages
 xstage1 vdd v1 pla1 plb1 kavra_stage
 xstage2 v1 vout pla2 plb2 kavra_stage
 
-* well junctions, areas estimated for a 28 x 15 um deep n-well per stage
+* well junctions, areas from the drawn stage: isolated p-well 7.8 x 11.3 um, deep n-well 20.1 x 14.3 um
+* inside an n-well ring 21.1 x 15.3 um, whose outer edge is the sidewall to the substrate
 * the kit's pw2dn and ps2dn cards are replaced by the same junction figures in plain diode cards,
 * because in ngspice the kit's cards lose tens of microamps of anode current to rounding
-dpw1 vdd v1 pwell_dnwell area=110 pj=42
-dsub1 vss v1 substrate_dnwell area=420 pj=86
-dpw2 v1 vout pwell_dnwell area=110 pj=42
-dsub2 vss vout substrate_dnwell area=420 pj=86
+dpw1 vdd v1 pwell_dnwell area=88.14 pj=38.2
+dsub1 vss v1 substrate_dnwell area=287.43 pj=72.8
+dpw2 v1 vout pwell_dnwell area=88.14 pj=38.2
+dsub2 vss vout substrate_dnwell area=287.43 pj=72.8
 .model pwell_dnwell d (is=1.4693e-17 jsw=7.41e-18 n=1.0791 cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758
 + cjsw=3.743e-16 mjsw=0.23357 php=0.5348 bv=16.38 ibv=1e-10 xti=3 eg=1.17)
 .model substrate_dnwell d (is=6.1049e-17 jsw=8.1115e-16 n=1.0791 cjo={sw_dnw_sub_cj*1e-12} m=0.49 vj=0.5348
