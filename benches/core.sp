@@ -1,18 +1,20 @@
 kavra core: drawn pump core clocked on every edge, open-loop output at the load and divider current
 .include $ROOT/cells/kavra_core.sp
 .include $ROOT/cells/kavra_park.sp
+.include $ROOT/cells/kavra_clockgen.sp
 
-.param period={1/fclk} overlap=2n tstart=1u
+.param tstart=1u
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* phases as the clock generator gives them, parked with b high, each rising before the other falls
-vphasea phase_a_source 0 pulse(0 {vdd} {tstart} 1n 1n {period/2+overlap-1n} {period})
-rphasea phase_a_source pa 1k
-vphaseb phase_b_source 0 pulse({vdd} 0 {tstart+overlap} 1n 1n {period/2-overlap-1n} {period})
-rphaseb phase_b_source pb 1k
+* clock generator with run held high, so every clk edge reaches the plates
+vclock clock_source 0 pulse(0 {vdd} {tstart} 1n 1n {0.5/fclk-1n} {1/fclk})
+rclock clock_source clk 1k
+vrun run_source 0 {vdd}
+rrun run_source run 1k
+xclock clk run pa pb vdd vss kavra_clockgen
 
 * park holds v1 and vout at vdd until the clock starts
 vready ready_source 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd})
