@@ -1,0 +1,114 @@
+Pump core layout
+================
+
+The two pump stages and their plate drivers are drawn by layout/pump.py, a
+klayout.db script that writes build/gds/kavra_stage.gds and
+build/gds/kavra_driver.gds (``make layout``). Both cells are listed with their
+layout in signoff/kavra_core.toml (kind analog) and in signoff/kavra.toml, so
+every simulation of the whole circuit uses their extracted netlists. The level
+above them (kavra_core, with the reservoir, bleed, park and well diodes) and the
+top cell are not drawn.
+
+Stage
+-----
+
+The switches sit in one deep n-well of 20.1 x 14.3 um inside an n-well ring of
+2.0 um, which overlaps the deep n-well by 1.5 um and extends 0.5 um beyond it.
+The PMOS pair is placed on the left in the n-well, and the NMOS pair on the right
+in an isolated p-well of 7.8 x 11.3 um. A tapped n-well column between them is
+the guard between the PMOS drains and the p-well. The ring, the column and the
+PMOS sources are tied to out in second metal, and a p-tap frame around the NMOS
+pair is tied to in with the NMOS sources.
+
+Each pair is one diffusion row with the sources shared, so the two devices of a
+latch see the same diffusion and the same stress. The left device of a row has
+its gates on b and its drains on a, and the right device the reverse. The left
+gates are joined above the row and the right ones below it, so three
+second-metal straps (b at the top, the sources in the middle, a at the bottom)
+reach every strip and gate bar without a crossing.
+
+| Device | Fingers | Finger width | Length |
+|---|---|---|---|
+| xmpa, xmpb (pfet_01v8) | 8 each | 8 um | 0.15 um |
+| xmna, xmnb (nfet_01v8) | 4 each | 8 um | 0.35 um |
+| pump capacitor halves (cap_mim_m3_1) | 4 | 15.65 um | 15.65 um |
+
+The four capacitor halves form one row above the switches in the order a1 b1
+b2 a2, so each pump node has the centroid of its capacitor at the row's centre.
+The a halves have their own bottom plates, joined by a third-metal bar over the
+row (pla), and the b halves share one plate (plb). The top plates are fourth
+metal: the a halves meet in a bus under the row and the b halves are joined
+across their gap. The halves are 2.2 um apart because every capacitor must keep
+1.34 um from third metal of another plate (capm.11 in Magic's rules), which the
+first draw with 1.6 um broke. Third-metal risers carry a and b from their straps
+to the top plates.
+
+Driver
+------
+
+Each driver is two inverters side by side between a vss rail with its substrate
+taps and a vdd rail with its n-well taps, each gate contacted to its left
+between the NMOS and PMOS diffusions. The first inverter's drain (mid) reaches
+the second gate in local interconnect.
+
+Results
+-------
+
+The figures come from ``signoff run signoff/kavra_core.toml``, which ended in
+SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no error in either cell |
+| LVS | both cells match their schematics |
+| Stage area | 2746.6 um2 |
+| Driver area | 36.45 um2 |
+| Stage wiring capacitance | 246 fF in all |
+| Driver wiring capacitance | 5.8 fF in all |
+| Planted fault (one a half of each stage left unconnected) | caught by LVS |
+
+| Corner | Open-loop output at 5 uA (limit at least 3.12 V) |
+|---|---|
+| typical (tt, 1.8 V, 27 C) | 3.572 V |
+| slow (ss, 1.62 V, -40 C) | 3.359 V |
+| fast (ff, 1.98 V, 105 C) | 3.721 V |
+
+The core bench (benches/core.sp) drives the core through kavra_clockgen (as
+its schematic) with run held high, so every clk edge reaches the plates. The
+park holds v1 and vout at vdd until the clock starts at 1 us, and vout is
+averaged over 28 to 30 us. The figures above come from ``signoff sim
+signoff/kavra_core.toml core --corner CORNER`` on the extracted stage and
+driver. In a copy of the slow run deck with the pump nodes and the plates of
+stage 2 saved,
+the output had settled to within 1 mV by 10 us, the higher plate of stage 2
+never fell below 1.17 V and the plates crossed half the supply 0.37 ns apart.
+
+The plate overlap decides much of the headroom. The first version of the core
+bench fed the drivers with ideal phases overlapping high by 2 ns, and
+``signoff run signoff/kavra_core.toml`` gave 3.236 V at slow, 3.420 V at
+typical and 3.596 V at fast from the extracted layout. A copy of its slow deck
+with 0.1 ns of overlap, run by ngspice, gave 3.739 V, because while both plates
+are high each high node reverts to its input. The schematic of that version gave
+3.434 V at typical (``signoff sim signoff/kavra_core.toml core --corner tt
+--schematic``), so extraction costs about 14 mV.
+
+Each pump node carries about 45 fF of wiring to its own plate, 17 to 19 fF to
+out, 9 fF to in, 10 fF between a and b, and 2.5 fF (b) to 7.5 fF (a) to the
+substrate. The bottom plates have 14.5 fF (pla) and 8.7 fF (plb) to the
+substrate, in place of the 100 fF a plate that the schematic had estimated.
+
+In the slow run with the pump nodes saved, the PMOS drains of stage 2 rise up
+to 0.76 V above vout (stage 1: 0.98 V above v1) in the first edges after the
+park releases and up to 0.13 V late in the run, and the NMOS drains of stage 2
+fall up to 0.14 V below v1. This is the
+drain forward bias that the junction row of the specification counts and that
+stays open.
+
+Well junctions
+--------------
+
+The well diodes in kavra_core take their areas from the drawn stage: the
+isolated p-well (88.14 um2, 38.2 um of sidewall) to the deep n-well, and the
+deep n-well (287.43 um2) to the substrate with the ring's outer edge (72.8 um)
+as its sidewall. Magic extracts no well junction, so these plain diode cards
+stay in the schematic of kavra_core.
