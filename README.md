@@ -18,7 +18,7 @@ Each stage's NMOS pair sits in its own isolated p-well tied to the stage input, 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from one `signoff run signoff/kavra.toml` made by `make test` on a clean clone with an empty HOME. No layout exists yet, so no figure comes from an extracted layout, and the rows that the specification judges on extracted transistors are not yet signed off. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C for the overstress rows).
+Every figure in the first table comes from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from one `signoff run signoff/kavra.toml` made by `make test` on a clean clone with an empty HOME, before the pump core was drawn. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C for the overstress rows).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -37,6 +37,22 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 | Model start-up against transistors | within 10 % | | | | model | not built, pending |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
+
+The stage and the plate driver are now drawn (doc/layout.rst), and signoff/kavra.toml simulates them from their extracted layout, with the other blocks still schematic. The whole configuration has not been run since. The runs below were made on it with `signoff sim signoff/kavra.toml BENCH --corner CORNER` (`--at temp=-40` or `--at temp=105` for stress), and the core row with `signoff run signoff/kavra_core.toml`, which ended in SIGNOFF PASS. The rows not listed (offset, testmode, reenable) have not been rerun on the extracted core.
+
+| Row | Limit | Typical | Slow | Fast | Bench | Status |
+|---|---|---|---|---|---|---|
+| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.008 V | 3.000 V | 3.015 V | regulate | met |
+| Ripple, peak to peak, same window | at most 150 mV | 81.6 mV | 71.8 mV | 105.6 mV | regulate | met |
+| Ripple, stretch | at most 80 mV | 81.6 mV | 71.8 mV | 105.6 mV | regulate | missed at tt and fast (stretch, gates nothing) |
+| Start-up, enable to first trip, 4 uA | at most 15 us | 3.13 us | 5.26 us | 2.26 us | regulate | met |
+| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.3 uA | | | regulate | met |
+| Output peak, no load, from enable | at most 3.4 V | | | 3.089 V (-40 C), 3.072 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.029 V (-40 C), 0.953 V (105 C) | stress | met |
+| Junction forward bias | at most 0.3 V | | | 0.938 V (-40 C), 0.680 V (105 C) | stress | **not met**, pending |
+| Open-loop core output at 5 uA, every edge clocked | at least 3.12 V | 3.572 V | 3.359 V | 3.721 V | core | met |
+
+In these runs the output at the first trip lies 59 mV (tt), 38 mV (slow) and 89 mV (fast) above the static trip, and the well junctions alone reach 0.145 V (-40 C) and 0.167 V (105 C).
 
 The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
 
@@ -66,6 +82,7 @@ Two commands do all the set-up on a fresh machine of this kind (SKY130 under $PD
 |---|---|
 | `make regulate` | installs the packages that the project uses, builds the sequencer, and runs the whole circuit at the typical corner, printing its figures |
 | `make test` | the same set-up, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws the stage and the plate driver into build/gds/ (both `make regulate` and `make test` do it first) |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -80,6 +97,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 65 to 72 s |
+| core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 86 to 108 s (wall, three corners at once) |
 
 The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
@@ -90,7 +108,8 @@ The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Ev
 | cells/ | one subcircuit a file, hand-written, with the reason for each size beside the device |
 | benches/ | ngspice decks |
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
-| signoff/ | the configuration, the copied locked limits and the pending list |
+| layout/ | pump.py, the klayout.db script that draws kavra_stage and kavra_driver |
+| signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits and the pending list |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | design review table, the waveform reading at typical, and design failure notes in doc/failures/ |
+| doc/ | design review table, the waveform reading at typical, the pump core layout, and design failure notes in doc/failures/ |
 | tools/ | set-up and test scripts |
