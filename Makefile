@@ -1,6 +1,7 @@
 CONFIG ?= signoff/kavra.toml
 BENCH ?= regulate
 CORNER ?= tt
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -22,8 +23,8 @@ rtl: tools
 
 # the drawn pump core, one gds a cell
 layout: tools
-	@test -n "$$PYTHON_EXE" || { echo "error: PYTHON_EXE does not name a python with the klayout module"; exit 1; }
-	$$PYTHON_EXE layout/pump.py build/gds
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON) has no klayout module"; exit 1; }
+	$(PYTHON) layout/pump.py build/gds
 
 # the whole circuit at the typical corner
 regulate: setup rtl layout

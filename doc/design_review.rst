@@ -19,7 +19,7 @@ Findings
      - The delivering PMOS stops near in + \|Vtp\|, and \|Vtp\| of pfet_01v8 is about 1.0 V at ss and -40 C against a 1.38 V plate swing. With 0.5 pF a stage gives 4.5 to 5.8 uA against 4.7 uA, and start-up at slow takes 20 to 80 us.
      - serious
      - Pump capacitors of 1.0 pF a node (two 0.5 pF halves), short PMOS switches (64/0.15 um).
-     - regulate at slow: start-up 5.22 us (limit 15 us). Open-loop core at slow, 5 uA, every edge: 3.88 V against 3.12 V (pump-core bench with ideal phases, not a signoff bench). The model's start-up is not built.
+     - regulate at slow: start-up 5.22 us (limit 15 us). Open-loop core at slow, 5 uA, every edge, through the clock generator: 3.359 V against 3.12 V (core bench of signoff/kavra_core.toml, extracted layout). The earlier pump-core bench with ideal phases gave 3.88 V. With ideal phases overlapping by 0.1 ns the drawn core gives 3.739 V, and by 2 ns 3.236 V (doc/layout.rst), so the plate overlap sets much of the margin. The model's start-up is not built.
    * - R2
      - One fired whole cycle at fast adds about 100 mV, and a 150 ns comparator with tap lag gives bursts of 3 to 5 cycles, 160 to 240 mV of ripple.
      - serious
