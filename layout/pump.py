@@ -171,7 +171,7 @@ def draw_stage(layout):
 
     # second-metal straps over both rows
     straps = {"b": (9.7, 12.7), "source": (6.9, 8.9), "a": (2.7, 6.1)}
-    pmos_right = latch_row(cell, "p", 2.6, diff_bottom, 8.0, 0.15, 8, straps)
+    latch_row(cell, "p", 2.6, diff_bottom, 8.0, 0.15, 8, straps)
     nmos_left = hole_left + 1.2
     nmos_right = latch_row(cell, "n", nmos_left, diff_bottom, 8.0, 0.35, 4, straps)
     cell.box("met2", 2.6, straps["a"][0], nmos_right, straps["a"][1])
