@@ -43,6 +43,9 @@ across their gap. The halves are 2.2 um apart because every capacitor must keep
 first draw with 1.6 um broke. Third-metal risers carry a and b from their straps
 to the top plates.
 
+The drawn stage is shown in doc/layout-stage.png, written by
+``python3 layout/plot.py build/gds/kavra_stage.gds doc/layout-stage.png``.
+
 Driver
 ------
 
