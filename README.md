@@ -38,7 +38,7 @@ Every figure in the first table comes from the schematic (transistor netlists of
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
 
-The stage and the plate driver are now drawn (doc/layout.rst), and signoff/kavra.toml simulates them from their extracted layout, with the other blocks still schematic. The whole configuration has not been run since. The runs below were made on it with `signoff sim signoff/kavra.toml BENCH --corner CORNER` (`--at temp=-40` or `--at temp=105` for stress), and the core row with `signoff run signoff/kavra_core.toml`, which ended in SIGNOFF PASS. The rows not listed (offset, testmode, reenable) have not been rerun on the extracted core.
+The stage and the plate driver are now drawn (doc/layout.rst), and signoff/kavra.toml simulates them from their extracted layout, with the other blocks still schematic. The whole configuration has not been run since. The runs below were made on it with `signoff sim signoff/kavra.toml BENCH --corner CORNER` (`--at temp=-40` or `--at temp=105` for stress), and the core row with `signoff run signoff/kavra_core.toml`, which ended in SIGNOFF PASS. The offset and reenable benches hold no part of the core and were not rerun.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ The stage and the plate driver are now drawn (doc/layout.rst), and signoff/kavra
 | Output peak, no load, from enable | at most 3.4 V | | | 3.089 V (-40 C), 3.072 V (105 C) | stress | met |
 | Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.029 V (-40 C), 0.953 V (105 C) | stress | met |
 | Junction forward bias | at most 0.3 V | | | 0.938 V (-40 C), 0.680 V (105 C) | stress | **not met**, pending |
+| Test-mode count against the start-up | within 2 cycles | 0.68 | 0.73 | 0.63 | testmode | met |
 | Open-loop core output at 5 uA, every edge clocked | at least 3.12 V | 3.572 V | 3.359 V | 3.721 V | core | met |
 
 In these runs the output at the first trip lies 59 mV (tt), 38 mV (slow) and 89 mV (fast) above the static trip, and the well junctions alone reach 0.145 V (-40 C) and 0.167 V (105 C).
