@@ -10,12 +10,13 @@ xr2 upper2 upper1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
 xr1 upper1 tap vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
 xr0 tap foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
 
-* speed-up cap across the upper four, 30 ff
-* a quarter of the tap's own load (comparator input, poly ends, 3 ff of wire)
+* speed-up cap across the upper four, about 45 ff
+* a quarter of the tap's own load, which the comparator's input pair makes about 180 ff.
+* a 30 ff cap left the tap 50 ns behind vout/5 on the start-up ramp at tt and fast.
 * bottom plate on vout, where its parasitic does no harm
-xspeedup tap vout sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xspeedup tap vout sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 * bottom-plate parasitic, estimate
-cspeedup vout vss 3f
+cspeedup vout vss 5f
 
 * foot, on while enabled
 * 4 um keeps its 200 ohm at 0.02 % of the bottom unit, out of the trip
