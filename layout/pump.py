@@ -238,7 +238,14 @@ def draw_stage(layout):
 def draw_driver(layout):
     cell = Cell(layout, "kavra_driver")
     width, rail = 3.2, 0.5
-    top = 9.9
+
+    # two inverters: (left edge, nmos width, pmos width)
+    inverters = [(0.5, 0.42, 3.0), (2.0, 2.5, 4.4)]
+    n_bottom = 1.0
+    pad_y = n_bottom + max(n for _, n, _ in inverters) + 0.4
+    well_y = pad_y + 0.4
+    p_bottom = well_y + 0.7
+    top = p_bottom + max(p for _, _, p in inverters) + 1.5
 
     # rails and their taps
     cell.box("met1", 0, 0, width, rail)
@@ -251,13 +258,10 @@ def draw_driver(layout):
         cell.licons(0.4, y - 0.085, width - 0.4, y + 0.085)
         cell.box("li", 0.32, y - 0.085, width - 0.32, y + 0.085)
         cell.mcons(0.4, y - 0.085, width - 0.4, y + 0.085)
-    cell.box("nwell", -0.2, 3.3, width + 0.2, top + 0.2)
+    cell.box("nwell", -0.2, well_y, width + 0.2, top + 0.2)
     cell.label("met1", "vss", 0.2, rail / 2)
     cell.label("met1", "vdd", 0.2, top - rail / 2)
 
-    # two inverters: (left edge, nmos width, pmos width)
-    n_bottom, p_bottom = 1.0, 4.0
-    inverters = [(0.5, 0.42, 1.5), (2.0, 1.25, 4.4)]
     pads = []
     for x0, n_width, p_width in inverters:
         gate = x0 + STRIP
@@ -284,23 +288,23 @@ def draw_driver(layout):
         # gate line with a contact pad to its left, between the two diffusions
         cell.box("poly", gate, n_bottom - 0.13, gate + 0.15, p_bottom + p_width + 0.13)
         pad = x0
-        cell.box("poly", pad - 0.135, 2.9, gate + 0.15, 3.23)
-        cell.licons(pad - 0.085, 2.98, pad + 0.085, 3.15)
-        cell.box("npc", pad - 0.185, 2.88, pad + 0.185, 3.25)
-        cell.box("li", pad - 0.165, 2.98, pad + 0.165, 3.15)
+        cell.box("poly", pad - 0.135, pad_y - 0.165, gate + 0.15, pad_y + 0.165)
+        cell.licons(pad - 0.085, pad_y - 0.085, pad + 0.085, pad_y + 0.085)
+        cell.box("npc", pad - 0.185, pad_y - 0.185, pad + 0.185, pad_y + 0.185)
+        cell.box("li", pad - 0.165, pad_y - 0.085, pad + 0.165, pad_y + 0.085)
         pads.append((pad, drain))
 
     # in on the first pad, mid from the first drain to the second pad, out on the second drain
     pad, _ = pads[0]
-    cell.mcons(pad - 0.085, 2.98, pad + 0.085, 3.15)
-    cell.box("met1", pad - 0.145, 2.92, pad + 0.145, 3.21)
-    cell.label("met1", "in", pad, 3.065)
+    cell.mcons(pad - 0.085, pad_y - 0.085, pad + 0.085, pad_y + 0.085)
+    cell.box("met1", pad - 0.145, pad_y - 0.145, pad + 0.145, pad_y + 0.145)
+    cell.label("met1", "in", pad, pad_y)
     first_drain = pads[0][1]
-    cell.box("li", first_drain - 0.085, 2.98, pads[1][0], 3.15)
+    cell.box("li", first_drain - 0.085, pad_y - 0.085, pads[1][0], pad_y + 0.085)
     _, drain = pads[1]
-    cell.mcons(drain - 0.085, 6.0, drain + 0.085, 7.0)
-    cell.box("met1", drain - 0.13, 5.94, drain + 0.13, 7.06)
-    cell.label("met1", "out", drain, 6.5)
+    cell.mcons(drain - 0.085, p_bottom + 1.0, drain + 0.085, p_bottom + 2.0)
+    cell.box("met1", drain - 0.13, p_bottom + 0.94, drain + 0.13, p_bottom + 2.06)
+    cell.label("met1", "out", drain, p_bottom + 1.5)
     return cell
 
 
