@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tools rtl regulate sim test pending clean
+.PHONY: all setup tools rtl regulate sim probes test pending clean
 
 all: regulate
 
@@ -28,6 +28,11 @@ sim: tools rtl
 	@grep -q '^name = "$(CORNER)"' $$(sed -n 's/^include = "\(.*\)"/\1/p' $(CONFIG)) || { echo "error: corner $(CORNER) is not in $(CONFIG)"; exit 1; }
 	@grep -q '^name = "$(BENCH)"' $(CONFIG) || { echo "error: bench $(BENCH) is not in $(CONFIG)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# overstress probes of the stress testbench, from cells/
+probes:
+	python3 benches/probes.py write > benches/stress_probes.inc.new
+	mv benches/stress_probes.inc.new benches/stress_probes.inc
 
 test: setup rtl
 	@bash tools/test.sh $(CONFIGS)

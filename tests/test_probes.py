@@ -1,0 +1,198 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "probes"
+KIT = (CASES / "kit").resolve()
+sys.path.insert(0, str(ROOT / "benches"))
+
+import probes  # noqa: E402
+
+FIGURES = ["pair_nmos_v", "pair_pmos_v", "pair_max_v", "junction_nmos_v", "junction_pmos_v", "junction_forward_v"]
+
+BASE = dict(early=1.5, d1=1.5, g1=0.2, s1=0.4, b1=0.7, d2=0, g2=0, s2=0, b2=0, gp=0.2, thick=-1.0, anode=0)
+
+# terminal voltages and the figures that they must give, worked by hand
+SETS = {
+    "first nmos and the pmos": (
+        {},
+        dict(pair_nmos=1.3, pair_pmos=1.3, pair_max=1.3, junction_nmos=0.3, junction_pmos=0.8, junction_forward=0.8)),
+    "second nmos worst": (
+        dict(d2=2.0, b2=0.5),
+        dict(pair_nmos=2.0, pair_pmos=1.3, pair_max=2.0, junction_nmos=0.5, junction_pmos=0.8, junction_forward=0.8)),
+    "pmos gate and diode worst": (
+        dict(d2=0.2, b2=1.2, gp=-0.9, anode=1.6),
+        dict(pair_nmos=1.3, pair_pmos=2.4, pair_max=2.4, junction_nmos=1.2, junction_pmos=0.9, junction_forward=1.2)),
+    "thick-oxide drain forward": (
+        dict(thick=2.0),
+        dict(pair_nmos=1.3, pair_pmos=1.3, pair_max=1.3, junction_nmos=0.3, junction_pmos=1.3, junction_forward=1.3)),
+}
+
+
+def assign(name):
+    return "nmos" if name.startswith("xn.") else "pmos"
+
+
+def deck_file(folder, values, *extra):
+    lines = ["probe testbench", ".param " + " ".join(f"{name}={value}" for name, value in {**BASE, **values}.items())]
+    lines += [f".include {CASES / 'circuit.sp'}"] + [f".include {CASES / name}" for name in extra]
+    lines += [".option rshunt=1e12", ".control", "set num_threads=1", "tran 0.1n 4n"]
+    lines += ["let after = time ge 2n", "let before = 1 - after", ".endc"]
+    lines += [f".include {folder / 'probes.inc'}", ".control", "print " + " ".join(FIGURES), ".endc", ".end"]
+    path = folder / "deck.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def bench(tmp_path):
+    def run(values, include, *extra):
+        (tmp_path / "probes.inc").write_text(include)
+        deck = deck_file(tmp_path, values, *extra)
+        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+        (tmp_path / "run.log").write_text(result.stdout)
+        figures = dict(re.findall(r"^(\w+_v)\s*=\s*(\S+)", result.stdout, re.M))
+        return deck, tmp_path / "run.log", {name: float(value) for name, value in figures.items()}
+    return run
+
+
+@pytest.fixture
+def generated(tmp_path):
+    devices, _ = probes.netlist(write_plain_deck(tmp_path), KIT)
+    return probes.write(devices, ["nmos", "pmos"], assign)
+
+
+def write_plain_deck(folder, *extra):
+    path = Path(folder) / "plain.sp"
+    lines = ["probe netlist", ".param " + " ".join(f"{name}={value}" for name, value in BASE.items())]
+    lines += [f".include {CASES / 'circuit.sp'}"] + [f".include {CASES / name}" for name in extra]
+    path.write_text("\n".join(lines + [".end"]) + "\n")
+    return path
+
+
+# known answers
+
+@pytest.mark.parametrize("case", list(SETS))
+def test_figures(bench, generated, case):
+    values, expected = SETS[case]
+    _, _, figures = bench(values, generated)
+    assert set(figures) == set(FIGURES)
+    for name in FIGURES:
+        assert figures[name] == pytest.approx(expected[name[:-2]], abs=1e-3), name
+
+
+def test_nmos_and_pmos_junctions_differ(bench, generated):
+    _, _, figures = bench({}, generated)
+    assert figures["junction_nmos_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["junction_pmos_v"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_clean_deck_passes_the_check(bench, generated):
+    deck, log, _ = bench({}, generated)
+    devices, problems = probes.check(deck, log, KIT)
+    assert problems == []
+    assert len(devices) == 5
+
+
+def test_thick_oxide_has_junctions_and_no_pairs(generated):
+    assert "(v(thick)-v(b1))*after" in generated
+    assert "abs(v(g1)-v(thick))" not in generated
+
+
+# missing or garbled input
+
+def test_unknown_node_fails(bench, generated):
+    deck, log, _ = bench({}, generated.replace("abs(v(d1)-v(g1))", "abs(v(nothere)-v(g1))"))
+    _, problems = probes.check(deck, log, KIT)
+    assert any("nothere is no terminal" in problem for problem in problems)
+    assert any("pair d1 g1 not probed" in problem for problem in problems)
+
+
+def test_node_missing_from_the_simulation_fails(bench, generated, tmp_path):
+    deck, log, _ = bench({}, generated)
+    log.write_text(re.sub(r"^xn\.inner .*\n", "", log.read_text(), flags=re.M))
+    _, problems = probes.check(deck, log, KIT)
+    assert problems == ["probed node xn.inner is not in the simulated circuit"]
+
+
+def test_log_without_nodes_fails(bench, generated):
+    deck, log, _ = bench({}, generated)
+    log.write_text("Note: no simulation\n")
+    with pytest.raises(probes.NetlistError, match="no initial transient solution"):
+        probes.check(deck, log, KIT)
+
+
+def test_uncovered_device_fails(bench, generated):
+    deck, log, _ = bench({}, generated, "extra.sp")
+    _, problems = probes.check(deck, log, KIT)
+    assert any(problem.startswith("xextra (sky130_fd_pr__nfet_01v8): pair") for problem in problems)
+    assert "xextra (sky130_fd_pr__nfet_01v8): junction b2 to d1 not probed" in problems
+
+
+def test_dropped_block_fails(bench, generated):
+    dropped = generated.replace("let junction_forward_v = vecmax(junction_nmos_v)", "let junction_forward_v = vecmax(junction_pmos_v)")
+    assert dropped != generated
+    deck, log, _ = bench({}, dropped)
+    _, problems = probes.check(deck, log, KIT)
+    assert "xn.xfirst (sky130_fd_pr__nfet_01v8): junction b1 to s1 not probed" in problems
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.sp", "has no nodes or no subcircuit"),
+    ("bipolar.sp", "cannot read element q1"),
+    ("unknown.sp", "unknown subcircuit or device mystery_cell"),
+])
+def test_unreadable_netlist_fails(tmp_path, case, message):
+    with pytest.raises(probes.NetlistError, match=message):
+        probes.netlist(write_plain_deck(tmp_path, case), KIT)
+
+
+def test_unreadable_probe_fails(bench, generated):
+    deck, log, _ = bench({}, generated.replace("abs(v(d1)-v(g1))*after", "abs(v(d1)-v(g1))*after*2"))
+    with pytest.raises(probes.NetlistError, match="cannot read"):
+        probes.check(deck, log, KIT)
+
+
+def test_unsaved_node_fails(bench, generated):
+    deck, log, _ = bench({}, generated.replace(".save v(anode) ", ".save "))
+    _, problems = probes.check(deck, log, KIT)
+    assert problems == ["probed node anode is not saved"]
+
+
+def test_before_enable_left_out(bench, generated):
+    _, _, figures = bench(dict(early=3.5), generated)
+    assert figures["pair_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_device_outside_every_block_fails():
+    device = probes.Device("xkavra.xspare.m1", "nmos", ["a", "b", "c", "d"], "sky130_fd_pr__nfet_01v8")
+    with pytest.raises(probes.NetlistError, match="belongs to no block"):
+        probes.write([device])
+
+
+def test_command_fails_on_a_problem(bench, generated, capsys):
+    deck, log, _ = bench({}, generated, "extra.sp")
+    assert probes.main(["check", "--deck", str(deck), "--log", str(log), "--kit", str(KIT)]) == 1
+    assert "xextra" in capsys.readouterr().err
+
+
+# the whole circuit
+
+def test_circuit_devices():
+    devices = probes.circuit_devices()
+    thin = [item for item in devices if item.thin_oxide]
+    thick = [item for item in devices if item.kind in ("nmos", "pmos") and not item.thin_oxide]
+    diodes = [item for item in devices if item.kind == "diode"]
+    assert (len(thin), len(thick), len(diodes)) == (179, 6, 4)
+    assert all(item.name.startswith("xkavra.xcore.xpark.") for item in thick)
+    stage = {item.name: item for item in devices}["xkavra.xcore.xstage2.xmpa"]
+    assert stage.nodes == ["xkavra.xcore.xstage2.a", "xkavra.xcore.xstage2.b", "vout", "vout"]
+
+
+def test_committed_include_is_generated():
+    committed = (ROOT / "benches" / "stress_probes.inc").read_text()
+    assert committed == probes.write(probes.circuit_devices())
