@@ -19,57 +19,38 @@ xkavra vdd vss clk en vref vout trip kavra
 * load-switch gates only, no load current
 cgates vout 0 2p
 
-.save v(vdd) v(en) v(vout) v(xkavra.xcore.v1)
-+ v(xkavra.xcore.xstage1.a) v(xkavra.xcore.xstage1.b)
-+ v(xkavra.xcore.xstage2.a) v(xkavra.xcore.xstage2.b)
+.save v(vdd) v(en) v(trip) v(vout)
 
 .control
 set num_threads=1
 tran 1n 92u
 let half = v(vdd)[0]/2
 meas tran en_rise when v(en)=$&half rise=1
+meas tran trip_first when v(trip)=$&half rise=1
+let startup_us = (trip_first - en_rise)*1e6
 let stop = 92e-6
 
-let in1 = v(vdd)
-let out1 = v(xkavra.xcore.v1)
-let a1 = v(xkavra.xcore.xstage1.a)
-let b1 = v(xkavra.xcore.xstage1.b)
-let in2 = v(xkavra.xcore.v1)
-let out2 = v(vout)
-let a2 = v(xkavra.xcore.xstage2.a)
-let b2 = v(xkavra.xcore.xstage2.b)
+* regulation over the 5 us before disable, which the start-up limit leaves in regulation
+let window_start = 16e-6
+let window_end = 21e-6
+meas tran vout_avg_v avg v(vout) from=$&window_start to=$&window_end
 
 * output peak
 meas tran vout_peak_v max v(vout) from=$&en_rise to=$&stop
 
-* terminal pairs of the stage devices (in, out, a, b of each stage)
-let pair1 = vecmax(abs(a1-b1)) 
-let pair1 = max(pair1, vecmax(abs(a1-in1)))
-let pair1 = max(pair1, vecmax(abs(b1-in1)))
-let pair1 = max(pair1, vecmax(abs(a1-out1)))
-let pair1 = max(pair1, vecmax(abs(b1-out1)))
-let pair1 = max(pair1, vecmax(abs(out1-in1)))
-let pair2 = vecmax(abs(a2-b2))
-let pair2 = max(pair2, vecmax(abs(a2-in2)))
-let pair2 = max(pair2, vecmax(abs(b2-in2)))
-let pair2 = max(pair2, vecmax(abs(a2-out2)))
-let pair2 = max(pair2, vecmax(abs(b2-out2)))
-let pair2 = max(pair2, vecmax(abs(out2-in2)))
-let pair_max_v = max(pair1, pair2)
+* time points from enable on, for the probes
+let after = time ge en_rise
+let before = 1 - after
+.endc
 
-* well junctions: p-well (in) to deep n-well (out); deep n-well and n-wells to substrate stay reverse
-let well1 = vecmax(in1-out1)
-let well2 = vecmax(in2-out2)
-let well_forward_v = max(well1, well2)
+* every terminal pair of every 1.8 v mosfet and every junction, per block and whole
+* the probes read saved node voltages after the run, because behavioural sources in the
+* circuit raised its newton iterations by three quarters and its cpu time about twofold
+.include $ROOT/benches/stress_probes.inc
 
-* drain junctions: nmos drains to their p-well, pmos drains to their n-well, park switches to vout
-let diff1 = max(vecmax(in1-a1), vecmax(in1-b1))
-let diff1 = max(diff1, max(vecmax(a1-out1), vecmax(b1-out1)))
-let diff2 = max(vecmax(in2-a2), vecmax(in2-b2))
-let diff2 = max(diff2, max(vecmax(a2-out2), vecmax(b2-out2)))
-let diff3 = max(vecmax(in1-out2), vecmax(out1-out2))
-let diffusion_forward_v = max(max(diff1, diff2), diff3)
-let junction_forward_v = max(well_forward_v, diffusion_forward_v)
-print pair_max_v well_forward_v diffusion_forward_v junction_forward_v
+.control
+print startup_us pair_max_v junction_forward_v
+print pair_clockgen_v pair_drivers_v pair_stage1_v pair_stage2_v pair_park_v pair_divider_v pair_comparator_v
+print junction_clockgen_v junction_drivers_v junction_stage1_v junction_stage2_v junction_park_v junction_divider_v junction_comparator_v
 .endc
 .end
