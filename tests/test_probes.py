@@ -20,16 +20,16 @@ BASE = dict(early=1.5, d1=1.5, g1=0.2, s1=0.4, b1=0.7, d2=0, g2=0, s2=0, b2=0, g
 SETS = {
     "first nmos and the pmos": (
         {},
-        dict(pair_nmos=1.3, pair_pmos=1.3, pair_max=1.3, junction_nmos=0.3, junction_pmos=0.8, junction_forward=0.8)),
+        dict(pair_nmos_v=1.3, pair_pmos_v=1.3, pair_max_v=1.3, junction_nmos_v=0.3, junction_pmos_v=0.8, junction_forward_v=0.8)),
     "second nmos worst": (
         dict(d2=2.0, b2=0.5),
-        dict(pair_nmos=2.0, pair_pmos=1.3, pair_max=2.0, junction_nmos=0.5, junction_pmos=0.8, junction_forward=0.8)),
+        dict(pair_nmos_v=2.0, pair_pmos_v=1.3, pair_max_v=2.0, junction_nmos_v=0.5, junction_pmos_v=0.8, junction_forward_v=0.8)),
     "pmos gate and diode worst": (
         dict(d2=0.2, b2=1.2, gp=-0.9, anode=1.6),
-        dict(pair_nmos=1.3, pair_pmos=2.4, pair_max=2.4, junction_nmos=1.2, junction_pmos=0.9, junction_forward=1.2)),
+        dict(pair_nmos_v=1.3, pair_pmos_v=2.4, pair_max_v=2.4, junction_nmos_v=1.2, junction_pmos_v=0.9, junction_forward_v=1.2)),
     "thick-oxide drain forward": (
         dict(thick=2.0),
-        dict(pair_nmos=1.3, pair_pmos=1.3, pair_max=1.3, junction_nmos=0.3, junction_pmos=1.3, junction_forward=1.3)),
+        dict(pair_nmos_v=1.3, pair_pmos_v=1.3, pair_max_v=1.3, junction_nmos_v=0.3, junction_pmos_v=1.3, junction_forward_v=1.3)),
 }
 
 
@@ -82,7 +82,7 @@ def test_figures(bench, generated, case):
     _, _, figures = bench(values, generated)
     assert set(figures) == set(FIGURES)
     for name in FIGURES:
-        assert figures[name] == pytest.approx(expected[name[:-2]], abs=1e-3), name
+        assert figures[name] == pytest.approx(expected[name], abs=1e-3), name
 
 
 def test_nmos_and_pmos_junctions_differ(bench, generated):
