@@ -54,7 +54,7 @@ Findings
      - With the foot at vdd while disabled, the tap sits at 2.2 V at fast, above 2.1 V against OTA nodes near vss.
      - minor
      - Foot open and a PMOS holding the tap at vdd while en is low.
-     - Comparator bench at fast: tap peak 1.995 V, worst pair in the divider and comparator 2.07 V. stress pair_max_v covers the stage nets only.
+     - Comparator bench at fast: tap peak 1.995 V, worst pair in the divider and comparator 2.07 V. stress at fast, which now covers every device: divider 2.03 V (-40 C) and 2.01 V (105 C), within 2.1 V. The comparator's worst pair (3.09 V and 4.25 V) is on run_series, the series node of its run NOR, which is not met (D1).
    * - R9
      - With the kit's Pelgrom figures a wide input pair at minimum length may still meet 5 mV, so the planted fault would not be caught.
      - minor
@@ -69,7 +69,7 @@ Findings
      - The junction row left out the drain junctions that the plate overlap forward-biases: at fast a rising pump node follows its plate until the other plate falls, and its p+ drain forward-biases the n-well by about 0.6 V.
      - serious
      - junction_forward_v now includes every source and drain junction of the stage and park switches to its own well. Switches of 32/0.35 um (NMOS) and 64/0.15 um (PMOS). The plates must cross near mid-swing (0.1 to 0.5 ns of overlap at the driver inputs).
-     - stress at fast: junction_forward_v 0.914 V (-40 C) and 0.653 V (105 C), all of it from the drain junctions. Listed in signoff/pending. Still open: the clock generator overlaps by 0.7 to 1.3 ns, and at -40 C the delivering node rests near in + \|Vtp\| after each transfer, 0.5 to 0.6 V above the stage output (pump-core bench), which timing and width cannot remove with pfet_01v8.
+     - stress at fast: junction_forward_v 0.914 V (-40 C) and 0.653 V (105 C), from the drain junctions of the stage PMOS switches. The figure now counts every source and drain junction of every MOSFET of the whole circuit (D1), which leaves it unchanged. Listed in signoff/pending. Still open: the clock generator overlaps by 0.7 to 1.3 ns, and at -40 C the delivering node rests near in + \|Vtp\| after each transfer, 0.5 to 0.6 V above the stage output (pump-core bench), which timing and width cannot remove with pfet_01v8.
    * - C2
      - With the 4 uA load connected while disabled, vout falls below v1 and settles about 1.4 V below vdd on the well junctions, and the next start-up is late.
      - serious
@@ -85,6 +85,17 @@ Findings
      - serious
      - Ready delay of at least 7.2 tap time constants at every corner, cleared at once when en falls.
      - reenable bench: no wrong decision at tt, slow and fast, with the rail at 2.60, 2.80 and 2.95 V (no trip) and 3.05 V (trip).
+
+   * - D1
+     - stress read only the stage nets, while floating series nodes of the clock generator reach 2.2 to 2.9 V across a 1.8 V device at fast.
+     - serious
+     - pair_max_v and junction_forward_v cover every pair and junction of every MOSFET and well diode of the whole circuit, with the worst of each block printed beside them. The probes are generated from cells/, and a check after every stress run fails the bench if the simulated netlist has a device that they leave out.
+     - stress at fast: pair_max_v 3.66 V (-40 C) and 8.99 V (105 C), on the clock generator's series nodes ng1 and ng2. The comparator's run NOR series node reaches 4.25 V, the drivers 2.11 V and the park's enable inverter 2.16 V. Not met and pending.
+   * - D2
+     - stress printed only maxima, so a pump that never started at fast and -40 C would pass the overstress rows.
+     - serious
+     - stress prints its start-up (enable to the first trip) and the average output over the 5 us before disable, held by the rows stress_startup and stress_vout_avg at fast and both temperatures.
+     - stress at fast: start-up 2.24 us (-40 C) and 2.12 us (105 C), average output 3.022 V and 3.023 V. Met.
 
 Points checked and found sound
 ------------------------------

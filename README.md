@@ -18,7 +18,7 @@ Each stage's NMOS pair sits in its own isolated p-well tied to the stage input, 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from one `signoff run signoff/kavra.toml` made by `make test` on a clean clone with an empty HOME. No layout exists yet, so no figure comes from an extracted layout, and the rows that the specification judges on extracted transistors are not yet signed off. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C for the overstress rows).
+Every figure below comes from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from one `signoff run signoff/kavra.toml` made by `make test` on a clean clone with an empty HOME, except the rows of the stress bench, which come from `signoff sim signoff/kavra.toml stress --corner fast` after the probes were widened to the whole circuit. No layout exists yet, so no figure comes from an extracted layout, and the rows that the specification judges on extracted transistors are not yet signed off. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C for the overstress rows).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -29,8 +29,10 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 | Start-up, stretch | at most 8 us | 3.17 us | 5.22 us | 2.31 us | regulate | met |
 | Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.7 uA | | | regulate | met |
 | Output peak, no load, from enable | at most 3.4 V | | | 3.068 V (-40 C), 3.091 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.026 V (-40 C), 0.941 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.659 V (-40 C), 8.985 V (105 C) | stress | **not met**, pending |
 | Junction forward bias | at most 0.3 V | | | 0.914 V (-40 C), 0.653 V (105 C) | stress | **not met**, pending |
+| Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.24 us (-40 C), 2.12 us (105 C) | stress | met |
+| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.022 V (-40 C), 3.023 V (105 C) | stress | met |
 | Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
 | Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
 | Test-mode count against the start-up | within 2 cycles | 0.28 | 0.23 | 0.07 | testmode | met |
@@ -38,7 +40,21 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
 
-The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
+The stress figures come from `signoff sim signoff/kavra.toml stress --corner fast`, which runs both temperatures, on the schematic. The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit (nfet_01v8, pfet_01v8 and pfet_01v8_lvt), and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, the park's thick-oxide devices included. Both are taken from enable on. The testbench also prints the worst of each block, in volts:
+
+| Block | Pair, -40 C | Pair, 105 C | Junction, -40 C | Junction, 105 C |
+|---|---|---|---|---|
+| clockgen | 3.659 | 8.985 | 0.910 | 0.648 |
+| drivers | 2.070 | 2.112 | 0.090 | 0.131 |
+| stage1 | 1.026 | 0.941 | 0.914 | 0.609 |
+| stage2 | 1.010 | 0.911 | 0.913 | 0.653 |
+| park | 1.999 | 2.162 | 0.135 | 0.162 |
+| divider | 2.027 | 2.013 | 0.043 | 0.060 |
+| comparator | 3.090 | 4.248 | 0.116 | 0.150 |
+
+The pair row fails on the clock generator's floating series nodes. At -40 C the worst is ng1 of the toggle gate (3.66 V from ng1 to runn across xng3), and the reset gate's nv2 reaches 3.60 V. At 105 C ng2 of the toggle gate runs away by several volts within one time step and stays there for microseconds (8.99 V from run to ng2 across xng5). The size of that excursion changes with small changes of the netlist (9.77 V by the same command while the probes were behavioural sources in the circuit, a version that was not kept), so the clock generator's figure is not a stable number until those nodes are driven. The comparator fails on the series node of its run NOR (run_series against above, 3.09 V and 4.25 V), the drivers reach 2.11 V (vdd to mid) and the park's enable inverter 2.16 V (ready to enb) at 105 C. The junction row fails on the PMOS drain junctions of the stages in the first edges after enable and after the re-enable, where the rising pump node follows its plate before the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The clock generator's decision detector node pk4 reaches 0.91 V forward into its n-well at -40 C. The well and deep n-well diodes alone reach 0.14 V (-40 C) and 0.16 V (105 C). The devices and nodes named here were found by running the deck that signoff wrote once more, by hand, with the probed nodes written to a raw file. Both rows stand in signoff/pending.
+
+The probes are generated from cells/ by `make probes` into benches/stress_probes.inc, which saves the 99 nodes that they read and works out the figures after the run. After every stress run, `python3 benches/probes.py check` reads the deck that signoff simulated and fails the bench if any MOSFET or diode of it has a pair or junction that the probes leave out, or if a probe reads a node that is not a device terminal, not in the simulated circuit or not saved. An extracted netlist with new inner nodes therefore fails until the probes are generated for it.
 
 The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
 
@@ -60,12 +76,13 @@ The sequencer kavra_sequencer has clk, rst_n, en, test_en, trip, window_min[9:0]
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this kind (SKY130 under $PDK_ROOT, ngspice, Verilator and signoff installed):
+The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT, ngspice, Verilator and signoff installed):
 
 | Command | What it does |
 |---|---|
 | `make regulate` | installs the packages that the project uses, builds the sequencer, and runs the whole circuit at the typical corner, printing its figures |
-| `make test` | the same set-up, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | the same set-up, then the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make probes` | regenerates the overstress probes of the stress testbench from cells/ |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -76,7 +93,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
 | regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 91 to 95 s (wall, one thread) |
-| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 161 to 166 s |
+| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 240 to 305 s on a shared machine, as before the probes, which add about 1.3 s |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 65 to 72 s |
@@ -91,6 +108,7 @@ The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Ev
 | benches/ | ngspice decks |
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | signoff/ | the configuration, the copied locked limits and the pending list |
+| tests/ | unit tests of the project's own measurements (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, and design failure notes in doc/failures/ |
-| tools/ | set-up and test scripts |
+| tools/ | set-up and test scripts, and the pinned Python packages of the tests |
