@@ -38,8 +38,10 @@ def assign(name):
 
 
 def deck_file(folder, values, *extra):
+    cells = [name for name in extra if name.startswith("pulldown")] or ["pulldown.sp"]
+    extra = [name for name in extra if not name.startswith("pulldown")]
     lines = ["probe testbench", ".param " + " ".join(f"{name}={value}" for name, value in {**BASE, **values}.items())]
-    lines += [f".include {CASES / 'circuit.sp'}"] + [f".include {CASES / name}" for name in extra]
+    lines += [f".include {CASES / name}" for name in ["circuit.sp", *cells, *extra]]
     lines += [".option rshunt=1e12", ".control", "set num_threads=1", "tran 0.1n 4n"]
     lines += ["let after = time ge 2n", "let before = 1 - after", ".endc"]
     lines += [f".include {folder / 'probes.inc'}", ".control", "print " + " ".join(FIGURES), ".endc", ".end"]
@@ -69,7 +71,7 @@ def generated(tmp_path):
 def write_plain_deck(folder, *extra):
     path = Path(folder) / "plain.sp"
     lines = ["probe netlist", ".param " + " ".join(f"{name}={value}" for name, value in BASE.items())]
-    lines += [f".include {CASES / 'circuit.sp'}"] + [f".include {CASES / name}" for name in extra]
+    lines += [f".include {CASES / name}" for name in ["circuit.sp", "pulldown.sp", *extra]]
     path.write_text("\n".join(lines + [".end"]) + "\n")
     return path
 
@@ -166,6 +168,20 @@ def test_unsaved_node_fails(bench, generated):
 def test_before_enable_left_out(bench, generated):
     _, _, figures = bench(dict(early=3.5), generated)
     assert figures["pair_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_extracted_cell_with_the_same_nets_passes(bench, generated):
+    deck, log, figures = bench({}, generated, "pulldown_extracted.sp")
+    devices, problems = probes.check(deck, log, KIT)
+    assert problems == []
+    assert len(devices) == 6
+    assert figures["pair_max_v"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_extracted_cell_with_a_new_net_fails(bench, generated):
+    deck, log, _ = bench({}, generated, "pulldown_new_net.sp")
+    _, problems = probes.check(deck, log, KIT)
+    assert "xn.x0 (sky130_fd_pr__nfet_01v8): junction b2 to xn.a_12_34 not probed" in problems
 
 
 def test_device_outside_every_block_fails():

@@ -14,12 +14,7 @@ vgp gp 0 {gp}
 vthick thick 0 {thick}
 vanode anode 0 {anode}
 
-* nmos block, two devices in a subcircuit
-.subckt pulldown drain1 gate1 source1 body1 drain2 gate2 source2 body2
-xfirst drain1 gate1 source1 body1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xsecond drain2 gate2 inner body2 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-rinner inner source2 1
-.ends pulldown
+* nmos block, two devices in the subcircuit pulldown, which the testbench includes
 xn d1 g1 s1 b1 d2 g2 s2 b2 pulldown
 
 * pmos block: a pmos, a thick-oxide pmos and a well diode
