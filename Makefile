@@ -5,7 +5,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tools rtl layout regulate sim test pending clean
+.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch pending clean
 
 all: regulate
 
@@ -34,6 +34,11 @@ sim: tools rtl layout
 	@grep -q '^name = "$(CORNER)"' $$(sed -n 's/^include = "\(.*\)"/\1/p' $(CONFIG)) || { echo "error: corner $(CORNER) is not in $(CONFIG)"; exit 1; }
 	@grep -q '^name = "$(BENCH)"' $(CONFIG) || { echo "error: bench $(BENCH) is not in $(CONFIG)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# overstress probes of the stress testbench, from cells/
+probes:
+	python3 benches/probes.py write > benches/stress_probes.inc.new
+	mv benches/stress_probes.inc.new benches/stress_probes.inc
 
 test: setup rtl layout
 	@bash tools/test.sh $(CONFIGS)

@@ -29,8 +29,10 @@ Every figure in the first table comes from the schematic (transistor netlists of
 | Start-up, stretch | at most 8 us | 3.17 us | 5.22 us | 2.31 us | regulate | met |
 | Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.7 uA | | | regulate | met |
 | Output peak, no load, from enable | at most 3.4 V | | | 3.068 V (-40 C), 3.091 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.026 V (-40 C), 0.941 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.659 V (-40 C), 8.985 V (105 C) | stress | **not met**, pending |
 | Junction forward bias | at most 0.3 V | | | 0.914 V (-40 C), 0.653 V (105 C) | stress | **not met**, pending |
+| Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.24 us (-40 C), 2.12 us (105 C) | stress | met |
+| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.022 V (-40 C), 3.023 V (105 C) | stress | met |
 | Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
 | Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
 | Test-mode count against the start-up | within 2 cycles | 0.28 | 0.23 | 0.07 | testmode | met |
@@ -57,6 +59,8 @@ In these runs the output at the first trip lies 59 mV (tt), 38 mV (slow) and 89 
 
 The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
 
+The probes are generated from cells/ by `make probes` into benches/stress_probes.inc, which saves the 99 nodes that they read and works out the figures after the run. After every stress run, `python3 benches/probes.py check` reads the deck that signoff simulated and fails the bench if any MOSFET or diode of it has a pair or junction that the probes leave out, or if a probe reads a node that is not a device terminal, not in the simulated circuit or not saved. An extracted netlist with new inner nodes therefore fails until the probes are generated for it.
+
 The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
@@ -77,13 +81,14 @@ The sequencer kavra_sequencer has clk, rst_n, en, test_en, trip, window_min[9:0]
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this kind (SKY130 under $PDK_ROOT, ngspice, Verilator and signoff installed):
+The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT, ngspice, Verilator and signoff installed):
 
 | Command | What it does |
 |---|---|
 | `make regulate` | installs the packages that the project uses, builds the sequencer, and runs the whole circuit at the typical corner, printing its figures |
-| `make test` | the same set-up, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | the same set-up, then the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the stage and the plate driver into build/gds/ (both `make regulate` and `make test` do it first) |
+| `make probes` | regenerates the overstress probes of the stress testbench from cells/ |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -94,7 +99,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
 | regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 91 to 95 s (wall, one thread) |
-| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 161 to 166 s |
+| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 240 to 305 s on a shared machine, as before the probes, which add about 1.3 s |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 65 to 72 s |
@@ -111,6 +116,7 @@ The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Ev
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | layout/ | pump.py, the klayout.db script that draws kavra_stage and kavra_driver |
 | signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits and the pending list |
+| tests/ | unit tests of the project's own measurements (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, the pump core layout, and design failure notes in doc/failures/ |
-| tools/ | set-up and test scripts |
+| tools/ | set-up, test and record scripts, and the pinned Python packages of the tests |
