@@ -67,10 +67,22 @@ let last = length(time) - 1
 let before = last - 1
 let counted = time[1,$&last] gt 150e-9
 
-* fired edges, run high where clk crosses half the supply
-let clock_high = v(clk) gt half
-let clock_change = abs(clock_high[1,$&last] - clock_high[0,$&before])
-let fired_edges = floor(mean(clock_change*(v(run)[1,$&last] gt half)*counted)*last + 0.5)
+* fired edges
+* run must be settled 0.8 ns either side of a clk edge for the edge to count as fired or held.
+* an edge with run moving inside that window may go either way, but only as a whole edge
+let crossing = 4
+let fired_edges = 0
+let open_edges = 0
+while crossing le 56
+  meas tran sample_time when v(clk)=$&half cross=$&crossing
+  let sample_before = sample_time - 0.8e-9
+  let sample_after = sample_time + 0.8e-9
+  meas tran run_before find v(run) at=$&sample_before
+  meas tran run_after find v(run) at=$&sample_after
+  let fired_edges = fired_edges + (run_before gt half)*(run_after gt half)
+  let open_edges = open_edges + ((run_before gt half) ne (run_after gt half))
+  let crossing = crossing + 1
+end
 
 * one edge of each phase and plate for every fired clk edge
 let edge_errors = 0
@@ -79,7 +91,7 @@ foreach node pa pb plate_a1 plate_b1 plate_a2 plate_b2
   let change = abs(high[1,$&last] - high[0,$&before])
   let edges = floor(mean(change*counted)*last + 0.5)
   echo "node $node edges $&edges"
-  let edge_errors = edge_errors + abs(edges - fired_edges)
+  let edge_errors = edge_errors + max(fired_edges - edges, 0) + max(edges - fired_edges - open_edges, 0)
 end
 
 * never both low
@@ -97,7 +109,7 @@ let junction_forward_v = -1e3
 .control
 let clock_pair_max_v = pair_max_v
 let clock_junction_forward_v = junction_forward_v
-print fired_edges edge_errors both_low_points clock_pair_max_v clock_junction_forward_v
+print fired_edges open_edges edge_errors both_low_points clock_pair_max_v clock_junction_forward_v
 .endc
 
 .end

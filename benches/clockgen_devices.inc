@@ -90,12 +90,12 @@ let forward = vecmax(max(v(vss) - v(xclock.open1), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnr2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.open1), v(xclock.early)), max(v(xclock.nor1), v(vdd))) - min(min(v(xclock.open1), v(xclock.early)), min(v(xclock.nor1), v(vdd))))
+let pair = vecmax(max(max(v(xclock.open1), v(xclock.late)), max(v(xclock.nor1), v(vdd))) - min(min(v(xclock.open1), v(xclock.late)), min(v(xclock.nor1), v(vdd))))
 let forward = vecmax(max(v(xclock.open1) - v(vdd), v(xclock.nor1) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpr1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nor1), v(xclock.late)), max(v(vdd), v(vdd))) - min(min(v(xclock.nor1), v(xclock.late)), min(v(vdd), v(vdd))))
+let pair = vecmax(max(max(v(xclock.nor1), v(xclock.early)), max(v(vdd), v(vdd))) - min(min(v(xclock.nor1), v(xclock.early)), min(v(vdd), v(vdd))))
 let forward = vecmax(max(v(xclock.nor1) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
@@ -110,12 +110,12 @@ let forward = vecmax(max(v(xclock.open1n) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpr3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.open2n), v(xclock.early)), max(v(xclock.nand1), v(vss))) - min(min(v(xclock.open2n), v(xclock.early)), min(v(xclock.nand1), v(vss))))
+let pair = vecmax(max(max(v(xclock.open2n), v(xclock.late)), max(v(xclock.nand1), v(vss))) - min(min(v(xclock.open2n), v(xclock.late)), min(v(xclock.nand1), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.open2n), v(vss) - v(xclock.nand1)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnf1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nand1), v(xclock.late)), max(v(vss), v(vss))) - min(min(v(xclock.nand1), v(xclock.late)), min(v(vss), v(vss))))
+let pair = vecmax(max(max(v(xclock.nand1), v(xclock.early)), max(v(vss), v(vss))) - min(min(v(xclock.nand1), v(xclock.early)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.nand1), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
@@ -150,46 +150,26 @@ let forward = vecmax(max(v(xclock.runn) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpg1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.toggle), v(xclock.q)), max(v(xclock.ng1), v(vss))) - min(min(v(xclock.toggle), v(xclock.q)), min(v(xclock.ng1), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.toggle), v(vss) - v(xclock.ng1)))
+let pair = vecmax(max(max(v(xclock.toggle), v(run)), max(v(xclock.q), v(vss))) - min(min(v(xclock.toggle), v(run)), min(v(xclock.q), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.toggle), v(vss) - v(xclock.q)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xng2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.ng1), v(xclock.runn)), max(v(vss), v(vss))) - min(min(v(xclock.ng1), v(xclock.runn)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.ng1), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xng3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.toggle), v(xclock.qn)), max(v(xclock.ng2), v(vss))) - min(min(v(xclock.toggle), v(xclock.qn)), min(v(xclock.ng2), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.toggle), v(vss) - v(xclock.ng2)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xng4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.ng2), v(run)), max(v(vss), v(vss))) - min(min(v(xclock.ng2), v(run)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.ng2), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xng5 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pg1), v(xclock.q)), max(v(vdd), v(vdd))) - min(min(v(xclock.pg1), v(xclock.q)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pg1) - v(vdd), v(vdd) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.toggle), v(xclock.runn)), max(v(xclock.q), v(vdd))) - min(min(v(xclock.toggle), v(xclock.runn)), min(v(xclock.q), v(vdd))))
+let forward = vecmax(max(v(xclock.toggle) - v(vdd), v(xclock.q) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpg2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pg1), v(xclock.runn)), max(v(vdd), v(vdd))) - min(min(v(xclock.pg1), v(xclock.runn)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pg1) - v(vdd), v(vdd) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.toggle), v(xclock.runn)), max(v(xclock.qn), v(vss))) - min(min(v(xclock.toggle), v(xclock.runn)), min(v(xclock.qn), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.toggle), v(vss) - v(xclock.qn)))
+let pair_max_v = max(pair_max_v, pair)
+let junction_forward_v = max(junction_forward_v, forward)
+echo "device xclock.xng3 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.toggle), v(run)), max(v(xclock.qn), v(vdd))) - min(min(v(xclock.toggle), v(run)), min(v(xclock.qn), v(vdd))))
+let forward = vecmax(max(v(xclock.toggle) - v(vdd), v(xclock.qn) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpg3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.toggle), v(xclock.qn)), max(v(xclock.pg1), v(vdd))) - min(min(v(xclock.toggle), v(xclock.qn)), min(v(xclock.pg1), v(vdd))))
-let forward = vecmax(max(v(xclock.toggle) - v(vdd), v(xclock.pg1) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpg4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.toggle), v(run)), max(v(xclock.pg1), v(vdd))) - min(min(v(xclock.toggle), v(run)), min(v(xclock.pg1), v(vdd))))
-let forward = vecmax(max(v(xclock.toggle) - v(vdd), v(xclock.pg1) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpg5 pair $&pair forward $&forward"
 let pair = vecmax(max(max(v(xclock.toggle), v(xclock.open1)), max(v(xclock.risex), v(vss))) - min(min(v(xclock.toggle), v(xclock.open1)), min(v(xclock.risex), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.toggle), v(vss) - v(xclock.risex)))
 let pair_max_v = max(pair_max_v, pair)
@@ -275,187 +255,117 @@ let forward = vecmax(max(v(vss) - v(xclock.risexlow), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnk1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.risexlow), v(xclock.risex)), max(v(xclock.pk1), v(vdd))) - min(min(v(xclock.risexlow), v(xclock.risex)), min(v(xclock.pk1), v(vdd))))
-let forward = vecmax(max(v(xclock.risexlow) - v(vdd), v(xclock.pk1) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.risexlow), v(xclock.risex)), max(v(vdd), v(vdd))) - min(min(v(xclock.risexlow), v(xclock.risex)), min(v(vdd), v(vdd))))
+let forward = vecmax(max(v(xclock.risexlow) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk1a pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pk1), v(xclock.risex)), max(v(vdd), v(vdd))) - min(min(v(xclock.pk1), v(xclock.risex)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pk1) - v(vdd), v(vdd) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk1b pair $&pair forward $&forward"
+echo "device xclock.xpk1 pair $&pair forward $&forward"
 let pair = vecmax(max(max(v(xclock.riseylow), v(xclock.risey)), max(v(vss), v(vss))) - min(min(v(xclock.riseylow), v(xclock.risey)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.riseylow), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnk2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.riseylow), v(xclock.risey)), max(v(xclock.pk2), v(vdd))) - min(min(v(xclock.riseylow), v(xclock.risey)), min(v(xclock.pk2), v(vdd))))
-let forward = vecmax(max(v(xclock.riseylow) - v(vdd), v(xclock.pk2) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.riseylow), v(xclock.risey)), max(v(vdd), v(vdd))) - min(min(v(xclock.riseylow), v(xclock.risey)), min(v(vdd), v(vdd))))
+let forward = vecmax(max(v(xclock.riseylow) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk2a pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pk2), v(xclock.risey)), max(v(vdd), v(vdd))) - min(min(v(xclock.pk2), v(xclock.risey)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pk2) - v(vdd), v(vdd) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk2b pair $&pair forward $&forward"
+echo "device xclock.xpk2 pair $&pair forward $&forward"
 let pair = vecmax(max(max(v(xclock.fallxlow), v(xclock.fallx)), max(v(vss), v(vss))) - min(min(v(xclock.fallxlow), v(xclock.fallx)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.fallxlow), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnk3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.fallxlow), v(xclock.fallx)), max(v(xclock.pk3), v(vdd))) - min(min(v(xclock.fallxlow), v(xclock.fallx)), min(v(xclock.pk3), v(vdd))))
-let forward = vecmax(max(v(xclock.fallxlow) - v(vdd), v(xclock.pk3) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.fallxlow), v(xclock.fallx)), max(v(vdd), v(vdd))) - min(min(v(xclock.fallxlow), v(xclock.fallx)), min(v(vdd), v(vdd))))
+let forward = vecmax(max(v(xclock.fallxlow) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk3a pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pk3), v(xclock.fallx)), max(v(vdd), v(vdd))) - min(min(v(xclock.pk3), v(xclock.fallx)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pk3) - v(vdd), v(vdd) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk3b pair $&pair forward $&forward"
+echo "device xclock.xpk3 pair $&pair forward $&forward"
 let pair = vecmax(max(max(v(xclock.fallylow), v(xclock.fally)), max(v(vss), v(vss))) - min(min(v(xclock.fallylow), v(xclock.fally)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.fallylow), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnk4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.fallylow), v(xclock.fally)), max(v(xclock.pk4), v(vdd))) - min(min(v(xclock.fallylow), v(xclock.fally)), min(v(xclock.pk4), v(vdd))))
-let forward = vecmax(max(v(xclock.fallylow) - v(vdd), v(xclock.pk4) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.fallylow), v(xclock.fally)), max(v(vdd), v(vdd))) - min(min(v(xclock.fallylow), v(xclock.fally)), min(v(vdd), v(vdd))))
+let forward = vecmax(max(v(xclock.fallylow) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk4a pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pk4), v(xclock.fally)), max(v(vdd), v(vdd))) - min(min(v(xclock.pk4), v(xclock.fally)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pk4) - v(vdd), v(vdd) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpk4b pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.setn), v(xclock.risexlow)), max(v(xclock.nu1), v(vss))) - min(min(v(xclock.setn), v(xclock.risexlow)), min(v(xclock.nu1), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.setn), v(vss) - v(xclock.nu1)))
+echo "device xclock.xpk4 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.set), v(xclock.select)), max(v(xclock.risexlow), v(vss))) - min(min(v(xclock.set), v(xclock.select)), min(v(xclock.risexlow), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.set), v(vss) - v(xclock.risexlow)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnu1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nu1), v(xclock.select)), max(v(vss), v(vss))) - min(min(v(xclock.nu1), v(xclock.select)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.nu1), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnu2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.setn), v(xclock.fallxlow)), max(v(xclock.nu2), v(vss))) - min(min(v(xclock.setn), v(xclock.fallxlow)), min(v(xclock.nu2), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.setn), v(vss) - v(xclock.nu2)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnu3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nu2), v(xclock.selectn)), max(v(vss), v(vss))) - min(min(v(xclock.nu2), v(xclock.selectn)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.nu2), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnu4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pu1), v(xclock.risexlow)), max(v(vdd), v(vdd))) - min(min(v(xclock.pu1), v(xclock.risexlow)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pu1) - v(vdd), v(vdd) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.set), v(xclock.selectn)), max(v(xclock.risexlow), v(vdd))) - min(min(v(xclock.set), v(xclock.selectn)), min(v(xclock.risexlow), v(vdd))))
+let forward = vecmax(max(v(xclock.set) - v(vdd), v(xclock.risexlow) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpu1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pu1), v(xclock.select)), max(v(vdd), v(vdd))) - min(min(v(xclock.pu1), v(xclock.select)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pu1) - v(vdd), v(vdd) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.set), v(xclock.selectn)), max(v(xclock.fallxlow), v(vss))) - min(min(v(xclock.set), v(xclock.selectn)), min(v(xclock.fallxlow), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.set), v(vss) - v(xclock.fallxlow)))
+let pair_max_v = max(pair_max_v, pair)
+let junction_forward_v = max(junction_forward_v, forward)
+echo "device xclock.xnu2 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.set), v(xclock.select)), max(v(xclock.fallxlow), v(vdd))) - min(min(v(xclock.set), v(xclock.select)), min(v(xclock.fallxlow), v(vdd))))
+let forward = vecmax(max(v(xclock.set) - v(vdd), v(xclock.fallxlow) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpu2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.setn), v(xclock.fallxlow)), max(v(xclock.pu1), v(vdd))) - min(min(v(xclock.setn), v(xclock.fallxlow)), min(v(xclock.pu1), v(vdd))))
-let forward = vecmax(max(v(xclock.setn) - v(vdd), v(xclock.pu1) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpu3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.setn), v(xclock.selectn)), max(v(xclock.pu1), v(vdd))) - min(min(v(xclock.setn), v(xclock.selectn)), min(v(xclock.pu1), v(vdd))))
-let forward = vecmax(max(v(xclock.setn) - v(vdd), v(xclock.pu1) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpu4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.resetn), v(xclock.riseylow)), max(v(xclock.nv1), v(vss))) - min(min(v(xclock.resetn), v(xclock.riseylow)), min(v(xclock.nv1), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.resetn), v(vss) - v(xclock.nv1)))
+let pair = vecmax(max(max(v(xclock.reset), v(xclock.select)), max(v(xclock.riseylow), v(vss))) - min(min(v(xclock.reset), v(xclock.select)), min(v(xclock.riseylow), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.reset), v(vss) - v(xclock.riseylow)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnv1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nv1), v(xclock.select)), max(v(vss), v(vss))) - min(min(v(xclock.nv1), v(xclock.select)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.nv1), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnv2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.resetn), v(xclock.fallylow)), max(v(xclock.nv2), v(vss))) - min(min(v(xclock.resetn), v(xclock.fallylow)), min(v(xclock.nv2), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.resetn), v(vss) - v(xclock.nv2)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnv3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nv2), v(xclock.selectn)), max(v(vss), v(vss))) - min(min(v(xclock.nv2), v(xclock.selectn)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.nv2), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnv4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pv1), v(xclock.riseylow)), max(v(vdd), v(vdd))) - min(min(v(xclock.pv1), v(xclock.riseylow)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pv1) - v(vdd), v(vdd) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.reset), v(xclock.selectn)), max(v(xclock.riseylow), v(vdd))) - min(min(v(xclock.reset), v(xclock.selectn)), min(v(xclock.riseylow), v(vdd))))
+let forward = vecmax(max(v(xclock.reset) - v(vdd), v(xclock.riseylow) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpv1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.pv1), v(xclock.select)), max(v(vdd), v(vdd))) - min(min(v(xclock.pv1), v(xclock.select)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.pv1) - v(vdd), v(vdd) - v(vdd)))
+let pair = vecmax(max(max(v(xclock.reset), v(xclock.selectn)), max(v(xclock.fallylow), v(vss))) - min(min(v(xclock.reset), v(xclock.selectn)), min(v(xclock.fallylow), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.reset), v(vss) - v(xclock.fallylow)))
+let pair_max_v = max(pair_max_v, pair)
+let junction_forward_v = max(junction_forward_v, forward)
+echo "device xclock.xnv2 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.reset), v(xclock.select)), max(v(xclock.fallylow), v(vdd))) - min(min(v(xclock.reset), v(xclock.select)), min(v(xclock.fallylow), v(vdd))))
+let forward = vecmax(max(v(xclock.reset) - v(vdd), v(xclock.fallylow) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpv2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.resetn), v(xclock.fallylow)), max(v(xclock.pv1), v(vdd))) - min(min(v(xclock.resetn), v(xclock.fallylow)), min(v(xclock.pv1), v(vdd))))
-let forward = vecmax(max(v(xclock.resetn) - v(vdd), v(xclock.pv1) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpv3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.resetn), v(xclock.selectn)), max(v(xclock.pv1), v(vdd))) - min(min(v(xclock.resetn), v(xclock.selectn)), min(v(xclock.pv1), v(vdd))))
-let forward = vecmax(max(v(xclock.resetn) - v(vdd), v(xclock.pv1) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpv4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.q), v(xclock.setn)), max(v(xclock.nq1), v(vss))) - min(min(v(xclock.q), v(xclock.setn)), min(v(xclock.nq1), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.q), v(vss) - v(xclock.nq1)))
+let pair = vecmax(max(max(v(xclock.q), v(xclock.qn)), max(v(vss), v(vss))) - min(min(v(xclock.q), v(xclock.qn)), min(v(vss), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.q), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnq1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nq1), v(xclock.qn)), max(v(vss), v(vss))) - min(min(v(xclock.nq1), v(xclock.qn)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.nq1), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnq2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.q), v(xclock.setn)), max(v(vdd), v(vdd))) - min(min(v(xclock.q), v(xclock.setn)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.q) - v(vdd), v(vdd) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpq1 pair $&pair forward $&forward"
 let pair = vecmax(max(max(v(xclock.q), v(xclock.qn)), max(v(vdd), v(vdd))) - min(min(v(xclock.q), v(xclock.qn)), min(v(vdd), v(vdd))))
 let forward = vecmax(max(v(xclock.q) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpq2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.qn), v(xclock.resetn)), max(v(xclock.nq2), v(vss))) - min(min(v(xclock.qn), v(xclock.resetn)), min(v(xclock.nq2), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.qn), v(vss) - v(xclock.nq2)))
+echo "device xclock.xpq1 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.qn), v(xclock.q)), max(v(vss), v(vss))) - min(min(v(xclock.qn), v(xclock.q)), min(v(vss), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.qn), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnq3 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nq2), v(xclock.q)), max(v(vss), v(vss))) - min(min(v(xclock.nq2), v(xclock.q)), min(v(vss), v(vss))))
-let forward = vecmax(max(v(vss) - v(xclock.nq2), v(vss) - v(vss)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xnq4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.qn), v(xclock.resetn)), max(v(vdd), v(vdd))) - min(min(v(xclock.qn), v(xclock.resetn)), min(v(vdd), v(vdd))))
-let forward = vecmax(max(v(xclock.qn) - v(vdd), v(vdd) - v(vdd)))
-let pair_max_v = max(pair_max_v, pair)
-let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpq3 pair $&pair forward $&forward"
+echo "device xclock.xnq2 pair $&pair forward $&forward"
 let pair = vecmax(max(max(v(xclock.qn), v(xclock.q)), max(v(vdd), v(vdd))) - min(min(v(xclock.qn), v(xclock.q)), min(v(vdd), v(vdd))))
 let forward = vecmax(max(v(xclock.qn) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
-echo "device xclock.xpq4 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(pa), v(xclock.qn)), max(v(xclock.na), v(vss))) - min(min(v(pa), v(xclock.qn)), min(v(xclock.na), v(vss))))
+echo "device xclock.xpq2 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.qn), v(xclock.set)), max(v(vss), v(vss))) - min(min(v(xclock.qn), v(xclock.set)), min(v(vss), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.qn), v(vss) - v(vss)))
+let pair_max_v = max(pair_max_v, pair)
+let junction_forward_v = max(junction_forward_v, forward)
+echo "device xclock.xnq3 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(xclock.q), v(xclock.reset)), max(v(vss), v(vss))) - min(min(v(xclock.q), v(xclock.reset)), min(v(vss), v(vss))))
+let forward = vecmax(max(v(vss) - v(xclock.q), v(vss) - v(vss)))
+let pair_max_v = max(pair_max_v, pair)
+let junction_forward_v = max(junction_forward_v, forward)
+echo "device xclock.xnq4 pair $&pair forward $&forward"
+let pair = vecmax(max(max(v(pa), v(xclock.pbd)), max(v(xclock.na), v(vss))) - min(min(v(pa), v(xclock.pbd)), min(v(xclock.na), v(vss))))
 let forward = vecmax(max(v(vss) - v(pa), v(vss) - v(xclock.na)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xna1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.na), v(xclock.pbd)), max(v(vss), v(vss))) - min(min(v(xclock.na), v(xclock.pbd)), min(v(vss), v(vss))))
+let pair = vecmax(max(max(v(xclock.na), v(xclock.qn)), max(v(vss), v(vss))) - min(min(v(xclock.na), v(xclock.qn)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.na), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
@@ -470,12 +380,12 @@ let forward = vecmax(max(v(pa) - v(vdd), v(vdd) - v(vdd)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xpa2 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(pb), v(xclock.q)), max(v(xclock.nb), v(vss))) - min(min(v(pb), v(xclock.q)), min(v(xclock.nb), v(vss))))
+let pair = vecmax(max(max(v(pb), v(xclock.pad)), max(v(xclock.nb), v(vss))) - min(min(v(pb), v(xclock.pad)), min(v(xclock.nb), v(vss))))
 let forward = vecmax(max(v(vss) - v(pb), v(vss) - v(xclock.nb)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
 echo "device xclock.xnb1 pair $&pair forward $&forward"
-let pair = vecmax(max(max(v(xclock.nb), v(xclock.pad)), max(v(vss), v(vss))) - min(min(v(xclock.nb), v(xclock.pad)), min(v(vss), v(vss))))
+let pair = vecmax(max(max(v(xclock.nb), v(xclock.q)), max(v(vss), v(vss))) - min(min(v(xclock.nb), v(xclock.q)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.nb), v(vss) - v(vss)))
 let pair_max_v = max(pair_max_v, pair)
 let junction_forward_v = max(junction_forward_v, forward)
