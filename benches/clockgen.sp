@@ -9,7 +9,7 @@ rclock clock_source clk 1k
 * run from an inverter, as from the comparator's gate
 * the pattern is drawn on the 10 MHz clock, whose edges cross at 0.5 ns + k x 50 ns. it fires
 * edges 6, 9, 12, 13 and 16 to 19 with run well clear of them, then moves run 1 ns and
-* 0.5 ns before and after single rising and falling edges, firing 22, 25, 34, 37, 38, 41, 50 and 53
+* 0.5 ns before and after single rising and falling edges from 22 on
 vrun run_source 0 pwl(0n {vdd} 280n {vdd} 281n 0 320n 0 321n {vdd} 430n {vdd} 431n 0 470n 0 471n {vdd}
 + 580n {vdd} 581n 0 670n 0 671n {vdd} 780n {vdd} 781n 0 970n 0 971n {vdd}
 + 1099n {vdd} 1100n 0 1115n 0 1116n {vdd} 1249n {vdd} 1250n 0 1265n 0 1266n {vdd}
@@ -59,7 +59,10 @@ rpb2 pump_b2 pump_source 200
 
 .control
 set num_threads=1
-tran 0.05n 2.8u
+
+* 10 ps steps, because at 50 ps the trapezoidal rule rang 0.15 V past the rails on the fastest
+* gates and missed 0.03 V of the real kicks on the delay chain
+tran 0.01n 2.8u
 let half = v(vdd)[0]/2
 
 * counted from 150 ns, after the operating point has settled

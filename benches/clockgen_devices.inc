@@ -1,4 +1,5 @@
-* typed out by tools/terminal_pairs.py from the cells, do not edit
+* typed out from the cells, do not edit
+* tools/terminal_pairs.py cells/kavra_clockgen.sp:xclock:clk,run,pa,pb,vdd,vss cells/kavra_driver.sp:xdrva1:pa,plate_a1,vdd,vss cells/kavra_driver.sp:xdrvb1:pb,plate_b1,vdd,vss cells/kavra_driver.sp:xdrva2:pa,plate_a2,vdd,vss cells/kavra_driver.sp:xdrvb2:pb,plate_b2,vdd,vss
 .control
 let pair = vecmax(max(max(v(xclock.clkn), v(clk)), max(v(vss), v(vss))) - min(min(v(xclock.clkn), v(clk)), min(v(vss), v(vss))))
 let forward = vecmax(max(v(vss) - v(xclock.clkn), v(vss) - v(vss)))

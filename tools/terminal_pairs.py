@@ -46,7 +46,7 @@ def node(net, ports, nets, instance):
 def main(arguments):
     if not arguments:
         sys.exit(__doc__.strip())
-    out = ["* typed out by tools/terminal_pairs.py from the cells, do not edit", ".control"]
+    out = ["* typed out from the cells, do not edit", "* tools/terminal_pairs.py " + " ".join(arguments), ".control"]
     for argument in arguments:
         parts = argument.split(":")
         if len(parts) != 3:

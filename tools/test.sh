@@ -3,6 +3,9 @@
 set -uo pipefail
 
 status=0
+echo "== terminal-pair lines"
+bash tests/terminal_pairs.sh || status=1
+
 for config in "$@"; do
   echo "== signoff run $config"
   signoff run "$config" || status=1
