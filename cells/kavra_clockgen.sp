@@ -9,13 +9,13 @@ xpc2 early clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 
 * edge order
 * each edge closes one latch (early), moves the select (select) and then opens the other
-* latch (late). 0.3 to 0.6 ns from close to select keep a latch from being selected while
-* still transparent, which would let q race around the toggle loop. the delay comes from
-* minimum inverters into mim loads, because long-channel inverters kicked their outputs
-* 0.25 V past the rails through their own gate capacitance.
+* latch (late). 0.36 ns (fast) to 1.5 ns (slow) from close to select keep a latch from being
+* selected while still transparent, which would let q race around the toggle loop. the delay
+* comes from minimum inverters into mim loads, because long-channel inverters kicked their
+* outputs 0.25 V past the rails through their own gate capacitance.
 xnw1 wait1 early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpw1 wait1 early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcw1 wait1 vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xcw1 wait1 vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 11 ff, 0.1 ns a stage at fast, bottom plate on vss
 xnw2 wait2 wait1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpw2 wait2 wait1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcw2 wait2 vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -76,23 +76,23 @@ xnl8 fallf open2n fallx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xpl8 fallf open2 fallx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * decision detectors
-* strong nfet against a long pfet puts the threshold 0.19 V (slow) to 0.37 V (fast) below the
+* strong nfet against a long pfet puts the threshold 0.17 V (slow) to 0.37 V (fast) below the
 * latch inverters. an undecided latch rests at the inverter threshold, where neither detector
 * reads low, so set and reset stay off and q holds until the latch has decided.
 * one 2 um pfet stands in for two 1 um pfets in series, whose shared node floated above vdd.
-* 20 ff of mim holds each output within 0.1 V of the rails against the long pfet's gate charge.
+* 32 ff of mim holds each output within 0.1 V of the rails against the long pfet's gate charge.
 xnk1 risexlow risex vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpk1 risexlow risex vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xck1 risexlow vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xpk1 risexlow risex vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same pull-up as two 1 um in series
+xck1 risexlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 ff, bottom plate on vss
 xnk2 riseylow risey vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpk2 riseylow risey vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xck2 riseylow vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xpk2 riseylow risey vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same pull-up as two 1 um in series
+xck2 riseylow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 ff, bottom plate on vss
 xnk3 fallxlow fallx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpk3 fallxlow fallx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xck3 fallxlow vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xpk3 fallxlow fallx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same pull-up as two 1 um in series
+xck3 fallxlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 ff, bottom plate on vss
 xnk4 fallylow fally vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpk4 fallylow fally vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xck4 fallylow vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xpk4 fallylow fally vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same pull-up as two 1 um in series
+xck4 fallylow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 ff, bottom plate on vss
 
 * set and reset from the selected latch, transmission-gate muxes on select
 xnu1 set select risexlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -110,8 +110,8 @@ xnq1 q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xpq1 q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnq2 qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpq2 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnq3 qn set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnq4 q reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnq3 qn set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about six times the 0.42 um latch pfet
+xnq4 q reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xnq3
 
 * phase nands
 * 1.5 um drives about 20 fF of driver input and wire in about 0.3 ns at the slow corner.
