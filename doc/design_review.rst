@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
+The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
 
 Findings
 --------
@@ -85,6 +85,12 @@ Findings
      - serious
      - Ready delay of at least 7.2 tap time constants at every corner, cleared at once when en falls.
      - reenable bench: no wrong decision at tt, slow and fast, with the rail at 2.60, 2.80 and 2.95 V (no trip) and 3.05 V (trip).
+
+   * - D1
+     - The node between the two series 0.42/1 um pfets of each decision detector in kavra_clockgen reached 2.73 to 2.89 V at ff, 1.98 V, -40 C, up to 0.9 V into its n-well, and stack nodes of the latch, NOR, NAND and delay gates reached 2.16 to 2.28 V across a device. The stress bench read only the stage nets.
+     - serious
+     - One 0.42/2 um detector pfet with a 32 fF MIM output load, late at the output side of the enable stacks, the delayed phase at the output side of the phase NANDs, transmission-gate muxes for set, reset and the run gate, a cross-coupled phase latch written by 1 um nfets, and MIM-loaded minimum inverters for the edge-order delay.
+     - clockgen at fast: 2.303 V and 0.323 V (-40 C), 2.236 V and 0.256 V (105 C), all in the overlap delay chain, which is unchanged. The rest reaches 2.098 V and 0.106 V. Both rows are listed in signoff/pending.
 
 Points checked and found sound
 ------------------------------

@@ -31,6 +31,9 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 | Output peak, no load, from enable | at most 3.4 V | | | 3.068 V (-40 C), 3.091 V (105 C) | stress | met |
 | Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.026 V (-40 C), 0.941 V (105 C) | stress | met |
 | Junction forward bias | at most 0.3 V | | | 0.914 V (-40 C), 0.653 V (105 C) | stress | **not met**, pending |
+| Terminal pair, clock generator and plate drivers | at most 2.1 V | | | 2.303 V (-40 C), 2.236 V (105 C) | clockgen | **not met**, pending |
+| Junction forward bias, clock generator and plate drivers | at most 0.3 V | | | 0.323 V (-40 C), 0.256 V (105 C) | clockgen | **not met**, pending |
+| Clock edges missing or extra, phases both low (own rows) | 0 | 0, 0 (27 C) | 0, 0 (-40 C) | 0, 0 (-40 C and 105 C) | clockgen | met |
 | Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
 | Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
 | Test-mode count against the start-up | within 2 cycles | 0.28 | 0.23 | 0.07 | testmode | met |
@@ -39,6 +42,8 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
 
 The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
+
+The clockgen rows come from `signoff sim signoff/kavra.toml clockgen` at each corner (slow and typical at -40 C and 27 C with `--at`), run after the clock generator lost its floating stack nodes (doc/failures/clock-stack-overstress.rst). The other rows were made on the previous clock generator. With the new one, `signoff sim` of regulate gave a start-up of 3.172 us, an average output of 3.009 V, 87.5 mV of ripple and 25.7 uA of supply current at typical (3.17 us, 3.008 V, 88 mV and 24.7 uA before) and 2.307 us, 3.017 V and 112.3 mV at fast (2.31 us, 3.017 V and 112 mV before). The clock generator's pairs and junctions are now over the limits only in the overlap delay chain, whose long inverters are kicked 0.24 V above vdd and 0.32 V below ground by their own gate capacitance. The rest of the clock generator and the drivers reach 2.098 V and 0.106 V. The chain's retiming for plate overlap is still to come, so both rows stand in signoff/pending.
 
 The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
 
@@ -79,6 +84,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 161 to 166 s |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
+| clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 65 to 72 s |
 
 The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
@@ -93,4 +99,4 @@ The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Ev
 | signoff/ | the configuration, the copied locked limits and the pending list |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, and design failure notes in doc/failures/ |
-| tools/ | set-up and test scripts |
+| tools/ | set-up and test scripts, and terminal_pairs.py, which types out benches/clockgen_devices.inc from the cells |
