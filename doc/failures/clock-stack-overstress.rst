@@ -140,3 +140,21 @@ schematic, ``signoff sim signoff/kavra.toml regulate`` gave:
      - 3.017 (3.017)
      - 112.3 (112)
      - 39.6
+   * - slow
+     - 5.218 (5.22)
+     - 3.000 (3.001)
+     - 72.3 (67)
+     - 23.5
+
+At slow and -40 C the detectors' MIM loads and the longer edge-order delay move
+pa 2.29 and 3.36 ns after the clk edge for the two phase directions, against 1.60
+and 3.26 ns before, and the ripple rose by 5 mV. In the same clockgen run the
+two run changes placed 1 ns before a clk edge at the source left the latch
+undecided, and those edges came whole, 15.9 and 18.6 ns late, as the set-reset
+latch intends.
+
+The stress bench at fast with the new clock generator gave 3.068 V, 1.025 V and
+0.136 V for vout_peak_v, pair_max_v and well_forward_v at -40 C and 3.091 V,
+0.941 V and 0.165 V at 105 C, as before. diffusion_forward_v, which stands in
+the pending list, moved from 0.914 V to 0.927 V at -40 C and from 0.653 V to
+0.651 V at 105 C.

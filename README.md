@@ -43,7 +43,7 @@ Every figure below comes from the schematic (transistor netlists of cells/ with 
 
 The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
 
-The clockgen rows come from `signoff sim signoff/kavra.toml clockgen` at each corner (slow and typical at -40 C and 27 C with `--at`), run after the clock generator lost its floating stack nodes (doc/failures/clock-stack-overstress.rst). The other rows were made on the previous clock generator. With the new one, `signoff sim` of regulate gave a start-up of 3.172 us, an average output of 3.009 V, 87.5 mV of ripple and 25.7 uA of supply current at typical (3.17 us, 3.008 V, 88 mV and 24.7 uA before) and 2.307 us, 3.017 V and 112.3 mV at fast (2.31 us, 3.017 V and 112 mV before). The clock generator's pairs and junctions are now over the limits only in the overlap delay chain, whose long inverters are kicked 0.24 V above vdd and 0.32 V below ground by their own gate capacitance. The rest of the clock generator and the drivers reach 2.098 V and 0.106 V. The chain's retiming for plate overlap is still to come, so both rows stand in signoff/pending.
+The clockgen rows come from `signoff sim signoff/kavra.toml clockgen` at each corner (slow and typical at -40 C and 27 C with `--at`), run after the clock generator lost its floating stack nodes (doc/failures/clock-stack-overstress.rst). The other rows were made on the previous clock generator. With the new one, `signoff sim` of regulate gave a start-up of 3.172 us, an average output of 3.009 V, 87.5 mV of ripple and 25.7 uA of supply current at typical (3.17 us, 3.008 V, 88 mV and 24.7 uA before) and 2.307 us, 3.017 V and 112.3 mV at fast (2.31 us, 3.017 V and 112 mV before), and 5.218 us, 3.000 V and 72.3 mV at slow (5.22 us, 3.001 V and 67 mV before). The clock generator's pairs and junctions are now over the limits only in the overlap delay chain, whose long inverters are kicked 0.24 V above vdd and 0.32 V below ground by their own gate capacitance. The rest of the clock generator and the drivers reach 2.098 V and 0.106 V. The chain's retiming for plate overlap is still to come, so both rows stand in signoff/pending.
 
 The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
 
