@@ -80,7 +80,7 @@ xpl8 fallf open2 fallx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * latch inverters. an undecided latch rests at the inverter threshold, where neither detector
 * reads low, so set and reset stay off and q holds until the latch has decided.
 * one 2 um pfet stands in for two 1 um pfets in series, whose shared node floated above vdd.
-* 32 ff of mim holds each output within 0.1 V of the rails against the long pfet's gate charge.
+* 32 ff of mim holds the kick of the long pfet's gate charge on each output near 0.1 V.
 xnk1 risexlow risex vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpk1 risexlow risex vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same pull-up as two 1 um in series
 xck1 risexlow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 ff, bottom plate on vss
