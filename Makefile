@@ -35,13 +35,22 @@ sim: tools rtl layout
 	@grep -q '^name = "$(BENCH)"' $(CONFIG) || { echo "error: bench $(BENCH) is not in $(CONFIG)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# overstress probes of the stress testbench, from cells/
+# overstress probes of the stress and clockgen testbenches, from cells/
 probes:
-	python3 benches/probes.py write > benches/stress_probes.inc.new
-	mv benches/stress_probes.inc.new benches/stress_probes.inc
+	for bench in stress clockgen; do \
+	  python3 benches/probes.py write $$bench > benches/$${bench}_probes.inc.new && \
+	  mv benches/$${bench}_probes.inc.new benches/$${bench}_probes.inc || exit 1; \
+	done
 
 test: setup rtl layout
 	@bash tools/test.sh $(CONFIGS)
+
+# runs too long for ci, recorded in doc/crossings.rst and doc/mismatch.rst
+crossings: setup rtl layout
+	@bash tools/crossings.sh
+
+mismatch: setup rtl layout
+	@bash tools/mismatch.sh
 
 pending:
 	@cat signoff/pending

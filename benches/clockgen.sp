@@ -57,6 +57,8 @@ xcb2b plate_b2 pump_b2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 cbpb2 plate_b2 vss 0.1p
 rpb2 pump_b2 pump_source 200
 
+.save v(vdd) v(clk) v(run) v(pa) v(pb) v(plate_a1) v(plate_b1) v(plate_a2) v(plate_b2)
+
 .control
 set num_threads=1
 
@@ -67,8 +69,10 @@ let half = v(vdd)[0]/2
 
 * counted from 150 ns, after the operating point has settled
 let last = length(time) - 1
-let before = last - 1
+let previous = last - 1
 let counted = time[1,$&last] gt 150e-9
+let after = time ge 150e-9
+let before = 1 - after
 
 * fired edges
 * run must be settled 0.8 ns either side of a clk edge for the edge to count as fired or held.
@@ -91,7 +95,7 @@ end
 let edge_errors = 0
 foreach node pa pb plate_a1 plate_b1 plate_a2 plate_b2
   let high = v($node) gt half
-  let change = abs(high[1,$&last] - high[0,$&before])
+  let change = abs(high[1,$&last] - high[0,$&previous])
   let edges = floor(mean(change*counted)*last + 0.5)
   echo "node $node edges $&edges"
   let edge_errors = edge_errors + max(fired_edges - edges, 0) + max(edges - fired_edges - open_edges, 0)
@@ -102,17 +106,14 @@ let both = (v(pa)[1,$&last] lt half)*(v(pb)[1,$&last] lt half)
 let both = both + (v(plate_a1)[1,$&last] lt half)*(v(plate_b1)[1,$&last] lt half)
 let both = both + (v(plate_a2)[1,$&last] lt half)*(v(plate_b2)[1,$&last] lt half)
 let both_low_points = floor(mean(both*counted)*last + 0.5)
-
-let pair_max_v = -1e3
-let junction_forward_v = -1e3
+print fired_edges open_edges edge_errors both_low_points
 .endc
 
-.include $ROOT/benches/clockgen_devices.inc
+* every terminal pair and junction of every mosfet, per block and whole
+.include $ROOT/benches/clockgen_probes.inc
 
 .control
-let clock_pair_max_v = pair_max_v
-let clock_junction_forward_v = junction_forward_v
-print fired_edges open_edges edge_errors both_low_points clock_pair_max_v clock_junction_forward_v
+print pair_max_v junction_forward_v pair_clockgen_v pair_drivers_v pair_source_v junction_clockgen_v junction_drivers_v junction_source_v
 .endc
 
 .end

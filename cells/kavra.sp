@@ -2,7 +2,7 @@
 .subckt kavra vdd vss clk en vref vout trip
 
 * clock gate and phases
-xclock clk run pa pb vdd vss kavra_clockgen ldelay=0.15
+xclock clk run pa pb vdd vss kavra_clockgen
 
 * pump core
 xcore pa pb ready vout vdd vss kavra_core

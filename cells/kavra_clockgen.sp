@@ -1,5 +1,5 @@
 * kavra_clockgen
-.subckt kavra_clockgen clk run pa pb vdd vss ldelay=0.75
+.subckt kavra_clockgen clk run pa pb vdd vss
 
 * clock input, minimum sizes with the pfet at twice the nfet for even edges
 xnc1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -127,21 +127,22 @@ xpb2 pb pad vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 
 * overlap delay
 * pa and pb are both high for this chain's delay plus one nand at every transition.
-* ldelay sets it: 0.75 um gives 0.6 ns (fast, cold) to 1.36 ns (slow, hot).
-xnd1 pa1 pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd1 pa1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnd2 pa2 pa1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd2 pa2 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnd3 pa3 pa2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd3 pa3 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum devices keep it short, because the driver's falling plate leads the rising
+* one and the plates must cross near mid-swing to share the stage threshold.
+xnd1 pa1 pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd1 pa1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd2 pa2 pa1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2 pa2 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd3 pa3 pa2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd3 pa3 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd4 pad pa3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd4 pad pa3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnd5 pb1 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd5 pb1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnd6 pb2 pb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd6 pb2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnd7 pb3 pb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpd7 pb3 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={ldelay} ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd5 pb1 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd5 pb1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd6 pb2 pb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd6 pb2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnd7 pb3 pb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd7 pb3 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd8 pbd pb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd8 pbd pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

@@ -240,7 +240,7 @@ def draw_driver(layout):
     width, rail = 3.2, 0.5
 
     # two inverters: (left edge, nmos width, pmos width)
-    inverters = [(0.5, 0.42, 3.0), (2.0, 2.5, 4.4)]
+    inverters = [(0.5, 0.42, 1.5), (2.0, 1.25, 4.4)]
     n_bottom = 1.0
     pad_y = n_bottom + max(n for _, n, _ in inverters) + 0.4
     well_y = pad_y + 0.4

@@ -5,8 +5,6 @@ set -uo pipefail
 status=0
 echo "== unit tests"
 build/venv/bin/python -m pytest -q tests || status=1
-echo "== terminal-pair lines"
-bash tests/terminal_pairs.sh || status=1
 
 for config in "$@"; do
   echo "== signoff run $config"

@@ -66,10 +66,16 @@ The clock generator's overlap chain was set to its shortest (ldelay=0.15 on the
 kavra_clockgen instance, against 0.75). Stress at fast gave 0.789 V at -40 C
 and 0.581 V at 105 C, with the well junctions at 0.128 V and 0.073 V, the
 output peak at 3.092 V and the largest terminal pair at 1.011 V. The drain
-forward bias fell by 0.07 to 0.13 V but stayed far above 0.3 V, and the change
-was not kept, because the plate gap at slow with the shorter chain was not
-simulated. Run: ``signoff sim signoff/kavra.toml stress --corner fast`` on a
-copy with that instance parameter.
+forward bias fell by 0.07 to 0.13 V but stayed far above 0.3 V. The change was
+first not kept, because the plate gap at slow with the shorter chain had not
+been simulated. The clockgen testbench, which counts the time points where both
+phases or both plates of a stage lie below half the supply, later showed none
+at fast (-40 C and 105 C), at slow and at tt with the shortest chain, and the
+clock generator's own pairs and junctions stayed within their limits, so the
+chain is now built of minimum devices (kavra_clockgen has no ldelay parameter
+any more). Runs: ``signoff sim signoff/kavra.toml stress --corner fast`` on a
+copy with that instance parameter, then ``signoff sim signoff/kavra.toml
+clockgen`` at each corner on the kept netlist.
 
 Attempt 2: plates that cross near mid-swing
 -------------------------------------------
@@ -113,10 +119,14 @@ plates now leave a short gap there. The full stress testbench at fast and
 terminal pairs at 1.049 V. Regulate with the change: average output 3.009,
 3.003 and 3.015 V, ripple 95, 69 and 74 mV, start-up 3.17, 5.04 and 2.29 us at
 tt, slow and fast, so no met row was lost, and the ripple at fast fell from
-112 mV. The change was kept. Runs: the shortened stress copy at ``--corner fast``,
-``--corner fast --at temp=-40`` and ``--corner slow``, then ``signoff sim
-signoff/kavra.toml stress --corner fast --at temp=-40`` and ``regulate`` at tt,
-slow and fast, all on the schematic.
+112 mV. The change was not kept, because the clockgen testbench then found both
+plates of a stage below half the supply for 966 time points of 10 ps at fast and
+-40 C, 448 at 105 C and 2984 at slow, about 0.5 ns at every fired edge. That
+is the gap that the design review's R6 forbids, and the well junctions at slow
+had already moved to 0.285 V. Runs: the shortened stress copy at ``--corner
+fast``, ``--corner fast --at temp=-40`` and ``--corner slow``, then ``signoff sim
+signoff/kavra.toml stress --corner fast --at temp=-40``, ``regulate`` at tt,
+slow and fast and ``clockgen`` at fast and slow, all on the schematic.
 
 Attempt 3: the same crossing with the original input inverter
 -------------------------------------------------------------
@@ -126,7 +136,9 @@ NMOS and the overlap chain change, to test whether less lead of the falling
 plate balances the two sides better. The same runs gave 0.697 V (PMOS) and
 0.424 V (NMOS) at fast and -40 C, 0.423 V and 0.549 V at 105 C, and 0.752 V
 and 0.624 V at slow, with the well junctions at 0.279 V at slow. The worst case
-at fast, 0.697 V, is above attempt 2's 0.672 V, and the change was not kept.
+at fast, 0.697 V, is above attempt 2's 0.672 V, and the clockgen testbench
+found the plates both low for 852 (fast, -40 C), 306 (fast, 105 C) and 2804
+(slow) time points of 10 ps, so the change was not kept either.
 
 Stranded pump node after disable
 --------------------------------

@@ -1,0 +1,108 @@
+"""Write the mismatch record in reStructuredText from the runs of tools/mismatch.sh."""
+
+import pathlib
+import re
+import statistics
+import sys
+import tomllib
+
+FIGURES = {
+    "regulate": ["vout_avg_v", "ripple_mv", "startup_us", "supply_ua", "vout_first_trip_v", "loop_delay_ns"],
+    "offset": ["offset_mv", "trip_mv"],
+}
+LIMITS = {"vout_avg_v": "vout_avg", "ripple_mv": "ripple", "startup_us": "startup"}
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def limits():
+    rows = tomllib.loads(pathlib.Path("signoff/kavra.limits.toml").read_text())["spec"]
+    return {row["name"]: row for row in rows}
+
+
+def samples(folder, bench, names):
+    runs = sorted((folder / "spec" / bench).glob("*_sample_*"),
+                  key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        sys.exit(f"mismatch: no samples in {folder}")
+    table = []
+    for run in runs:
+        found = {}
+        log = run / "run.log"
+        if log.exists():
+            for line in log.read_text(errors="replace").splitlines():
+                match = VALUE.match(line.strip())
+                if match and match.group(1) in names:
+                    found[match.group(1)] = float(match.group(2))
+        table.append((run.name.rsplit("_", 1)[1], [found.get(name) for name in names]))
+    return table
+
+
+def number(value):
+    return "failed" if value is None else f"{value:.4g}"
+
+
+def main(out):
+    out = pathlib.Path(out)
+    spec = limits()
+    print("Mismatch")
+    print("========")
+    print()
+    print("This file is written by ``make mismatch`` (tools/mismatch.sh and")
+    print("tools/mismatch_report.py) and is not edited by hand. Each sample is one fixed-seed")
+    print("draw of the kit's mismatch models over the whole netlist that the bench")
+    print("simulates, drawn cells as extracted and the rest as schematic.")
+    misses = []
+    for log in sorted(out.glob("*.log")):
+        label = log.stem
+        bench, corner = label.split("_", 1)
+        names = FIGURES[bench]
+        lines = log.read_text().splitlines()
+        print()
+        print(label)
+        print("-" * len(label))
+        print()
+        print(f"``{lines[0]}``, {lines[-1] if lines else 'no exit status'}.")
+        print()
+        table = samples(out / label, bench, names)
+        print(".. list-table::")
+        print("   :header-rows: 1")
+        print()
+        print("   * - Sample")
+        for name in names:
+            print(f"     - {name}")
+        for sample, values in table:
+            print(f"   * - {sample}")
+            for name, value in zip(names, values):
+                print(f"     - {number(value)}")
+                if value is None:
+                    misses.append(f"{label} sample {sample}: {name} was not printed")
+                elif name in LIMITS:
+                    row = spec[LIMITS[name]]
+                    if value < row.get("min", -1e30) or value > row.get("max", 1e30):
+                        misses.append(f"{label} sample {sample}: {name} = {value:.4g} against row {row['name']}")
+        for word, pick in (("least", min), ("greatest", max), ("mean", statistics.mean), ("sigma", statistics.stdev)):
+            print(f"   * - {word}")
+            for index in range(len(names)):
+                column = [values[index] for _, values in table if values[index] is not None]
+                print(f"     - {number(pick(column)) if len(column) > 1 else 'failed'}")
+        print()
+        verdicts = [line[4:] for line in lines if line.startswith("row ")]
+        if verdicts:
+            print("signoff's rows over the samples:")
+            print()
+            for verdict in verdicts:
+                print(f"* {verdict}")
+            print()
+    print("Misses")
+    print("------")
+    print()
+    if not misses:
+        print("Every sample met the average output, ripple and start-up limits.")
+    for miss in misses:
+        print(f"* {miss}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: mismatch_report.py RUN_FOLDER")
+    main(sys.argv[1])
