@@ -54,13 +54,16 @@ The circuit keeps its function and its overlap chain. The changes are:
   1.49 ns at slow and -40 C (0.67 to 0.90 ns before). A longer delay only
   selects the closed latch later.
 
-The overlap chain (l = ldelay) is unchanged, and pa to pad takes the same 0.55 to
-0.67 ns at fast and -40 C and 1.20 to 1.53 ns at slow and -40 C as before. It is
-now the only part over the limits. Its inverter outputs are kicked 0.24 V above
-vdd and 0.32 V below ground by the gate-drain capacitance of the long devices,
-most at pa3 and pb3, which drive only a minimum inverter. Its timing is being
-tuned for plate overlap, so the change for overstress is left to that work, and
-the two rows stand in the pending list.
+The overlap chain (then l = ldelay, 0.75 um) was left for the plate-overlap work
+at first, and was the only part over the limits: its inverter outputs were kicked
+0.24 V above vdd and 0.32 V below ground by the gate-drain capacitance of the
+long devices, most at pa3 and pb3, which drive only a minimum inverter. The
+chain is now built of minimum devices (the first junction attempt in
+doc/failures/pump-junction-attempts.rst), which removes those kicks and shortens
+the plate overlap. The clockgen testbench then gives 2.089 V and 0.106 V at
+fast and -40 C and 2.082 V and 0.089 V at 105 C, with no edge error and no time
+point with both phases or both plates of a stage below half the supply at fast,
+slow and typical.
 
 Run
 ---
@@ -79,6 +82,12 @@ Figures are from the schematic, by
 netlist. The overlap chain alone gives 2.303 V and 0.323 V at -40 C, and
 2.237 V and 0.257 V at 105 C, in both netlists.
 
+The testbench takes its pair and junction figures from the same generated
+probes as the stress testbench (benches/probes.py), and the same check after
+each run fails it if a device of the simulated netlist is left out. In the
+table the figures before the fix and with the 0.75 um chain come from the
+testbench's first version, which listed the devices by its own script.
+
 The detector thresholds come from a DC sweep of one detector and one latch
 inverter in ngspice with the kit's models at each corner, which is not a project
 testbench. The delays were read from the waveforms of the clockgen runs at slow
@@ -93,12 +102,12 @@ in the note on the undecided latch runt was not repeated on the new netlist.
      - Before, 105 C
      - After, -40 C
      - After, 105 C
-   * - clock_pair_max_v
+   * - pair_max_v (chain at 0.75 um)
      - 2.886 V
      - 2.645 V
      - 2.303 V
      - 2.236 V
-   * - clock_junction_forward_v
+   * - junction_forward_v (chain at 0.75 um)
      - 0.912 V
      - 0.681 V
      - 0.323 V
