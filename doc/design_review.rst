@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
+The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1 to D4, whose figures come from the whole circuit with the stage and driver extracted. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
 
 Findings
 --------
@@ -24,7 +24,7 @@ Findings
      - One fired whole cycle at fast adds about 100 mV, and a 150 ns comparator with tap lag gives bursts of 3 to 5 cycles, 160 to 240 mV of ripple.
      - serious
      - Single clk edges gated and sampled on both clk edges, compensated tap, 4 uA tail.
-     - regulate at fast: ripple 112 mV (limit 150 mV), 88 mV at tt and 67 mV at slow. Loop delay from a tap step to run at fast, comparator bench: 15 to 30 ns. The crossings run at fast with 1.62 V has not been run on the whole circuit.
+     - regulate at fast: ripple 66 mV (limit 150 mV), 51 mV at tt and 54 mV at slow, with the stage and driver extracted (112, 88 and 67 mV on the first circuit). Loop delay on the start-up ramp at fast: 67 ns (D4). The whole circuit at fast with 1.62 V is in doc/crossings.rst.
    * - R3
      - An ordinary PMOS input pair at a 0.6 V common mode needs 1.75 V of supply at ss and -40 C, so the tail collapses.
      - serious
@@ -34,7 +34,7 @@ Findings
      - At enable the tap starts at vdd and the comparator is released at once, so trip pulses within 0.2 us and start-up reads 0.1 us.
      - serious
      - Ready delay from res_xhigh_po and MIM with a Schmitt threshold (1.58 us at tt, 2.28 us at slow, 1.16 us at fast) that holds trip and run low after en, and clears at once when en falls.
-     - regulate prints vout at the first trip: 3.068 V at tt, 3.039 V at slow and 3.093 V at fast, against the 3.00 V static trip, and the same within 11 mV after the re-enable. No false early trip occurs, but at typical and fast the first trip lies 68 and 93 mV above the static trip, more than the 50 mV asked for, because the output rises in steps of one pump edge. Not met at tt and fast, and open.
+     - regulate prints vout at the first trip: 3.024 V at tt, 3.010 V at slow and 3.045 V at fast, within 50 mV of the 3.00 V trip since the tap compensation of D4 (3.068, 3.039 and 3.093 V on the first circuit). No false early trip occurs.
    * - R5
      - After disable v1 had no discharge path and vout fell below it after 75 us, forward-biasing stage 2's p-well to deep n-well junction by 0.5 V.
      - serious
@@ -69,7 +69,7 @@ Findings
      - The junction row left out the drain junctions that the plate overlap forward-biases: at fast a rising pump node follows its plate until the other plate falls, and its p+ drain forward-biases the n-well by about 0.6 V.
      - serious
      - junction_forward_v now includes every source and drain junction of the stage and park switches to its own well. Switches of 32/0.35 um (NMOS) and 64/0.15 um (PMOS). The plates must cross near mid-swing (0.1 to 0.5 ns of overlap at the driver inputs).
-     - stress at fast: junction_forward_v 0.914 V (-40 C) and 0.653 V (105 C), from the drain junctions of the stage PMOS switches. The figure now counts every source and drain junction of every MOSFET of the whole circuit (D1), which leaves it unchanged. Listed in signoff/pending. Still open: the clock generator overlaps by 0.7 to 1.3 ns, and at -40 C the delivering node rests near in + \|Vtp\| after each transfer, 0.5 to 0.6 V above the stage output (pump-core bench), which timing and width cannot remove with pfet_01v8.
+     - stress at fast: junction_forward_v 0.858 V (-40 C) and 0.647 V (105 C) with the stage extracted and the overlap chain at its shortest (0.914 and 0.653 V on the first circuit), from the drain junctions of the stage switches. Out of reach with the specified latch and pending (D3).
    * - C2
      - With the 4 uA load connected while disabled, vout falls below v1 and settles about 1.4 V below vdd on the well junctions, and the next start-up is late.
      - serious
@@ -87,19 +87,25 @@ Findings
      - reenable bench: no wrong decision at tt, slow and fast, with the rail at 2.60, 2.80 and 2.95 V (no trip) and 3.05 V (trip).
 
    * - D1
-     - stress read only the stage nets, while floating series nodes of the clock generator reach 2.2 to 2.9 V across a 1.8 V device at fast.
+     - The node between the two series 0.42/1 um pfets of each decision detector in kavra_clockgen reached 2.73 to 2.89 V at ff, 1.98 V, -40 C, up to 0.9 V into its n-well, and stack nodes of the latch, NOR, NAND and delay gates reached 2.16 to 2.28 V across a device. The stress testbench read only the stage nets (1.03 V). Once it read every device, the comparator's trip and run NOR series nodes also reached 3.1 to 4.2 V.
      - serious
-     - pair_max_v and junction_forward_v cover every pair and junction of every MOSFET and well diode of the whole circuit, with the worst of each block printed beside them. The probes are generated from cells/, and a check after every stress run fails the bench if the simulated netlist has a device that they leave out.
-     - stress at fast: pair_max_v 3.66 V (-40 C) and 8.99 V (105 C), on the clock generator's series nodes ng1 and ng2. The comparator's run NOR series node reaches 4.25 V, the drivers 2.11 V and the park's enable inverter 2.16 V. Not met and pending.
+     - Clock generator without floating stack nodes (doc/failures/clock-stack-overstress.rst), an overlap chain of minimum devices, and transmission gates in place of the comparator's two NOR gates. pair_max_v and junction_forward_v of stress now cover every pair and junction of every MOSFET and well diode of the whole circuit, with the worst of each block beside them. The probes are generated from cells/ by benches/probes.py, and a check after every run fails the testbench if the simulated netlist, extracted cells included, has a device that they leave out. The clockgen testbench uses the same probes at 10 ps steps.
+     - clockgen at fast: 2.089 V and 0.106 V (-40 C), 2.082 V and 0.089 V (105 C), met. stress at fast: 3.60 V (-40 C) and 4.14 V (105 C), all in the clock generator, where the 1 ns steps of the 92 us run let the trapezoidal rule ring (doc/failures/stress-step-ringing.rst). With the gear method the same run gives 2.08 V and 2.10 V, the drivers' plate node the worst, which leaves no margin. The row stays in signoff/pending.
    * - D2
      - stress printed only maxima, so a pump that never started at fast and -40 C would pass the overstress rows.
      - serious
      - stress prints its start-up (enable to the first trip) and the average output over the 5 us before disable, held by the rows stress_startup and stress_vout_avg at fast and both temperatures.
-     - stress at fast: start-up 2.24 us (-40 C) and 2.12 us (105 C), average output 3.022 V and 3.023 V. Met.
-     - The node between the two series 0.42/1 um pfets of each decision detector in kavra_clockgen reached 2.73 to 2.89 V at ff, 1.98 V, -40 C, up to 0.9 V into its n-well, and stack nodes of the latch, NOR, NAND and delay gates reached 2.16 to 2.28 V across a device. The stress bench read only the stage nets.
+     - stress at fast: start-up 2.19 us (-40 C) and 2.06 us (105 C), average output 3.023 V and 3.026 V. Met.
+   * - D3
+     - PMOS drains 0.91 V forward at start-up and 0.50 V in regulation at ff, -40 C, and b of stage 2 0.25 to 0.40 V above vout after disable.
      - serious
-     - One 0.42/2 um detector pfet with a 32 fF MIM output load, late at the output side of the enable stacks, the delayed phase at the output side of the phase NANDs, transmission-gate muxes for set, reset and the run gate, a cross-coupled phase latch written by 1 um nfets, and MIM-loaded minimum inverters for the edge-order delay.
-     - clockgen at fast: 2.303 V and 0.323 V (-40 C), 2.236 V and 0.256 V (105 C), all in the overlap delay chain, which is unchanged. The rest reaches 2.098 V and 0.106 V. Both rows are listed in signoff/pending.
+     - Three recorded attempts and the bound with the specified latch (doc/failures/pump-junction-attempts.rst). The shortest overlap chain was kept. The two attempts whose plates cross near mid-swing were not kept, because they leave both plates low for about 0.5 ns an edge. The drawn stage has a tapped n-well column between the PMOS pair and the isolated p-well, and taps beside every switch (doc/layout.rst).
+     - stress at fast: 0.858 V (-40 C) and 0.647 V (105 C), extracted stage. The bound (\|Vtp\| - d)/2 at d = 0 is 0.36 to 0.45 V at ff and -40 C, above the 0.3 V limit. Out of reach with a pfet_01v8 latch whose n-well is the stage output, and pending with its best figure.
+   * - D4
+     - On the start-up ramp at fast, vout passed 3.00 V about 100 ns before trip rose, against the plan's 50 ns, and the first overshoot made most of the 112 mV of ripple.
+     - minor
+     - regulate now splits the loop delay on the start-up ramp into tap lag, comparator and gate. At fast it was 104 ns: the tap lagged vout/5 by 51 ns, because the comparator's input pair loads the tap with about 180 fF against the 120 fF that the 30 fF speed-up cap compensates, the comparator took 53 ns and the gate 1 ns. The speed-up cap is now about 45 fF (4.6 um MIM).
+     - regulate at fast: tap lag 1.6 ns, comparator 65 ns, gate 0.4 ns. vout at the first trip 3.045 V (fast), 3.024 V (tt) and 3.010 V (slow), within 50 mV of the nominal trip, against 3.093, 3.068 and 3.039 V. Ripple 66, 51 and 54 mV. The tap lag reads within about 50 ns at tt and slow, because vout crosses 3.00 V in steps of one pump edge. The comparator's delay, which grows as the overdrive ramps from zero, was not cut.
 
 Points checked and found sound
 ------------------------------

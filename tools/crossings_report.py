@@ -4,6 +4,8 @@ import pathlib
 import sys
 import tomllib
 
+from record import misses_section, usage
+
 CONFIGS = ("signoff/crossings/kavra.toml", "signoff/kavra.limits.toml")
 
 
@@ -85,16 +87,8 @@ def main(folder):
             print(f"   {line}")
         print()
         misses += [f"{log.stem}: {row}" for row in rows if ", missed" in row]
-    print("Misses")
-    print("------")
-    print()
-    if not misses:
-        print("Every row printed above was met and every run finished.")
-    for miss in misses:
-        print(f"* {cell(miss)}")
+    misses_section(misses, "Every row printed above was met and every run finished.")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: crossings_report.py LOG_FOLDER")
-    main(sys.argv[1])
+    main(usage(sys.argv, "crossings_report.py", "LOG_FOLDER"))

@@ -6,6 +6,8 @@ import statistics
 import sys
 import tomllib
 
+from record import misses_section, usage
+
 FIGURES = {
     "regulate": ["vout_avg_v", "ripple_mv", "startup_us", "supply_ua", "vout_first_trip_v", "loop_delay_ns"],
     "offset": ["offset_mv", "trip_mv"],
@@ -93,16 +95,8 @@ def main(out):
             for verdict in verdicts:
                 print(f"* {verdict}")
             print()
-    print("Misses")
-    print("------")
-    print()
-    if not misses:
-        print("Every sample met the average output, ripple and start-up limits.")
-    for miss in misses:
-        print(f"* {miss}")
+    misses_section(misses, "Every sample met the average output, ripple and start-up limits.")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: mismatch_report.py RUN_FOLDER")
-    main(sys.argv[1])
+    main(usage(sys.argv, "mismatch_report.py", "RUN_FOLDER"))

@@ -1,0 +1,17 @@
+"""Pieces shared by the reStructuredText records of the long runs."""
+
+
+def misses_section(misses, clean):
+    print("Misses")
+    print("------")
+    print()
+    if not misses:
+        print(clean)
+    for miss in misses:
+        print(f"* {miss.replace('|', '/').replace('*', chr(92) + '*')}")
+
+
+def usage(argv, name, argument):
+    if len(argv) != 2:
+        raise SystemExit(f"usage: {name} {argument}")
+    return argv[1]

@@ -92,7 +92,9 @@ The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT,
 | `make regulate` | installs the packages that the project uses, builds the sequencer, and runs the whole circuit at the typical corner, printing its figures |
 | `make test` | the same set-up, then the unit tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the stage and the plate driver into build/gds/ (both `make regulate` and `make test` do it first) |
-| `make probes` | regenerates the overstress probes of the stress testbench from cells/ |
+| `make probes` | regenerates the overstress probes of the stress and clockgen testbenches from cells/ |
+| `make crossings` | runs the block testbenches at the crossings of the supply, temperature and process ranges and writes doc/crossings.rst (outside CI) |
+| `make mismatch` | runs regulate with 20 mismatch samples and offset with 50 at slow and fast and writes doc/mismatch.rst (outside CI) |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -117,13 +119,11 @@ The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Ev
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, hand-written, with the reason for each size beside the device |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and probes.py, which writes the overstress probes (\*_probes.inc) and checks them after each run |
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | layout/ | pump.py, the klayout.db script that draws kavra_stage and kavra_driver |
-| signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits and the pending list |
+| signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits, the pending list, and in crossings/ the configurations that add the crossing corners |
 | tests/ | unit tests of the project's own measurements (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, the pump core layout, and design failure notes in doc/failures/ |
 | tools/ | set-up, test and record scripts, and the pinned Python packages of the tests |
-| doc/ | design review table, the waveform reading at typical, and design failure notes in doc/failures/ |
-| tools/ | set-up and test scripts, and terminal_pairs.py, which types out benches/clockgen_devices.inc from the cells |
