@@ -27,11 +27,25 @@ gates are joined above the row and the right ones below it, so three
 second-metal straps (b at the top, the sources in the middle, a at the bottom)
 reach every strip and gate bar without a crossing.
 
-| Device | Fingers | Finger width | Length |
-|---|---|---|---|
-| xmpa, xmpb (pfet_01v8) | 8 each | 8 um | 0.15 um |
-| xmna, xmnb (nfet_01v8) | 4 each | 8 um | 0.35 um |
-| pump capacitor halves (cap_mim_m3_1) | 4 | 15.65 um | 15.65 um |
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Finger width
+     - Length
+   * - xmpa, xmpb (pfet_01v8)
+     - 8 each
+     - 8 um
+     - 0.15 um
+   * - xmna, xmnb (nfet_01v8)
+     - 4 each
+     - 8 um
+     - 0.35 um
+   * - pump capacitor halves (cap_mim_m3_1)
+     - 4
+     - 15.65 um
+     - 15.65 um
 
 The four capacitor halves form one row above the switches in the order a1 b1
 b2 a2, so each pump node has the centroid of its capacitor at the row's centre.
@@ -60,28 +74,43 @@ Results
 The figures come from ``signoff run signoff/kavra_core.toml``, which ended in
 SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
 
-| Check | Result |
-|---|---|
-| DRC, KLayout deck and Magic full rules | no error in either cell |
-| LVS | both cells match their schematics |
-| Stage area | 2746.6 um2 |
-| Driver area | 36.45 um2 |
-| Stage wiring capacitance | 246 fF in all |
-| Driver wiring capacitance | 5.8 fF in all |
-| Planted fault (one a half of each stage left unconnected) | caught by LVS |
+.. list-table::
+   :header-rows: 1
 
-| Corner | Open-loop output at 5 uA (limit at least 3.12 V) |
-|---|---|
-| typical (tt, 1.8 V, 27 C) | 3.572 V |
-| slow (ss, 1.62 V, -40 C) | 3.359 V |
-| fast (ff, 1.98 V, 105 C) | 3.721 V |
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic full rules
+     - no error in either cell
+   * - LVS
+     - both cells match their schematics
+   * - Stage area
+     - 2746.6 um2
+   * - Driver area
+     - 35.55 um2
+   * - Stage wiring capacitance
+     - 246 fF in all
+   * - Planted fault (one a half of each stage left unconnected)
+     - caught by LVS
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Open-loop output at 5 uA (limit at least 3.12 V)
+   * - typical (tt, 1.8 V, 27 C)
+     - 3.884 V
+   * - slow (ss, 1.62 V, -40 C)
+     - 3.703 V
+   * - fast (ff, 1.98 V, 105 C)
+     - 3.999 V
 
 The core bench (benches/core.sp) drives the core through kavra_clockgen (as
 its schematic) with run held high, so every clk edge reaches the plates. The
 park holds v1 and vout at vdd until the clock starts at 1 us, and vout is
-averaged over 28 to 30 us. The figures above come from ``signoff sim
-signoff/kavra_core.toml core --corner CORNER`` on the extracted stage and
-driver. In a copy of the slow run deck with the pump nodes and the plates of
+averaged over 28 to 30 us. These figures are from the clock generator whose
+overlap chain is built of minimum devices. With the earlier chain (l = 0.75 um)
+``signoff sim signoff/kavra_core.toml core`` gave 3.572 V (typical), 3.359 V
+(slow) and 3.721 V (fast). In a copy of that slow run deck with the pump nodes and the plates of
 stage 2 saved,
 the output had settled to within 1 mV by 10 us, the higher plate of stage 2
 never fell below 1.17 V and the plates crossed half the supply 0.37 ns apart.
