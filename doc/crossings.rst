@@ -494,17 +494,33 @@ stress_poly_fast_cold
 
 ``signoff sim signoff/kavra.toml stress --corner fast --at temp=-40``
 
-Run failed, exit 1: row stress_startup, met on the schematic: 2.347915 us (at most 15) at fast temp=-40.0 row stress_vout_avg, met on the schematic: 3.026081 V (at least 2.88, at most 3.12) at fast temp=-40.0 Not a sign-off. Schematic of kavra_clockgen, kavra_divider, kavra_comparator, kavra_park; runs in build/crossings/runs/stress_poly_fast_cold/spec
+.. code-block:: text
+
+   en_rise=1.0005e-06, trip_first=3.3485e-06, vout_avg_v=3.0261, vout_peak_v=3.0482, startup_us=2.3479, pair_max_v=3.6195, junction_forward_v=0.84599, pair_clockgen_v=3.6195, pair_drivers_v=2.0853, pair_stage1_v=0.99087, pair_stage2_v=0.99922, pair_park_v=2.142, pair_divider_v=2.0234, pair_comparator_v=2.1963, junction_clockgen_v=0.22875, junction_drivers_v=0.10529, junction_stage1_v=0.84599, junction_stage2_v=0.82972, junction_park_v=0.12707, junction_divider_v=0.0478, junction_comparator_v=0.15557
+   overstress_peak, met on the schematic: 3.048183 V (at most 3.4) at fast temp=-40.0
+   overstress_pair, missed on the schematic: 3.619538 V (at most 2.1) at fast temp=-40.0
+   overstress_junction, missed on the schematic: 0.8459916 V (at most 0.3) at fast temp=-40.0
+   stress_startup, met on the schematic: 2.347915 us (at most 15) at fast temp=-40.0
+   stress_vout_avg, met on the schematic: 3.026081 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
 stress_poly_fast_hot
 ~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/kavra.toml stress --corner fast --at temp=105``
 
-Run failed, exit 1: row stress_startup, met on the schematic: 1.838179 us (at most 15) at fast temp=105.0 row stress_vout_avg, met on the schematic: 3.023837 V (at least 2.88, at most 3.12) at fast temp=105.0 Not a sign-off. Schematic of kavra_clockgen, kavra_divider, kavra_comparator, kavra_park; runs in build/crossings/runs/stress_poly_fast_hot/spec
+.. code-block:: text
+
+   en_rise=1.0005e-06, trip_first=2.8387e-06, vout_avg_v=3.0238, vout_peak_v=3.053, startup_us=1.8382, pair_max_v=4.2003, junction_forward_v=0.6485, pair_clockgen_v=4.2003, pair_drivers_v=2.1768, pair_stage1_v=0.90662, pair_stage2_v=0.89548, pair_park_v=2.1436, pair_divider_v=2.0181, pair_comparator_v=2.2275, junction_clockgen_v=0.3923, junction_drivers_v=0.1272, junction_stage1_v=0.61254, junction_stage2_v=0.6485, junction_park_v=0.12031, junction_divider_v=0.060018, junction_comparator_v=0.15976
+   overstress_peak, met on the schematic: 3.05303 V (at most 3.4) at fast temp=105.0
+   overstress_pair, missed on the schematic: 4.200321 V (at most 2.1) at fast temp=105.0
+   overstress_junction, missed on the schematic: 0.6484965 V (at most 0.3) at fast temp=105.0
+   stress_startup, met on the schematic: 1.838179 us (at most 15) at fast temp=105.0
+   stress_vout_avg, met on the schematic: 3.023837 V (at least 2.88, at most 3.12) at fast temp=105.0
 
 Misses
 ------
 
-* stress_poly_fast_cold: the run failed
-* stress_poly_fast_hot: the run failed
+* stress_poly_fast_cold: overstress_pair, missed on the schematic: 3.619538 V (at most 2.1) at fast temp=-40.0
+* stress_poly_fast_cold: overstress_junction, missed on the schematic: 0.8459916 V (at most 0.3) at fast temp=-40.0
+* stress_poly_fast_hot: overstress_pair, missed on the schematic: 4.200321 V (at most 2.1) at fast temp=105.0
+* stress_poly_fast_hot: overstress_junction, missed on the schematic: 0.6484965 V (at most 0.3) at fast temp=105.0

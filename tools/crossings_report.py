@@ -26,10 +26,10 @@ def read_log(path):
                if ": " in line and "=" in line and not line.startswith("row ")]
     rows = [line[4:] for line in body if line.startswith("row ")]
     problem = ""
-    if status != 0:
-        problem = f"exit {status}: " + " ".join(body[-3:])
-    elif not figures or not rows:
-        problem = "no figures or no rows in the output: " + " ".join(body[-3:])
+    if not figures or not rows:
+        problem = f"exit {status}, no figures or no rows in the output: " + " ".join(body[-3:])
+    elif status != 0 and not any(", missed" in row for row in rows):
+        problem = f"exit {status} with every row met: " + " ".join(body[-3:])
     return [command], figures, rows, problem
 
 
