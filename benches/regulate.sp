@@ -26,7 +26,7 @@ iload vout 0 {iload}
 bcharge 0 charge i={i(vsense)*u(time-1n)}
 ccharge charge 0 100p
 
-.save v(vout) v(en) v(trip) v(vdd) v(charge) v(vref) v(xkavra.tap) v(xkavra.xcomparator.above_b)
+.save v(vout) v(en) v(trip) v(vdd) v(charge)
 .save @m.xkavra.xcomparator.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xkavra.xcomparator.xtail2.msky130_fd_pr__pfet_01v8[id]
 + @m.xkavra.xcomparator.xtail3.msky130_fd_pr__pfet_01v8[id] @m.xkavra.xcomparator.xtail4.msky130_fd_pr__pfet_01v8[id]
 
@@ -40,16 +40,6 @@ meas tran en_rise when v(en)=$&half rise=1
 meas tran trip_first when v(trip)=$&half rise=1
 let startup_rest_us = (trip_first - en_rise)*1e6
 meas tran vout_first_trip_v find v(vout) at=$&trip_first
-
-* loop delay on the start-up ramp, from vout crossing the nominal trip to trip rising
-let trip_level = 5*v(vref)[0]
-meas tran cross_vout when v(vout)=$&trip_level rise=1 from=$&en_rise
-meas tran cross_tap when v(xkavra.tap)=v(vref) rise=1 from=$&en_rise
-meas tran cross_decision when v(xkavra.xcomparator.above_b)=$&half fall=1 from=$&cross_tap
-let loop_tap_ns = (cross_tap - cross_vout)*1e9
-let loop_comparator_ns = (cross_decision - cross_tap)*1e9
-let loop_gate_ns = (trip_first - cross_decision)*1e9
-let loop_delay_ns = (trip_first - cross_vout)*1e9
 
 * regulation window of 5 us after start-up
 let window_end = trip_first + 5e-6
@@ -78,6 +68,5 @@ if startup_reenable_us > startup_us
   let startup_us = startup_reenable_us
 end
 print startup_rest_us startup_reenable_us startup_us vout_avg_v ripple_mv supply_ua tail_ua
-print loop_tap_ns loop_comparator_ns loop_gate_ns loop_delay_ns
 .endc
 .end

@@ -104,8 +104,8 @@ Findings
    * - D4
      - On the start-up ramp at fast, vout passed 3.00 V about 100 ns before trip rose, against the plan's 50 ns, and the first overshoot made most of the 112 mV of ripple.
      - minor
-     - regulate now splits the loop delay on the start-up ramp into tap lag, comparator and gate. At fast it was 104 ns: the tap lagged vout/5 by 51 ns, because the comparator's input pair loads the tap with about 180 fF against the 120 fF that the 30 fF speed-up cap compensates, the comparator took 53 ns and the gate 1 ns. The speed-up cap is now about 45 fF (4.6 um MIM).
-     - regulate at fast: tap lag 1.6 ns, comparator 65 ns, gate 0.4 ns. vout at the first trip 3.045 V (fast), 3.024 V (tt) and 3.010 V (slow), within 50 mV of the nominal trip, against 3.093, 3.068 and 3.039 V. Ripple 66, 51 and 54 mV. The tap lag reads within about 50 ns at tt and slow, because vout crosses 3.00 V in steps of one pump edge. The comparator's delay, which grows as the overdrive ramps from zero, was not cut.
+     - A copy of the regulate testbench split the loop delay on the start-up ramp into tap lag, comparator and gate, from vout crossing 3.00 V to trip rising. At fast it was 104 ns: the tap lagged vout/5 by 51 ns, because the comparator's input pair loads the tap with about 180 fF against the 120 fF that the 30 fF speed-up cap compensates, the comparator took 53 ns and the gate 1 ns. The speed-up cap is now about 45 fF (4.6 um MIM).
+     - The same copy at fast: tap lag 1.6 ns, comparator 65 ns, gate 0.4 ns. The split is not kept in regulate, because a sample whose comparator trips below 3.00 V has no such crossing (slow sample 6 of the mismatch run). vout at the first trip 3.045 V (fast), 3.024 V (tt) and 3.010 V (slow), within 50 mV of the nominal trip, against 3.093, 3.068 and 3.039 V. Ripple 66, 51 and 54 mV. The tap lag read within about 50 ns at tt and slow, because vout crosses 3.00 V in steps of one pump edge. The comparator's delay, which grows as the overdrive ramps from zero, was not cut.
 
 Points checked and found sound
 ------------------------------

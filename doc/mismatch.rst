@@ -380,175 +380,150 @@ regulate_fast
      - startup_us
      - supply_ua
      - vout_first_trip_v
-     - loop_delay_ns
    * - 1
      - 3.028
      - 66.36
      - 2.224
      - 41.75
      - 3.044
-     - 70.71
    * - 2
      - 3.007
      - 68.52
      - 2.162
      - 40.3
      - 3.046
-     - 58.84
    * - 3
      - 3.056
      - 73.5
      - 2.209
      - 40.58
      - 3.095
-     - 106.3
    * - 4
      - 3.065
      - 65.26
      - 2.264
      - 41.76
      - 3.093
-     - 110.9
    * - 5
      - 3.01
      - 70.14
      - 2.06
      - 40.32
      - 3.051
-     - 57.11
    * - 6
      - 2.978
      - 67.77
      - 2.121
      - 39.22
      - 3.001
-     - 17.22
    * - 7
      - 3.007
      - 69.85
      - 2.102
      - 41.49
      - 3.026
-     - 48.76
    * - 8
      - 3.003
      - 80.45
      - 2.105
      - 39.49
      - 3.051
-     - 51.89
    * - 9
      - 3.023
      - 65.48
      - 2.27
      - 40.34
      - 3.045
-     - 66.64
    * - 10
      - 3.029
      - 66.33
      - 2.227
      - 40.44
      - 3.045
-     - 74.13
    * - 11
      - 3.015
      - 66.62
      - 2.165
      - 40.38
      - 3.047
-     - 61.84
    * - 12
      - 3.032
      - 65.89
      - 2.166
      - 43
      - 3.052
-     - 63.53
    * - 13
      - 3.043
      - 65.15
      - 2.129
      - 42.57
      - 3.047
-     - 76.41
    * - 14
      - 3.061
      - 64.52
      - 2.264
      - 39.67
      - 3.091
-     - 111.1
    * - 15
      - 3.06
      - 69.03
      - 2.359
      - 41.82
      - 3.095
-     - 106.5
    * - 16
      - 3.037
      - 65.71
      - 2.221
      - 43.8
      - 3.045
-     - 67.5
    * - 17
      - 3.027
      - 66.35
      - 2.226
      - 40.18
      - 3.043
-     - 72.63
    * - 18
      - 3.017
      - 61.99
      - 2.166
      - 40.61
      - 3.048
-     - 63.29
    * - 19
      - 3.02
      - 62.47
      - 2.214
      - 40.27
      - 3.051
-     - 61.76
    * - 20
      - 3.006
      - 68.57
      - 2.163
      - 38.41
      - 3.045
-     - 59.36
    * - least
      - 2.978
      - 61.99
      - 2.06
      - 38.41
      - 3.001
-     - 17.22
    * - greatest
      - 3.065
      - 80.45
      - 2.359
      - 43.8
      - 3.095
-     - 111.1
    * - mean
      - 3.026
      - 67.5
      - 2.191
      - 40.82
      - 3.053
-     - 70.32
    * - sigma
      - 0.02259
      - 4.042
      - 0.07084
      - 1.323
      - 0.02363
-     - 23.27
 
 signoff's rows over the samples:
 
@@ -575,175 +550,150 @@ regulate_slow
      - startup_us
      - supply_ua
      - vout_first_trip_v
-     - loop_delay_ns
    * - 1
      - 3.011
      - 49.22
      - 5.155
      - 22.31
      - 3.021
-     - 50.89
    * - 2
      - 2.994
      - 53.81
      - 4.973
      - 22.1
      - 3.008
-     - 17.54
    * - 3
      - 3.037
      - 54.04
      - 5.177
      - 22.02
      - 3.052
-     - 122.1
    * - 4
      - 3.044
      - 53.31
      - 5.289
      - 22.37
      - 3.049
-     - 134.2
    * - 5
      - 2.991
      - 54.27
      - 4.741
      - 22.18
      - 2.996
-     - -213
    * - 6
      - 2.963
      - 47.71
      - 4.883
      - 22.17
      - 2.972
-     - failed
    * - 7
      - 2.984
      - 48.69
      - 4.795
      - 22.48
      - 2.985
-     - -211.2
    * - 8
      - 2.986
      - 53.87
      - 4.837
      - 22.03
      - 2.994
-     - -270.2
    * - 9
      - 3.004
      - 50.6
      - 5.229
      - 21.97
      - 3.016
-     - 25.63
    * - 10
      - 3.02
      - 46.85
      - 5.165
      - 21.5
      - 3.038
-     - 102
    * - 11
      - 3
      - 48.73
      - 4.985
      - 21.75
      - 3.007
-     - 29.72
    * - 12
      - 3.002
      - 54.41
      - 5.087
      - 22.34
      - 3.011
-     - 32.14
    * - 13
      - 3.021
      - 52.81
      - 5.02
      - 22.43
      - 3.037
-     - 108.9
    * - 14
      - 3.039
      - 50.76
      - 5.317
      - 21.78
      - 3.06
-     - 160.5
    * - 15
      - 3.033
      - 47.06
      - 5.583
      - 22.05
      - 3.047
-     - 127.6
    * - 16
      - 3.001
      - 47.1
      - 5.069
      - 22.46
      - 3.022
-     - 61.13
    * - 17
      - 3.013
      - 46.58
      - 5.125
      - 21.8
      - 3.027
-     - 69.7
    * - 18
      - 3.005
      - 48.71
      - 4.982
      - 22.32
      - 3.012
-     - 27.93
    * - 19
      - 2.999
      - 47.71
      - 5.213
      - 21.88
      - 3.021
-     - 54.51
    * - 20
      - 2.992
      - 53.73
      - 4.928
      - 22.05
      - 3.005
-     - 22.11
    * - least
      - 2.963
      - 46.58
      - 4.741
      - 21.5
      - 2.972
-     - -270.2
    * - greatest
      - 3.044
      - 54.41
      - 5.583
      - 22.48
      - 3.06
-     - 160.5
    * - mean
      - 3.007
      - 50.5
      - 5.078
      - 22.1
      - 3.019
-     - 23.81
    * - sigma
      - 0.02079
      - 2.965
      - 0.2009
      - 0.2695
      - 0.02339
-     - 122
 
 signoff's rows over the samples:
 
@@ -758,4 +708,4 @@ signoff's rows over the samples:
 Misses
 ------
 
-* regulate_slow sample 6: loop_delay_ns was not printed
+Every sample met the average output, ripple and start-up limits.

@@ -9,7 +9,7 @@ import tomllib
 from record import misses_section, usage
 
 FIGURES = {
-    "regulate": ["vout_avg_v", "ripple_mv", "startup_us", "supply_ua", "vout_first_trip_v", "loop_delay_ns"],
+    "regulate": ["vout_avg_v", "ripple_mv", "startup_us", "supply_ua", "vout_first_trip_v"],
     "offset": ["offset_mv", "trip_mv"],
 }
 LIMITS = {"vout_avg_v": "vout_avg", "ripple_mv": "ripple", "startup_us": "startup"}
