@@ -199,8 +199,10 @@ row cannot be met with a pfet_01v8 latch whose n-well is tied to the stage
 output, whatever the plate timing and the clamp strengths. In regulation the
 lift is 0.5 to 0.7 V and the bound falls to 0.1 V or less, which the PMOS
 drains in regulation (0.46 V at fast and -40 C with attempt 2) do not yet
-approach, because of the overdrive that the plate current needs. The best figure
-is attempt 2's 0.672 V, and the row stays in signoff/pending with it.
+approach, because of the overdrive that the plate current needs. The lowest
+figure seen is attempt 2's 0.672 V, with plates that leave a gap. The kept design
+(attempt 1's chain, the stage extracted) gives 0.858 V at -40 C and 0.633 V at
+105 C in the CI run of ``make test``, and the row stays in signoff/pending.
 
 Run: an operating point of one such device at each corner from the kit's
 sky130.lib.spice, at Vsg of 1 V and Vsd of 0.1 V and 1 V, read as @m[vth] with

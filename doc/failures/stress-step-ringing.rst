@@ -9,7 +9,8 @@ figure at fast came out at 3.60 V (-40 C) and 4.14 V (105 C), all of it in the
 clock generator, on the netlist whose own clockgen testbench gives 2.089 V and
 2.082 V. On earlier netlists the same figure moved between 3.7 and 9.8 V from
 run to run with changes that do not touch the clock generator, and the worst
-node jumped several volts within one time step.
+node jumped several volts within one time step. The CI run of ``make test`` on
+the same netlist gave 3.57 V and 4.21 V.
 
 Cause
 -----

@@ -18,54 +18,39 @@ Each stage's NMOS pair sits in its own isolated p-well tied to the stage input, 
 
 ## Results
 
-Every figure in the first table comes from the schematic (transistor netlists of cells/ with estimated junction areas and wire loads), from one `signoff run signoff/kavra.toml` made by `make test` on a clean clone with an empty HOME, before the pump core was drawn. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C for the overstress rows).
+The figures below come from one `make test` on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.008 V | 3.001 V | 3.017 V | regulate | met |
-| Ripple, peak to peak, same window | at most 150 mV | 88 mV | 67 mV | 112 mV | regulate | met |
-| Ripple, stretch | at most 80 mV | 88 mV | 67 mV | 112 mV | regulate | missed at tt and fast (stretch, gates nothing) |
-| Start-up, enable to first trip, 4 uA | at most 15 us | 3.17 us | 5.22 us | 2.31 us | regulate | met |
-| Start-up, stretch | at most 8 us | 3.17 us | 5.22 us | 2.31 us | regulate | met |
-| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.7 uA | | | regulate | met |
-| Output peak, no load, from enable | at most 3.4 V | | | 3.068 V (-40 C), 3.091 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.659 V (-40 C), 8.985 V (105 C) | stress | **not met**, pending |
-| Junction forward bias | at most 0.3 V | | | 0.914 V (-40 C), 0.653 V (105 C) | stress | **not met**, pending |
-| Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.24 us (-40 C), 2.12 us (105 C) | stress | met |
-| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.022 V (-40 C), 3.023 V (105 C) | stress | met |
-| Terminal pair, clock generator and plate drivers | at most 2.1 V | | | 2.303 V (-40 C), 2.236 V (105 C) | clockgen | **not met**, pending |
-| Junction forward bias, clock generator and plate drivers | at most 0.3 V | | | 0.323 V (-40 C), 0.256 V (105 C) | clockgen | **not met**, pending |
-| Clock edges missing or extra, phases both low (own rows) | 0 | 0, 0 (27 C) | 0, 0 (-40 C) | 0, 0 (-40 C and 105 C) | clockgen | met |
+| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.012 V | 3.004 V | 3.022 V | regulate | met |
+| Ripple, peak to peak, same window | at most 150 mV | 51.5 mV | 53.8 mV | 66.4 mV | regulate | met |
+| Ripple, stretch | at most 80 mV | 51.5 mV | 53.8 mV | 66.4 mV | regulate | met |
+| Start-up, enable to first trip, 4 uA | at most 15 us | 3.08 us | 5.08 us | 2.22 us | regulate | met |
+| Start-up, stretch | at most 8 us | 3.08 us | 5.08 us | 2.22 us | regulate | met |
+| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.9 uA | | | regulate | met |
+| Output peak, no load, from enable | at most 3.4 V | | | 3.047 V (-40 C), 3.072 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.565 V (-40 C), 4.213 V (105 C) | stress | **not met**, pending |
+| Junction forward bias | at most 0.3 V | | | 0.858 V (-40 C), 0.633 V (105 C) | stress | **not met**, pending |
+| Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.18 us (-40 C), 2.06 us (105 C) | stress | met |
+| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.023 V (-40 C), 3.026 V (105 C) | stress | met |
+| Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V | | | 2.086 V (-40 C), 2.082 V (105 C) | clockgen | met |
+| Junction forward bias, clock generator and plate drivers (own row) | at most 0.3 V | | | 0.106 V (-40 C), 0.089 V (105 C) | clockgen | met |
+| Clock edges missing or extra, phases or plates both low (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | clockgen | met |
 | Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
 | Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
-| Test-mode count against the start-up | within 2 cycles | 0.28 | 0.23 | 0.07 | testmode | met |
+| Test-mode count against the start-up | within 2 cycles | 0.20 | 0.21 | 0.19 | testmode | met |
+| Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
+| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.884 V | 3.703 V | 3.999 V | core (kavra_core.toml) | met |
 | Model start-up against transistors | within 10 % | | | | model | not built, pending |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
-| Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
 
-The stage and the plate driver are now drawn (doc/layout.rst), and signoff/kavra.toml simulates them from their extracted layout, with the other blocks still schematic. The whole configuration has not been run since. The runs below were made on it with `signoff sim signoff/kavra.toml BENCH --corner CORNER` (`--at temp=-40` or `--at temp=105` for stress), and the core row with `signoff run signoff/kavra_core.toml`, which ended in SIGNOFF PASS. The offset and reenable benches hold no part of the core and were not rerun.
+The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
-| Row | Limit | Typical | Slow | Fast | Bench | Status |
-|---|---|---|---|---|---|---|
-| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.008 V | 3.000 V | 3.015 V | regulate | met |
-| Ripple, peak to peak, same window | at most 150 mV | 81.6 mV | 71.8 mV | 105.6 mV | regulate | met |
-| Ripple, stretch | at most 80 mV | 81.6 mV | 71.8 mV | 105.6 mV | regulate | missed at tt and fast (stretch, gates nothing) |
-| Start-up, enable to first trip, 4 uA | at most 15 us | 3.13 us | 5.26 us | 2.26 us | regulate | met |
-| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.3 uA | | | regulate | met |
-| Output peak, no load, from enable | at most 3.4 V | | | 3.089 V (-40 C), 3.072 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 1.029 V (-40 C), 0.953 V (105 C) | stress | met |
-| Junction forward bias | at most 0.3 V | | | 0.938 V (-40 C), 0.680 V (105 C) | stress | **not met**, pending |
-| Test-mode count against the start-up | within 2 cycles | 0.68 | 0.73 | 0.63 | testmode | met |
-| Open-loop core output at 5 uA, every edge clocked | at least 3.12 V | 3.572 V | 3.359 V | 3.721 V | core | met |
+The pair row fails in the clock generator alone. stress runs 92 us with steps of up to 1 ns, at which the trapezoidal rule rings on the clock generator's fast inner nodes, while the clockgen testbench at 10 ps steps holds the same circuit to 2.09 V. With the gear method stress gives 2.08 V and 2.10 V, the plate drivers worst, which leaves no margin, so the row stays open (doc/failures/stress-step-ringing.rst). The junction row fails on the drain junctions of the stage switches in the first edges after the park releases. With a pfet_01v8 latch whose n-well is the stage output the forward bias cannot fall below (\|Vtp\| − lift)/2, 0.36 to 0.45 V at ff and -40 C at start-up. Three attempts and that bound are recorded in doc/failures/pump-junction-attempts.rst.
 
-In these runs the output at the first trip lies 59 mV (tt), 38 mV (slow) and 89 mV (fast) above the static trip, and the well junctions alone reach 0.145 V (-40 C) and 0.167 V (105 C).
+The output at the first trip lies 24 mV (tt), 10 mV (slow) and 45 mV (fast) above 3.00 V, within the 50 mV that the design review asks for, since the tap's speed-up capacitor was matched to the comparator's input load (D4 of doc/design_review.rst).
 
-The terminal-pair figure covers in, out, a and b of each stage, where the rail's voltages meet 1.8 V devices. The divider and comparator pairs were checked in their own block testbench at fast (2.07 V at worst, 1.98 V and -40 C), which is not a signoff bench. The junction row counts every well and deep n-well junction and also every source and drain junction of the stage switches and the park switches to its own well. The well junctions alone reach 0.135 V (-40 C) and 0.162 V (105 C), within the limit. The drain junctions (printed as diffusion_forward_v) reach 0.914 V and 0.653 V. They forward-bias in the first edges after enable, while each stage output is still near its input and the rising pump node follows its plate until the other plate has fallen, and at -40 C also after each transfer in regulation, where the delivering node rests near in + \|Vtp\|. The row stands in signoff/pending.
-
-The probes are generated from cells/ by `make probes` into benches/stress_probes.inc, which saves the 99 nodes that they read and works out the figures after the run. After every stress run, `python3 benches/probes.py check` reads the deck that signoff simulated and fails the bench if any MOSFET or diode of it has a pair or junction that the probes leave out, or if a probe reads a node that is not a device terminal, not in the simulated circuit or not saved. An extracted netlist with new inner nodes therefore fails until the probes are generated for it.
-The clockgen rows come from `signoff sim signoff/kavra.toml clockgen` at each corner (slow and typical at -40 C and 27 C with `--at`), run after the clock generator lost its floating stack nodes (doc/failures/clock-stack-overstress.rst). The other rows were made on the previous clock generator. With the new one, `signoff sim` of regulate gave a start-up of 3.172 us, an average output of 3.009 V, 87.5 mV of ripple and 25.7 uA of supply current at typical (3.17 us, 3.008 V, 88 mV and 24.7 uA before) and 2.307 us, 3.017 V and 112.3 mV at fast (2.31 us, 3.017 V and 112 mV before), and 5.218 us, 3.000 V and 72.3 mV at slow (5.22 us, 3.001 V and 67 mV before). The clock generator's pairs and junctions are now over the limits only in the overlap delay chain, whose long inverters are kicked 0.24 V above vdd and 0.32 V below ground by their own gate capacitance. The rest of the clock generator and the drivers reach 2.098 V and 0.106 V. The chain's retiming for plate overlap is still to come, so both rows stand in signoff/pending.
-
-The output at the first trip lies 68 mV above the 3.00 V static trip at typical (3.068 V), 39 mV at slow and 93 mV at fast, because the output rises in steps of one pump edge and the trip follows the loop delay. The design review asks for 50 mV, so this is not met at typical and fast. No row of the specification covers it.
+Runs too long for CI are recorded in doc/, failures too. `make crossings` ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs, and the poly resistors at their real values at -40 C and 105 C) and found no row missed but the two open overstress rows (doc/crossings.rst). `make mismatch` ran regulate with 20 samples and offset with 50 at slow and fast (doc/mismatch.rst). Every regulate sample met the limits: average output 2.963 to 3.044 V (slow) and 2.978 to 3.065 V (fast), ripple 46.6 to 54.4 mV and 62.0 to 80.5 mV, start-up 4.74 to 5.58 us and 2.06 to 2.36 us. The offset sigma was 2.92 mV (slow) and 3.00 mV (fast).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
@@ -104,15 +89,15 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
-| regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 91 to 95 s (wall, one thread) |
+| regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 184 s |
 | stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable | 240 to 305 s on a shared machine, as before the probes, which add about 1.3 s |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
-| clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min |
-| testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 65 to 72 s |
-| core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 86 to 108 s (wall, three corners at once) |
+| clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min a temperature (not measured again) |
+| testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
+| core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
 
-The whole `make test` took 3.4 min of wall time on 8 cores (17.7 min of CPU). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with the stage and driver extracted. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted. Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
