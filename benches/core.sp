@@ -22,8 +22,18 @@ rready ready_source ready 1k
 
 xcore pa pb ready vout vdd vss kavra_core
 
-* load: 20 pf macro capacitor, load-switch gates, and the load plus 1 ua for divider and bleed
-cload vout 0 22p
+* load: the macro's 20 pf of mim in ten 2 pf units, load-switch gates, and the load plus 1 ua for divider and bleed
+xload1 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload2 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload3 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload4 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload5 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload6 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload7 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload8 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload9 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xload10 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+cgates vout 0 2p
 iload vout 0 {iload+1u}
 
 .save v(vout)

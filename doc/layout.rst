@@ -100,9 +100,9 @@ SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
    * - typical (tt, 1.8 V, 27 C)
      - 3.884 V
    * - slow (ss, 1.62 V, -40 C)
-     - 3.703 V
+     - 3.702 V
    * - fast (ff, 1.98 V, 105 C)
-     - 3.999 V
+     - 4.002 V
 
 The core bench (benches/core.sp) drives the core through kavra_clockgen (as
 its schematic) with run held high, so every clk edge reaches the plates. The

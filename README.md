@@ -40,7 +40,7 @@ The figures below come from one `make test` on a clean clone with an empty HOME 
 | Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
 | Test-mode count against the start-up | within 2 cycles | 0.20 | 0.21 | 0.19 | testmode | met |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
-| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.884 V | 3.703 V | 3.999 V | core (kavra_core.toml) | met |
+| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.884 V | 3.702 V | 4.002 V | core (kavra_core.toml) | met |
 | Model start-up against transistors | within 10 % | | | | model | not built, pending |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
 
