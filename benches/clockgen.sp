@@ -37,24 +37,24 @@ cwrun run vss 10f
 cwpa pa vss 25f
 cwpb pb vss 25f
 
-* plate loads as in kavra_core
+* plate loads as in kavra_core: bottom plates as extracted from the drawn stage, plus the 10 ff plate wire
 * each pump node is held near 2.5 V through 200 ohm, so the driver sees the whole 1 pF at every edge
 vpump pump_source 0 2.5
 xca1a plate_a1 pump_a1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xca1b plate_a1 pump_a1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cbpa1 plate_a1 vss 0.1p
+cbpa1 plate_a1 vss 25f
 rpa1 pump_a1 pump_source 200
 xcb1a plate_b1 pump_b1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcb1b plate_b1 pump_b1 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cbpb1 plate_b1 vss 0.1p
+cbpb1 plate_b1 vss 19f
 rpb1 pump_b1 pump_source 200
 xca2a plate_a2 pump_a2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xca2b plate_a2 pump_a2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cbpa2 plate_a2 vss 0.1p
+cbpa2 plate_a2 vss 25f
 rpa2 pump_a2 pump_source 200
 xcb2a plate_b2 pump_b2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcb2b plate_b2 pump_b2 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-cbpb2 plate_b2 vss 0.1p
+cbpb2 plate_b2 vss 19f
 rpb2 pump_b2 pump_source 200
 
 .save v(vdd) v(clk) v(run) v(pa) v(pb) v(plate_a1) v(plate_b1) v(plate_a2) v(plate_b2)

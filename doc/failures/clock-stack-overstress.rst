@@ -60,7 +60,7 @@ at first, and was the only part over the limits: its inverter outputs were kicke
 long devices, most at pa3 and pb3, which drive only a minimum inverter. The
 chain is now built of minimum devices (the first junction attempt in
 doc/failures/pump-junction-attempts.rst), which removes those kicks and shortens
-the plate overlap. The clockgen testbench then gives 2.089 V and 0.106 V at
+the plate overlap. The clockgen testbench then gives 2.086 V and 0.106 V at
 fast and -40 C and 2.082 V and 0.089 V at 105 C, with no edge error and no time
 point with both phases or both plates of a stage below half the supply at fast,
 slow and typical.
@@ -70,7 +70,8 @@ Run
 
 Testbench clockgen (benches/clockgen.sp): kavra_clockgen and four kavra_driver
 cells, each plate loaded by two 0.5 pF MIM halves to a pump node held at 2.5 V
-through 200 Ohm and by the 0.1 pF bottom-plate estimate, clk at 10 MHz through
+through 200 Ohm and by the bottom plate, 0.1 pF as first estimated and 25 fF
+(a plates) or 19 fF (b plates) once the stage was drawn and extracted, clk at 10 MHz through
 1 kOhm, and run from an inverter firing single rising and falling edges, whole
 cycles and runs of four, and moving 1 ns and 0.5 ns before and after single
 edges. Every MOSFET's terminal pairs and junctions are taken over the whole
