@@ -5,7 +5,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch pending clean
+.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch params rail-runs constraints pending clean
 
 all: regulate
 
@@ -45,12 +45,24 @@ probes:
 test: setup rtl layout
 	@bash tools/test.sh $(CONFIGS)
 
-# runs too long for ci, recorded in doc/crossings.rst and doc/mismatch.rst
+# runs too long for ci, recorded in doc/
 crossings: setup rtl layout
 	@bash tools/crossings.sh
 
 mismatch: setup rtl layout
 	@bash tools/mismatch.sh
+
+# the model bench at each corner, whose parameters the real-number model reads
+params: setup rtl layout
+	@bash tools/params.sh
+
+# load steps and duty-cycled enables of the real-number model, recorded in doc/rail-runs.rst
+rail-runs: setup
+	@bash tools/rail_runs.sh
+
+# clock loss and a late reference, recorded in doc/constraints.rst
+constraints: setup rtl layout
+	@bash tools/constraints.sh
 
 pending:
 	@cat signoff/pending

@@ -30,13 +30,15 @@ vseq_high seq_high 0 {vdd}
 .model kavra_sequencer d_cosim simulation="$ROOT/build/rtl/kavra_sequencer.so"
 aseq_in [clk rst_n en test_en trip seq_low seq_high] [seq_clk seq_rst_n seq_en seq_test_en seq_trip seq_0 seq_1] seq_in
 
-* window 0 to 150 cycles
-aseq [seq_clk seq_rst_n seq_en seq_test_en seq_trip seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_0 seq_1 seq_0 seq_0 seq_1 seq_0 seq_1 seq_1 seq_0]
+* window 18 to 150 cycles
+* 18 cycles (1.8 us) lies below the fastest start-up, 2.06 us at fast under mismatch, and above the
+* ready delay at tt and fast, so a trip at ready on a rail that never started reads as a fail there
+aseq [seq_clk seq_rst_n seq_en seq_test_en seq_trip seq_0 seq_0 seq_0 seq_0 seq_0 seq_1 seq_0 seq_0 seq_1 seq_0 seq_0 seq_0 seq_1 seq_0 seq_0 seq_1 seq_0 seq_1 seq_1 seq_0]
 + [seq_count9 seq_count8 seq_count7 seq_count6 seq_count5 seq_count4 seq_count3 seq_count2 seq_count1 seq_count0 seq_done seq_pass] kavra_sequencer
 aseq_out [seq_count9 seq_count8 seq_count7 seq_count6 seq_count5 seq_count4 seq_count3 seq_count2 seq_count1 seq_count0 seq_done seq_pass]
 + [count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done pass] seq_out
 
-.save v(en) v(trip) v(done) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+.save v(en) v(trip) v(done) v(pass) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
 .tran 1n 17u
 
@@ -54,6 +56,7 @@ aseq_out [seq_count9 seq_count8 seq_count7 seq_count6 seq_count5 seq_count4 seq_
 .meas tran bit8 find v(count8) when v(done)='vdd/2' rise=1
 .meas tran bit9 find v(count9) when v(done)='vdd/2' rise=1
 .meas tran count param='(bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5 + 64*bit6 + 128*bit7 + 256*bit8 + 512*bit9)/vdd'
+.meas tran window_pass find v(pass) when v(done)='vdd/2' rise=1
 .meas tran count_error_cycles param='abs(count - (t_trip - t_en)*fclk)'
 
 .control

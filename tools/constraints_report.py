@@ -1,0 +1,71 @@
+import re
+import sys
+from pathlib import Path
+
+from record import misses_section, usage
+
+CORNERS = ("tt", "slow", "fast")
+BENCHES = {
+    "clockloss": ("Clock stopped while enabled",
+                  "benches/clockloss.sp regulates at 4 uA, stops clk (held low) from 12 us to 32 us with en high, "
+                  "then lets it run again. The forward bias figures are the largest over the 20 us stop."),
+    "vrefstart": ("Reference starting with the rail",
+                  "benches/vrefstart.sp ramps vref from 0 V to 0.6 V over 10 us from time zero and raises en at 1 us, "
+                  "at 4 uA. The forward bias figures are the largest from ready to 30 us."),
+}
+FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def read(log, bench, corner):
+    lines = log.read_text().splitlines()
+    command, status = lines[0], lines[-1]
+    for line in lines[1:-1]:
+        match = FIGURES.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            pairs = [item.split("=") for item in match.group(3).split(", ")]
+            return command, status, {name: value for name, value in pairs}
+    return command, status, None
+
+
+def main():
+    folder = Path(usage(sys.argv, "constraints_report.py", "FOLDER"))
+    misses = []
+    print("Operating constraints")
+    print("=====================")
+    print()
+    print("Both testbenches run the whole circuit (stage and driver extracted, the other cells schematic) by")
+    print("`make constraints`. No row of the specification judges them. They show the states that the")
+    print("integrator must avoid, whose figures the datasheet quotes.")
+    print()
+    for bench, (title, text) in BENCHES.items():
+        print(title)
+        print("-" * len(title))
+        print()
+        print(text)
+        print()
+        results = {}
+        for corner in CORNERS:
+            command, status, figures = read(folder / f"{bench}_{corner}.log", bench, corner)
+            if figures is None:
+                misses.append(f"{bench} at {corner}: no figures ({status}), see {command}")
+                continue
+            results[corner] = (command, figures)
+        names = []
+        for _, figures in results.values():
+            names += [name for name in figures if name not in names]
+        print(f".. list-table:: {title}")
+        print("   :header-rows: 1")
+        print()
+        print("   * - Figure\n" + "".join(f"     - {corner}\n" for corner in CORNERS), end="")
+        for name in names:
+            cells = [results[corner][1].get(name, "") if corner in results else "" for corner in CORNERS]
+            print(f"   * - {name}\n" + "".join(f"     - {cell}\n" for cell in cells), end="")
+        print()
+        for corner, (command, _) in results.items():
+            print(f"* ``{command}``")
+        print()
+    misses_section(misses, "Every run printed its figures.")
+
+
+if __name__ == "__main__":
+    main()
