@@ -195,9 +195,13 @@ def main():
     rail.write(Path(os.environ["SIGNOFF_DIR"]) / "rail.params", parameters,
                f"rail model parameters at corner {corner}, written by benches/model.py from its block simulations")
 
-    predicted = rail.startup(parameters, T_ENABLE, 40e-6, clock_delay=0.0).startup
+    run = rail.startup(parameters, T_ENABLE, 40e-6, clock_delay=0.0)
+    predicted = run.startup
     if not math.isfinite(predicted):
         sys.exit("model: the model never tripped within 40 us")
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "model.txt", "w") as trace:
+        for time, v1, vout in zip(run.times, run.v1, run.vout):
+            trace.write(f"{time:.6e} {vout:.6f} {v1:.6f}\n")
     measured = transistors()
 
     for name in rail.SCALARS:

@@ -68,5 +68,6 @@ if startup_reenable_us > startup_us
   let startup_us = startup_reenable_us
 end
 print startup_rest_us startup_reenable_us startup_us vout_avg_v ripple_mv supply_ua tail_ua
+wrdata regulate.txt v(vout) v(trip) v(en)
 .endc
 .end
