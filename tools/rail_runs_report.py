@@ -68,8 +68,8 @@ def main():
             averages = [float(entry[4]) for entry in started]
             print(f"Of 100 enables, {len(started)} reached the first trip, with start-up from {min(startups):.3f} to "
                   f"{max(startups):.3f} us (median {statistics.median(startups):.3f} us) and average output from "
-                  f"{min(averages):.4f} to {max(averages):.4f} V. {len(short)} enables were shorter than the "
-                  "start-up and were disabled before the first trip.")
+                  f"{min(averages):.4f} to {max(averages):.4f} V. Enables whose on time was shorter than the "
+                  f"start-up, so that they ended before the first trip: {len(short)}.")
         print()
         print(".. list-table:: Each enable")
         print("   :header-rows: 1")
