@@ -5,7 +5,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch params rail-runs constraints pending clean
+.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch params rail-runs constraints datasheet pending clean
 
 all: regulate
 
@@ -63,6 +63,10 @@ rail-runs: setup
 # clock loss and a late reference, recorded in doc/constraints.rst
 constraints: setup rtl layout
 	@bash tools/constraints.sh
+
+# tables and curves of doc/datasheet.rst from the runs that make test leaves
+datasheet: setup
+	build/venv/bin/python tools/datasheet.py $(DATASHEET_RUNS)
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,273 @@
+Kavra datasheet
+===============
+
+Kavra is an untrimmed 3.0 V auxiliary rail for a power-management chip on
+SKY130. It runs from the 1.62 to 1.98 V core supply and holds 3.0 V at a load
+of 4 uA, for the gates of high-side NMOS load switches. Two cross-coupled
+charge-pump stages in series lift the supply, and a pulse-skip regulator
+passes single clock edges to the pump only while the divided output is below
+a 0.6 V reference. The rail is duty-cycled by the chip, so it reaches
+regulation within 15 us of enable. A sequencer in SystemVerilog counts clock
+cycles from enable to the first trip under test mode, so that a production
+tester can read the start-up time as a number.
+
+Each stage's NMOS pair sits in its own isolated p-well tied to the stage
+input, inside a deep n-well that is tied to the stage output together with the
+PMOS n-well. No switch sees body effect. While the rail is disabled a park
+cell holds the intermediate node v1 and the output at vdd with the load still
+connected.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    clk ──► kavra_clockgen ── pa, pb ──► kavra_driver x4 ── plates a1 b1 a2 b2
+              ▲ run                                          │
+              │                                              ▼
+    vref ──► kavra_comparator ◄── tap ── kavra_divider ◄── vout ◄── stage 2 ◄── v1 ◄── stage 1 ◄── vdd
+              │ trip, ready                   20 pF load ─┘           reservoir, bleed, kavra_park
+              ▼
+    kavra_sequencer ◄── clk, rst_n, en, test_en, window_min, window_max ──► count, done, pass
+
+The clock generator turns each clk edge that run lets through into a pair of
+non-overlapping phases (pa, pb), and four inverter drivers carry them to the
+bottom plates of the pump capacitors. The divider's tap sits at one fifth of
+vout, so the comparator trips at 3.00 V. The comparator's ready delay holds
+trip and run low for a while after en rises, and ready releases the park
+cell.
+
+Pins
+----
+
+.. list-table:: Macro pins
+   :header-rows: 1
+   :widths: 12 12 16 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - core supply, pump input and all control
+   * - vss
+     - ground
+     - 0 V
+     - ground and p-substrate
+   * - clk
+     - input
+     - vdd
+     - 10 MHz clock, free-running while en is high
+   * - en
+     - input
+     - vdd
+     - high runs the rail, low parks v1 and vout at vdd
+   * - vref
+     - input
+     - 0.6 V
+     - reference, high impedance
+   * - vout
+     - output
+     - 3.0 V
+     - the rail, with its 20 pF load capacitor inside the macro
+   * - trip
+     - output
+     - vdd
+     - high while the divided output is above vref, held low until the comparator is ready
+
+.. list-table:: Sequencer pins (kavra_sequencer)
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the macro's clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en
+     - input
+     - the macro's en, through a two-flop synchronizer
+   * - test_en
+     - input
+     - high lets the sequencer count, low clears count, done and pass
+   * - trip
+     - input
+     - the macro's trip; a rising edge is held in a flop at once, so a pulse shorter than a clk period is kept, and the flop passes a two-flop synchronizer
+   * - window_min[9:0]
+     - input
+     - lowest count that passes
+   * - window_max[9:0]
+     - input
+     - highest count that passes
+   * - count[9:0]
+     - output
+     - clk cycles from the synchronized en to the synchronized trip, starting at 1 and stopping at 1023 (102.3 us at 10 MHz)
+   * - done
+     - output
+     - high once the count has stopped, at the first trip or at 1023
+   * - pass
+     - output
+     - high with done when the count lies within window_min to window_max, low when the count stopped at 1023
+
+Operation
+---------
+
+While en is low the clock is held, the comparator is off with trip, run and
+ready low, the divider's foot is open with the tap held at vdd, and the park
+switches tie v1 and vout to vdd. When en rises the foot closes and the tap
+falls toward vout/5. No edge reaches the pump until the ready delay has
+passed, after which the park releases and the pump runs on every clk edge
+until vout crosses the trip point. From then on run passes single clk edges
+only while the tap is below vref, and the output ripples about 3.0 V. When en
+falls, the park switches return v1 and vout to vdd.
+
+Start-up is the time from en crossing vdd/2 to the first rising edge of trip
+across vdd/2, and it includes the ready delay. Under test mode the sequencer
+counts the same interval in clk cycles. The count is read when done rises,
+and pass compares it with the window set on window_min and window_max.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 105 C
+   * - clk
+     - 10 MHz, vdd swing
+   * - vref
+     - 0.6 V
+   * - load on vout
+     - up to 4 uA, and 2 pF of load-switch gates beside the 20 pF inside the macro
+
+The rows of the specification are judged at three corners, and the
+overstress rows at the fast corner and both ends of the temperature range.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 15 15 15 20 35
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast
+     - ff
+     - 1.98 V
+     - 105 C, and -40 C where a row says so
+     - low
+
+Integrator constraints
+----------------------
+
+The macro has no guard against two states of its inputs, and the chip must
+avoid both.
+
+* clk must keep running while en is high. With the clock stopped the pump
+  delivers nothing and the load discharges vout until the well junctions of
+  the stages carry it. benches/clockloss.sp stops clk for 20 us in
+  regulation at 4 uA and shows this.
+* vref must be valid before the comparator is ready, which is the ready delay
+  after en rises. With vref below the parked tap when ready rises, trip
+  reports a rail that never started, and the rail then collapses.
+  benches/vrefstart.sp ramps vref from 0 V to 0.6 V over 10 us and raises en
+  at 1 us, at 4 uA, and shows this.
+
+The figures of both testbenches at every corner are recorded in
+doc/constraints.rst, written by ``make constraints``.
+
+Specification
+-------------
+
+Every figure below comes from a signoff run named in the runs table under it.
+The rows come from signoff/kavra.toml and signoff/kavra_core.toml and the
+limits files that they include. In the whole circuit (signoff/kavra.toml) the
+pump stage and the plate driver are simulated from their extracted layout and
+the clock generator, park, divider and comparator from their schematics, with
+estimated wire loads between blocks. signoff calls such a run schematic, since
+one of its cells is, and the Source column follows it. The drawn core alone
+(signoff/kavra_core.toml) is simulated wholly from the extracted layout. The
+model row compares the state-equation model (model/rail.py), whose parameters
+come from block simulations at the same corner, with the whole circuit on
+transistors. A row given for fewer corners says why in its configuration,
+and its other corners read "not judged". Rows that are not met or not built
+are listed after the tables with their reasons from signoff/pending.
+
+.. include:: datasheet-tables.rst
+
+Curves
+------
+
+.. figure:: datasheet-startup.png
+
+   Start-up from rest at 4 uA and 2 pF at each corner, vout against the time
+   from en rising, with the first trip marked. Transistors, whole circuit
+   (stage and driver extracted, other cells schematic). Generated by
+   tools/datasheet.py from spec/regulate/CORNER/regulate.txt of the regulate
+   runs in the runs table.
+
+.. figure:: datasheet-regulation.png
+
+   vout in regulation at 4 uA, from 2 to 5 us after the first trip, at each
+   corner. Transistors, same runs. Generated by tools/datasheet.py from
+   spec/regulate/CORNER/regulate.txt of the regulate runs in the runs table.
+
+.. figure:: datasheet-testmode.png
+
+   The test-mode count read when done rises, against the start-up of the same
+   run in clk cycles, (t_trip - t_en) x fclk, at each corner. The band is the
+   2-cycle limit of the testmode_count row. Transistors with the sequencer in
+   Verilator. Generated by tools/datasheet.py from the .meas lines t_en, t_trip
+   and count of spec/testmode/CORNER/run.log of the testmode runs in the runs
+   table.
+
+.. figure:: datasheet-model.png
+
+   The model against the transistors from enable to the first trip, vout and
+   v1 at each corner. Solid lines are the whole circuit on transistors, dashed
+   lines the model's value after each fired edge, with its parameters from the
+   block simulations of the same run. Generated by tools/datasheet.py from
+   spec/model/CORNER/startup.txt and model.txt of the model runs in the runs
+   table.
+
+.. figure:: layout-stage.png
+
+   The drawn pump stage (kavra_stage), written by
+   ``python3 layout/plot.py build/gds/kavra_stage.gds doc/layout-stage.png``
+   from the layout that layout/pump.py draws. The layout is described in
+   doc/layout.rst.
+
+Generating the tables and curves
+--------------------------------
+
+The tables (doc/datasheet-tables.rst) and the four curves (doc/datasheet-*.png)
+are written by ``make datasheet``, which runs tools/datasheet.py on
+build/signoff/kavra and build/signoff/kavra_core, the folders that
+``make test`` leaves. The script fails with a one-line error on a missing
+file, column, row or corner. ``make datasheet DATASHEET_RUNS="FOLDER ..."``
+reads other run folders and merges their rows. For runs of single benches,
+``build/venv/bin/python tools/datasheet.py --benches regulate,model FOLDER ...``
+limits the tables and curves to those benches and says so above the tables.

@@ -80,6 +80,7 @@ The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT,
 | `make probes` | regenerates the overstress probes of the stress and clockgen testbenches from cells/ |
 | `make crossings` | runs the block testbenches at the crossings of the supply, temperature and process ranges and writes doc/crossings.rst (outside CI) |
 | `make mismatch` | runs regulate with 20 mismatch samples and offset with 50 at slow and fast and writes doc/mismatch.rst (outside CI) |
+| `make datasheet` | writes the tables and curves of doc/datasheet.rst (doc/datasheet-tables.rst, doc/datasheet-\*.png) from the folders that `make test` leaves in build/signoff/ |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -111,4 +112,5 @@ The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with 
 | tests/ | unit tests of the project's own measurements (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, the pump core layout, and design failure notes in doc/failures/ |
+| doc/datasheet.rst | the datasheet, with its generated tables and curves beside it |
 | tools/ | set-up, test and record scripts, and the pinned Python packages of the tests |
