@@ -133,6 +133,10 @@ def merge(folders, rows):
     return values
 
 
+def corner_order(name):
+    return (list(COLOURS).index(name) if name in COLOURS else len(COLOURS), name)
+
+
 def run_command(folder):
     """The signoff command that left a run folder, from its report or from its bench folders."""
     folder = Path(folder)
@@ -144,7 +148,7 @@ def run_command(folder):
             text += ", with checks left out"
         return text
     runs = {}
-    for path in sorted((folder / "spec").glob("*/*")):
+    for path in sorted((folder / "spec").glob("*/*"), key=lambda path: (path.parent.name, corner_order(path.name))):
         if path.is_dir():
             runs.setdefault(path.parent.name, []).append(path.name)
     return "``signoff sim`` of " + ", ".join(f"{bench} ({', '.join(names)})" for bench, names in runs.items())
@@ -248,7 +252,8 @@ def row_entry(row, corners, values, pending):
     for corner in corners:
         wanted = [place for place in places if place[0] == corner]
         if not wanted:
-            cells.append("not judged")
+            extra = [record for key, record in values.items() if key[:2] == (row["name"], corner)]
+            cells.append(cell(extra, row) + " (not judged)" if extra else "not judged")
         elif any(found[place] is None for place in wanted):
             cells.append("not run")
         else:
@@ -414,6 +419,7 @@ def plot_model(folders, corners, path):
     for axis, corner in zip(axes[0], corners):
         run = run_folder(folders, "model", corner)
         transistors = wrdata(run / "startup.txt", 4)
+        transistors = transistors[transistors[:, 0] >= enabled - 0.2e-6]
         model = wrdata(run / "model.txt", 3)
 
         # the model's trace begins at ready, with the rail still parked since enable
@@ -429,7 +435,7 @@ def plot_model(folders, corners, path):
         axis.tick_params(labelsize=8)
         axis.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("V")
-    axes[0][0].legend(loc="lower right", fontsize=7)
+    axes[0][0].legend(loc="upper left", fontsize=7)
     save(chart, path)
 
 
