@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Sizing of the cross-coupled pump after "Complex model description and main capacitor sizing
-for the cross-coupled charge pump synthesis process".
-
-  python3 model/size.py load-cap --vout V --iload A --ripple V --fclk HZ
-  build/venv/bin/python model/size.py pump     (needs scipy)
-"""
+for the cross-coupled charge pump synthesis process". load-cap runs on a python with no scipy."""
 
 import argparse
 import math

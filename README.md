@@ -80,6 +80,8 @@ The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT,
 | `make probes` | regenerates the overstress probes of the stress and clockgen testbenches from cells/ |
 | `make crossings` | runs the block testbenches at the crossings of the supply, temperature and process ranges and writes doc/crossings.rst (outside CI) |
 | `make mismatch` | runs regulate with 20 mismatch samples and offset with 50 at slow and fast and writes doc/mismatch.rst (outside CI) |
+| `python3 model/size.py load-cap --vout V --iload A --ripple V --fclk HZ` | prints the load capacitor of equation 12 of the stage model as `c_load_pf = X` (doc/sizing.rst) |
+| `build/venv/bin/python model/size.py pump` | sizes the pump capacitors and the load capacitor at the three corners from the kit and the cells (needs the scipy that `make setup` installs) |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -107,8 +109,9 @@ The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with 
 | benches/ | ngspice decks, and probes.py, which writes the overstress probes (\*_probes.inc) and checks them after each run |
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | layout/ | pump.py, the klayout.db script that draws kavra_stage and kavra_driver |
+| model/ | size.py, the sizing command, with the cross-coupled stage model (stage.py) and the reader of the kit's model cards (kit.py) |
 | signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits, the pending list, and in crossings/ the configurations that add the crossing corners |
-| tests/ | unit tests of the project's own measurements (pytest), their inputs in tests/cases/ |
+| tests/ | unit tests of the project's own measurements and the sizing code (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | design review table, the waveform reading at typical, the pump core layout, and design failure notes in doc/failures/ |
-| tools/ | set-up, test and record scripts, and the pinned Python packages of the tests |
+| doc/ | design review table, the waveform reading at typical, the pump core layout, the pump sizing, and design failure notes in doc/failures/ |
+| tools/ | set-up, test and record scripts, and the pinned Python packages of the tests and the sizing code |
