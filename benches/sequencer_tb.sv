@@ -38,14 +38,16 @@ module sequencer_tb;
     real clk_rises[$];
     real en_rises[$];
     real en_falls[$];
-    real trip_rises[$];
-    real trip_falls[$];
+    real trip_times[$];
+    bit  trip_levels[$];
 
     always @(posedge clk) clk_rises.push_back($realtime);
     always @(posedge seq_en) en_rises.push_back($realtime);
     always @(negedge seq_en) en_falls.push_back($realtime);
-    always @(posedge trip) trip_rises.push_back($realtime);
-    always @(negedge trip) trip_falls.push_back($realtime);
+    always @(trip) begin
+        trip_times.push_back($realtime);
+        trip_levels.push_back(trip);
+    end
 
     // outputs must stay low while test_en is low
     logic quiet_watch = 1'b0;
@@ -89,18 +91,19 @@ module sequencer_tb;
         return $sformatf("%0d or %0d", fewest(start, stop), most(start, stop));
     endfunction
 
-    function automatic real first_rise(real start);
-        foreach (trip_rises[index])
-            if (trip_rises[index] > start)
-                return trip_rises[index];
+    function automatic real first_trip_edge(bit level, real start);
+        foreach (trip_times[index])
+            if (trip_times[index] > start && trip_levels[index] == level)
+                return trip_times[index];
         return -1.0;
     endfunction
 
+    function automatic real first_rise(real start);
+        return first_trip_edge(1'b1, start);
+    endfunction
+
     function automatic real first_fall(real start);
-        foreach (trip_falls[index])
-            if (trip_falls[index] > start)
-                return trip_falls[index];
-        return -1.0;
+        return first_trip_edge(1'b0, start);
     endfunction
 
     function automatic real pulse_width(real rise);
@@ -185,7 +188,7 @@ module sequencer_tb;
             observed = -1;
             return;
         end
-        cycles(4);
+        cycles(5);
         check_count(name, start, stop, $sformatf(", trip pulse %.1f ns", pulse_width(stop)));
         observed = count;
     endtask
@@ -202,7 +205,7 @@ module sequencer_tb;
         #(trip_phase) bench_trip = 1'b1;
         stop = $realtime;
         #(width) bench_trip = 1'b0;
-        cycles(4);
+        cycles(5);
         check_count(name, start, stop, $sformatf(", trip pulse %.1f ns", width));
     endtask
 
@@ -239,7 +242,7 @@ module sequencer_tb;
             start = $realtime;
             wait_trip(start);
             stop = first_rise(start);
-            cycles(4);
+            cycles(5);
             if (stop < 0.0)
                 report($sformatf("regulation_pulse_%0d", step), 1'b0, "no trip in regulation");
             else
