@@ -11,7 +11,8 @@ iverilog -g2012 -Wall -Wno-timescale -o "$work/sequencer_tb.vvp" -s sequencer_tb
 total=0
 for params in tt slow fast; do
   log="$work/sequencer_$params.log"
-  vvp -n "$work/sequencer_tb.vvp" +rail_params="$(pwd)/model/params/$params.params" +params="$params" > "$log"
+  vvp -n "$work/sequencer_tb.vvp" +rail_params="$(pwd)/model/params/$params.params" +params="$params" > "$log" \
+    || { tail -n 5 "$log"; echo "error: the $params run failed, see $log" >&2; exit 1; }
   grep '^case ' "$log" || true
   missed=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
   test "$(grep -c '^case ' "$log")" -gt 0 -a "$(grep -c . <<< "$missed")" = 1 \

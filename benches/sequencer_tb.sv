@@ -13,6 +13,7 @@ module sequencer_tb;
     logic       test_en = 1'b1;
     logic       bench_trip = 1'b0;
     logic       from_bench = 1'b0;
+    logic       rail_gate = 1'b1;
     logic [9:0] window_min = 10'd0;
     logic [9:0] window_max = 10'd1023;
     logic       ready;
@@ -26,7 +27,7 @@ module sequencer_tb;
 
     kavra_rail rail (.clk(clk), .en(rail_en), .ready(ready), .trip(rail_trip));
 
-    assign trip = from_bench ? bench_trip : rail_trip;
+    assign trip = from_bench ? bench_trip : rail_trip & rail_gate;
 
     kavra_sequencer dut (
         .clk(clk), .rst_n(rst_n), .en(seq_en), .test_en(test_en), .trip(trip),
@@ -65,6 +66,7 @@ module sequencer_tb;
     // counting rule
     // The count is the number of rising clk edges after en rises, up to and
     // including the last edge before trip rises (or en falls, for a stopped count).
+    // A trip before the first edge still counts one, because the count starts at one.
     function automatic int edges_between(real start, real stop);
         int edges = 0;
         foreach (clk_rises[index])
@@ -73,12 +75,16 @@ module sequencer_tb;
         return edges;
     endfunction
 
+    function automatic int at_least_one(int edges);
+        return edges < 1 ? 1 : edges;
+    endfunction
+
     function automatic int fewest(real start, real stop);
-        return edges_between(start + SETUP_WINDOW, stop - SETUP_WINDOW);
+        return at_least_one(edges_between(start + SETUP_WINDOW, stop - SETUP_WINDOW));
     endfunction
 
     function automatic int most(real start, real stop);
-        return edges_between(start - SETUP_WINDOW, stop + SETUP_WINDOW);
+        return at_least_one(edges_between(start - SETUP_WINDOW, stop + SETUP_WINDOW));
     endfunction
 
     function automatic bit allowed(int observed, real start, real stop);
@@ -118,6 +124,13 @@ module sequencer_tb;
         return phase;
     endfunction
 
+    function automatic string pulse_note(real rise);
+        real end_phase = clk_phase(rise) + pulse_width(rise);
+        if (clk_phase(rise) < PERIOD / 2 && end_phase > PERIOD / 2 && end_phase < PERIOD)
+            return $sformatf(", trip pulse %.1f ns over a skipped falling edge alone", pulse_width(rise));
+        return $sformatf(", trip pulse %.1f ns", pulse_width(rise));
+    endfunction
+
     function automatic bit in_window(int value);
         return value >= window_min && value <= window_max;
     endfunction
@@ -139,7 +152,7 @@ module sequencer_tb;
     endtask
 
     task automatic wait_trip_end(input real start);
-        while (first_fall(first_rise(start)) < 0.0 && $realtime < start + 1100.0 * PERIOD)
+        while ((first_rise(start) < 0.0 || first_fall(first_rise(start)) < 0.0) && $realtime < start + 1100.0 * PERIOD)
             @(posedge clk or negedge trip);
     endtask
 
@@ -154,6 +167,7 @@ module sequencer_tb;
         seq_en = 1'b0;
         bench_trip = 1'b0;
         from_bench = 1'b0;
+        rail_gate = 1'b1;
         test_en = 1'b1;
         window_min = 10'd0;
         window_max = 10'd1023;
@@ -189,7 +203,7 @@ module sequencer_tb;
             return;
         end
         cycles(5);
-        check_count(name, start, stop, $sformatf(", trip pulse %.1f ns", pulse_width(stop)));
+        check_count(name, start, stop, pulse_note(stop));
         observed = count;
     endtask
 
@@ -230,24 +244,54 @@ module sequencer_tb;
         restart();
         rail_case("phase_99.7_ns", 99.7, count_rail);
 
-        // sequencer enabled in regulation, so its first trip is a short regulation pulse
+        // sequencer enabled in regulation, just after a trip falls
+        for (int step = 0; step < 5; step++) begin
+            real start;
+            real stop;
+            real mark;
+            restart();
+            rail_en = 1'b1;
+            mark = $realtime;
+            for (int pulse = 0; pulse < 3 + step; pulse++) begin
+                wait_trip_end(mark);
+                mark = first_fall(first_rise(mark));
+            end
+            #(3.0 + step * 17.0) seq_en = 1'b1;
+            start = $realtime;
+            wait_trip(start);
+            stop = first_rise(start);
+            cycles(5);
+            if (stop < 0.0 || mark < 0.0)
+                report($sformatf("enabled_in_regulation_%0d", step), 1'b0, "no trip in regulation");
+            else
+                check_count($sformatf("enabled_in_regulation_%0d", step), start, stop, pulse_note(stop));
+        end
+
+        // the first trip a regulation pulse at 10 uA, shorter than a clk period
         for (int step = 0; step < 5; step++) begin
             real start;
             real stop;
             restart();
+            rail.iload = 10e-6;
+            rail_gate = 1'b0;
+            at_phase(step * 19.0);
             rail_en = 1'b1;
-            wait_trip_end($realtime);
-            cycles(20 + 7 * step);
-            #(step * 17.0) seq_en = 1'b1;
+            seq_en = 1'b1;
             start = $realtime;
+            cycles(60 + 3 * step);
+            fork
+                @(negedge rail_trip);
+                #(1100.0 * PERIOD);
+            join_any
+            disable fork;
+            rail_gate = 1'b1;
             wait_trip(start);
             stop = first_rise(start);
             cycles(5);
             if (stop < 0.0)
                 report($sformatf("regulation_pulse_%0d", step), 1'b0, "no trip in regulation");
             else
-                check_count($sformatf("regulation_pulse_%0d", step), start, stop,
-                    $sformatf(", trip pulse %.1f ns", pulse_width(stop)));
+                check_count($sformatf("regulation_pulse_%0d", step), start, stop, pulse_note(stop));
         end
 
         // short bench trips around skipped falling edges
@@ -300,14 +344,14 @@ module sequencer_tb;
         begin
             real start;
             restart();
-            rail.iload = 1e-3;
+            rail.iload = 30e-6;
             at_phase(30.0);
             rail_en = 1'b1;
             seq_en = 1'b1;
             start = $realtime;
             cycles(1030);
             report("saturation_model", count === 10'd1023 && done === 1'b1 && pass === 1'b0 && first_rise(start) < 0.0,
-                $sformatf("count %0d, expected 1023, done %b, pass %b, vout %.3f V at 1 mA", count, done, pass, rail.vout));
+                $sformatf("count %0d, expected 1023, done %b, pass %b, vout %.3f V at 30 uA", count, done, pass, rail.vout));
         end
 
         // saturation, bench trip that never comes, then a late trip

@@ -96,6 +96,9 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min a temperature (not measured again) |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
 | core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
+| reset | benches/reset.sh, benches/reset_tb.sv | the sequencer in Icarus, reset from unknown inputs and from 40 seeded random ones, counting outputs still unknown | under 1 s |
+| sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
+| flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 106 s (87 s of wall time on 2 threads) |
 
 The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with the stage and driver extracted. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted. Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
@@ -104,8 +107,9 @@ The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, hand-written, with the reason for each size beside the device |
-| benches/ | ngspice decks, and probes.py, which writes the overstress probes (\*_probes.inc) and checks them after each run |
+| benches/ | ngspice decks, probes.py, which writes the overstress probes (\*_probes.inc) and checks them after each run, and the sequencer's Icarus testbenches with their scripts |
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
+| flow/ | ORFS configuration, SDC, the flow script and the timing script of the sequencer |
 | layout/ | pump.py, the klayout.db script that draws kavra_stage and kavra_driver |
 | signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits, the pending list, and in crossings/ the configurations that add the crossing corners |
 | tests/ | unit tests of the project's own measurements (pytest), their inputs in tests/cases/ |
