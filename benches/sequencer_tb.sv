@@ -37,14 +37,10 @@ module sequencer_tb;
 
     // recorded times
     real clk_rises[$];
-    real en_rises[$];
-    real en_falls[$];
     real trip_times[$];
     bit  trip_levels[$];
 
     always @(posedge clk) clk_rises.push_back($realtime);
-    always @(posedge seq_en) en_rises.push_back($realtime);
-    always @(negedge seq_en) en_falls.push_back($realtime);
     always @(trip) begin
         trip_times.push_back($realtime);
         trip_levels.push_back(trip);
@@ -328,7 +324,9 @@ module sequencer_tb;
         // windows beside the count, model trip
         restart();
         rail_case("window_reference", 30.0, count_rail);
-        if (count_rail > 1 && count_rail < 1022)
+        if (count_rail < 6 || count_rail > 1017)
+            report("window_model", 1'b0, $sformatf("no windows beside a model count of %0d", count_rail));
+        else
             for (int edge_index = 0; edge_index < 4; edge_index++) begin
                 restart();
                 case (edge_index)
@@ -388,7 +386,8 @@ module sequencer_tb;
             ok = allowed(count, start, stop) && done === 1'b0 && pass === 1'b0 && first_rise(start) < 0.0;
             report("en_fall_mid_count", ok, $sformatf("count %0d held, expected %s, done %b, pass %b, en at %.3f ns, fell at %.3f ns",
                 count, expected(start, stop), done, pass, start, stop));
-            report("en_low_holds_count", count == held && done === 1'b0, $sformatf("count %0d after 10 more cycles", count));
+            cycles(10);
+            report("en_low_holds_count", count == held && done === 1'b0, $sformatf("count %0d after 10 more cycles, %0d before", count, held));
             rail_case("second_enable", 70.0, count_rail);
         end
 
