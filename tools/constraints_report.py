@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from record import misses_section, usage
+from record import heading, misses_section, usage
 
 CORNERS = ("tt", "slow", "fast")
 BENCHES = {
@@ -30,17 +30,13 @@ def read(log, bench, corner):
 def main():
     folder = Path(usage(sys.argv, "constraints_report.py", "FOLDER"))
     misses = []
-    print("Operating constraints")
-    print("=====================")
-    print()
+    heading("Operating constraints", "=")
     print("Both testbenches run the whole circuit (stage and driver extracted, the other cells schematic) by")
     print("`make constraints`. No row of the specification judges them. They show the states that the")
     print("integrator must avoid, whose figures the datasheet quotes.")
     print()
     for bench, (title, text) in BENCHES.items():
-        print(title)
-        print("-" * len(title))
-        print()
+        heading(title)
         print(text)
         print()
         results = {}

@@ -3,7 +3,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from record import misses_section, usage
+from record import heading, misses_section, usage
 
 CORNERS = ("tt", "slow", "fast")
 ENABLE = re.compile(r"^enable (\d+) on_us ([\d.]+) off_us ([\d.]+) startup_us (none|[\d.]+)"
@@ -28,9 +28,7 @@ def read(log):
 def main():
     folder = Path(usage(sys.argv, "rail_runs_report.py", "FOLDER"))
     misses = []
-    print("Real-number model runs")
-    print("======================")
-    print()
+    heading("Real-number model runs", "=")
     print("The real-number model (model/kavra_rail.sv) ran in Icarus with the parameters that the model bench")
     print("extracted at each corner (model/params/), by `make rail-runs`. The output below comes from the model,")
     print("not from transistors. Each enable starts from the parked rail. The average, lowest and highest output")
@@ -44,9 +42,7 @@ def main():
         if len(enables) != 100 or len(steps) != 2:
             misses.append(f"{corner}: {len(enables)} enables and {len(steps)} load steps recorded, not 100 and 2")
         title = f"Corner {corner}"
-        print(title)
-        print("-" * len(title))
-        print()
+        heading(title)
         print(f"Command: ``{command}``")
         print()
         print(".. list-table:: Load steps in regulation, 20 us after the step")

@@ -1,10 +1,14 @@
 """Pieces shared by the reStructuredText records of the long runs."""
 
 
-def misses_section(misses, clean):
-    print("Misses")
-    print("------")
+def heading(text, mark="-"):
+    print(text)
+    print(mark * len(text))
     print()
+
+
+def misses_section(misses, clean):
+    heading("Misses")
     if not misses:
         print(clean)
     for miss in misses:
