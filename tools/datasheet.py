@@ -24,8 +24,11 @@ CONFIGS = ("signoff/kavra.toml", "signoff/kavra_core.toml")
 FOLDERS = ("build/signoff/kavra", "build/signoff/kavra_core")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 COUNTS = ("decisions", "edges", "points", "failures", "outputs", "violations")
-SOURCES = {"schematic": "schematic", "layout": "extracted layout"}
-WHERE = re.compile(r"^(\w+)(?: temp=(-?[0-9.]+))?(?:, (\w+) of (\d+) samples)?$")
+SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": None}
+
+# benches that simulate no transistors, whose netlist signoff calls configured
+LOGIC_SOURCES = {"sequencer": "RTL and the rail model", "reset": "RTL", "flow": "routed sequencer"}
+WHERE = re.compile(r"^(\w+)(?: temp=(-?[0-9.]+))?(?:, ([\w/]+) of (\d+) samples)?$")
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TABLES = "datasheet-tables.rst"
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -269,12 +272,18 @@ def row_entry(row, corners, values, pending):
         status += " (stretch)"
     if reason is not None:
         status += ", on signoff/pending"
-    netlists = sorted({SOURCES[record["netlist"]] for record in records})
-    source = " and ".join(netlists) if netlists else "none"
-    if row["figure"].startswith("model."):
+    bench = row["figure"].split(".")[0]
+    if any(record["netlist"] == "configured" for record in records):
+        if bench not in LOGIC_SOURCES:
+            raise DatasheetError(f"row {row['name']}: no source known for a configured netlist of bench {bench}")
+        source = LOGIC_SOURCES[bench]
+    else:
+        netlists = sorted({SOURCES[record["netlist"]] for record in records})
+        source = " and ".join(netlists) if netlists else "none"
+    if bench == "model":
         source = f"model against {source}"
     return dict(name=row["name"], about=row.get("about", ""), limit=limit_text(row), cells=cells,
-                source=source, bench=row["figure"].split(".")[0], status=status, reason=reason,
+                source=source, bench=bench, status=status, reason=reason,
                 folders=sorted({record["folder"] for record in records}))
 
 

@@ -120,4 +120,4 @@ The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with 
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, the pump core layout, the pump sizing, and design failure notes in doc/failures/ |
 | doc/datasheet.rst | the datasheet, with its generated tables and curves beside it |
-| tools/ | set-up, test and record scripts, and the pinned Python packages of the tests and the sizing code |
+| tools/ | set-up, test and record scripts, and the pinned Python packages of the tests, the sizing code and the datasheet |
