@@ -260,6 +260,12 @@ Curves
    from the layout that layout/pump.py draws. The layout is described in
    doc/layout.rst.
 
+.. figure:: layout-driver.png
+
+   The drawn plate driver (kavra_driver), two inverters between the vss rail
+   (bottom) and the vdd rail in its n-well (top), written by
+   ``python3 layout/plot.py build/gds/kavra_driver.gds doc/layout-driver.png``.
+
 Generating the tables and curves
 --------------------------------
 
