@@ -404,6 +404,8 @@ def plot_testmode(folders, corners, path):
         cycles = (tripped - enabled) * corners[corner]["params"]["fclk"]
         points.append(cycles)
         axes.plot([cycles], [count], "o", color=COLOURS.get(corner), label=corner_label(corners, corner))
+        axes.annotate(f"{count - cycles:+.2f}", (cycles, count), textcoords="offset points", xytext=(6, -12),
+                      fontsize=8)
     span = numpy.array([min(points) - 5, max(points) + 5])
     axes.plot(span, span, color="black", linewidth=0.6, label="count equal to the start-up")
     axes.fill_between(span, span - 2, span + 2, color="grey", alpha=0.25, label="within 2 cycles")
