@@ -40,8 +40,8 @@ let vdd_over_vout = v(vdd) - v(vout)
 let v1_over_vout = v(xkavra.xcore.v1) - v(vout)
 let vdd_over_v1 = v(vdd) - v(xkavra.xcore.v1)
 let forward = vdd_over_vout
-let forward = v1_over_vout * (v1_over_vout > forward) + forward * (v1_over_vout <= forward)
-let forward = vdd_over_v1 * (vdd_over_v1 > forward) + forward * (vdd_over_v1 <= forward)
+let forward = v1_over_vout * (v1_over_vout gt forward) + forward * (v1_over_vout le forward)
+let forward = vdd_over_v1 * (vdd_over_v1 gt forward) + forward * (vdd_over_v1 le forward)
 meas tran forward_limit_time when forward=0.3 rise=1 from=12u
 let safe_stop_us = forward_limit_time*1e6 - 12
 meas tran vout_min_v min v(vout) from=12u to=31.9u
