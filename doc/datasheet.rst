@@ -30,12 +30,12 @@ Block diagram
               ▼
     kavra_sequencer ◄── clk, rst_n, en, test_en, window_min, window_max ──► count, done, pass
 
-The clock generator turns each clk edge that run lets through into a pair of
-non-overlapping phases (pa, pb), and four inverter drivers carry them to the
-bottom plates of the pump capacitors. The divider's tap sits at one fifth of
-vout, so the comparator trips at 3.00 V. The comparator's ready delay holds
-trip and run low for a while after en rises, and ready releases the park
-cell.
+The clock generator turns each clk edge that run lets through into a change
+of its two phases (pa, pb), which are never both low, and four inverter
+drivers carry them to the bottom plates of the pump capacitors. The divider's
+tap sits at one fifth of vout, so the comparator trips at 3.00 V. The
+comparator's ready delay holds trip and run low after en rises, and ready
+releases the park cell.
 
 Pins
 ----
