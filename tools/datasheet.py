@@ -1,13 +1,11 @@
-"""Write the datasheet's tables and curves from signoff run folders.
-
-Usage: build/venv/bin/python tools/datasheet.py [--benches B1,B2] [--out DIR] [FOLDER ...]
-"""
+"""Write the datasheet's tables and curves from signoff run folders."""
 
 import argparse
 import csv
 import fnmatch
 import importlib.util
 import json
+import math
 import re
 import sys
 import tomllib
@@ -117,9 +115,16 @@ def read_values(folder, rows):
                                      f"is not the configuration's {rows[record['row']].get('unit')}")
             if record["netlist"] not in SOURCES:
                 raise DatasheetError(f"{table}:{line}: netlist {record['netlist']!r} not understood")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                value = float("nan")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{table}:{line}: value {record['value']!r} of row {record['row']} "
+                                     "is not a number")
             corner, temp, statistic, samples = match.groups()
             records.append(dict(row=record["row"], corner=corner, temp=float(temp) if temp else None,
-                                statistic=statistic, samples=samples, value=float(record["value"]),
+                                statistic=statistic, samples=samples, value=value,
                                 netlist=record["netlist"], folder=str(folder)))
     return records
 
