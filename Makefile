@@ -60,7 +60,7 @@ params: setup rtl layout
 rail-runs: setup
 	@bash tools/rail_runs.sh
 
-# clock loss and a late reference, recorded in doc/constraints.rst
+# a reference that starts with the rail, recorded in doc/constraints.rst
 constraints: setup rtl layout
 	@bash tools/constraints.sh
 

@@ -18,6 +18,7 @@ BENCHES = {
         ("xkavra.xcore.xpark.", "park"),
         ("xkavra.xdivider.", "divider"),
         ("xkavra.xcomparator.", "comparator"),
+        ("xkavra.xmonitor.", "monitor"),
         ("xkavra.xcore.dpw1", "stage1"),
         ("xkavra.xcore.dsub1", "stage1"),
         ("xkavra.xcore.dpw2", "stage2"),
@@ -29,7 +30,7 @@ BENCHES = {
         ("xrun", "source"),
     ]),
 }
-BLOCKS = ["clockgen", "drivers", "stage1", "stage2", "park", "divider", "comparator"]
+BLOCKS = ["clockgen", "drivers", "stage1", "stage2", "park", "divider", "comparator", "monitor"]
 BLOCK_OF_PATH = BENCHES["stress"][2]
 
 PAIR_TOP = "pair_max_v"

@@ -7,9 +7,14 @@ xclock clk run pa pb vdd vss kavra_clockgen
 * pump core
 xcore pa pb ready vout vdd vss kavra_core
 
+* clock monitor
+* en reaches the regulator only while clk toggles, so a stopped clock clears ready and the
+* park holds v1 and vout at vdd, as when disabled
+xmonitor clk en en_run vdd vss kavra_clockmon
+
 * regulator
-xdivider vout tap en vdd vss kavra_divider
-xcomparator tap vref en trip run ready vdd vss kavra_comparator
+xdivider vout tap en_run vdd vss kavra_divider
+xcomparator tap vref en_run trip run ready vdd vss kavra_comparator
 
 * output load, 20 pf of mim in ten 2 pf units
 xload1 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -27,7 +32,8 @@ xload10 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 cwclk clk vss 10f
 cwpa pa vss 25f
 cwpb pb vss 25f
-cwen en vss 30f
+cwen en vss 10f
+cwenrun en_run vss 30f
 cwrun run vss 10f
 cwready ready vss 30f
 cwtrip trip vss 15f

@@ -203,7 +203,7 @@ def test_circuit_devices():
     thin = [item for item in devices if item.thin_oxide]
     thick = [item for item in devices if item.kind in ("nmos", "pmos") and not item.thin_oxide]
     diodes = [item for item in devices if item.kind == "diode"]
-    assert (len(thin), len(thick), len(diodes)) == (161, 6, 4)
+    assert (len(thin), len(thick), len(diodes)) == (183, 6, 4)
     assert all(item.name.startswith("xkavra.xcore.xpark.") for item in thick)
     stage = {item.name: item for item in devices}["xkavra.xcore.xstage2.xmpa"]
     assert stage.nodes == ["xkavra.xcore.xstage2.a", "xkavra.xcore.xstage2.b", "vout", "vout"]

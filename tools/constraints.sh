@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# clock loss and a late reference, the integrator's constraints, outside ci
+# a late reference, the integrator's constraint, outside ci
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -7,7 +7,7 @@ out=build/constraints
 rm -rf "$out"
 mkdir -p "$out"
 
-for bench in clockloss vrefstart; do
+for bench in vrefstart; do
   for corner in tt slow fast; do
     log=$out/${bench}_$corner.log
     echo "signoff sim signoff/constraints/kavra.toml $bench --corner $corner" > "$log"

@@ -6,9 +6,6 @@ from record import heading, misses_section, usage
 
 CORNERS = ("tt", "slow", "fast")
 BENCHES = {
-    "clockloss": ("Clock stopped while enabled",
-                  "benches/clockloss.sp regulates at 4 uA, stops clk (held low) from 12 us to 32 us with en high, "
-                  "then lets it run again. The forward bias figures are the largest over the 20 us stop."),
     "vrefstart": ("Reference starting with the rail",
                   "benches/vrefstart.sp ramps vref from 0 V to 0.6 V over 10 us from time zero and raises en at 1 us, "
                   "at 4 uA. The forward bias figures are the largest from ready to 30 us."),
@@ -23,7 +20,9 @@ def read(log, bench, corner):
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             pairs = [item.split("=") for item in match.group(3).split(", ")]
-            return command, status, {name: value for name, value in pairs}
+            if all(len(pair) == 2 for pair in pairs):
+                return command, status, {name: value for name, value in pairs}
+            return command, match.group(3), None
     return command, status, None
 
 
@@ -31,8 +30,8 @@ def main():
     folder = Path(usage(sys.argv, "constraints_report.py", "FOLDER"))
     misses = []
     heading("Operating constraints", "=")
-    print("Both testbenches run the whole circuit (stage and driver extracted, the other cells schematic) by")
-    print("`make constraints`. No row of the specification judges them. They show the states that the")
+    print("The testbench runs the whole circuit (stage and driver extracted, the other cells schematic) by")
+    print("`make constraints`. No row of the specification judges it. It shows the state that the")
     print("integrator must avoid, whose figures the datasheet quotes.")
     print()
     for bench, (title, text) in BENCHES.items():
@@ -43,7 +42,7 @@ def main():
         for corner in CORNERS:
             command, status, figures = read(folder / f"{bench}_{corner}.log", bench, corner)
             if figures is None:
-                misses.append(f"{bench} at {corner}: no figures ({status}), see {command}")
+                misses.append(f"{bench} at {corner}: no figures, {status}")
                 continue
             results[corner] = (command, figures)
         names = []

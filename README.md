@@ -82,6 +82,9 @@ The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT,
 | `make mismatch` | runs regulate with 20 mismatch samples and offset with 50 at slow and fast and writes doc/mismatch.rst (outside CI) |
 | `python3 model/size.py load-cap --vout V --iload A --ripple V --fclk HZ` | prints the load capacitor of equation 12 of the stage model as `c_load_pf = X` (doc/sizing.rst) |
 | `build/venv/bin/python model/size.py pump` | sizes the pump capacitors and the load capacitor at the three corners from the kit and the cells (needs the scipy that `make setup` installs) |
+| `make params` | runs the model bench at the three corners and writes the rail model's parameters to model/params/ |
+| `make rail-runs` | runs the real-number rail model through load steps and 100 duty-cycled enables at each corner and writes doc/rail-runs.rst (outside CI) |
+| `make constraints` | runs the testbench of a reference that starts with the rail at the three corners and writes doc/constraints.rst (outside CI) |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
@@ -98,6 +101,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min a temperature (not measured again) |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
 | core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
+| model | benches/model.py | block simulations of the pump core, divider and comparator give the rail model's parameters, then the model's start-up is compared with the whole circuit's from rest at 4 uA | 2 to 3 min |
 | reset | benches/reset.sh, benches/reset_tb.sv | the sequencer in Icarus, reset from unknown inputs and from 40 seeded random ones, counting outputs still unknown | under 1 s |
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
@@ -113,8 +117,8 @@ The whole `make test` took 9.3 min of wall time on 8 cores (57 min of CPU) with 
 | rtl/ | kavra_sequencer.sv, its d_cosim wrapper and the Makefile that builds it with vlnggen |
 | flow/ | ORFS configuration, SDC, the flow script and the timing script of the sequencer |
 | layout/ | pump.py, the klayout.db script that draws kavra_stage and kavra_driver |
-| model/ | size.py, the sizing command, with the cross-coupled stage model (stage.py) and the reader of the kit's model cards (kit.py) |
-| signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits, the pending list, and in crossings/ the configurations that add the crossing corners |
+| model/ | size.py, the sizing command, with the cross-coupled stage model (stage.py) and the reader of the kit's model cards (kit.py), the rail model in Python (rail.py) and in SystemVerilog with real numbers (kavra_rail.sv), its long-run testbench (sequences_tb.sv) and its parameters at the three corners (params/, written by the model bench) |
+| signoff/ | the configurations (kavra.toml of kind models, kavra_core.toml of kind analog for the drawn core), the copied locked limits, the pending list, in crossings/ the configurations that add the crossing corners, and in constraints/ the one that adds the constraint testbenches |
 | tests/ | unit tests of the project's own measurements and the sizing code (pytest), their inputs in tests/cases/ |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review table, the waveform reading at typical, the pump core layout, the pump sizing, and design failure notes in doc/failures/ |
