@@ -26,16 +26,19 @@ Block diagram
               ▲ run                                          │
               │                                              ▼
     vref ──► kavra_comparator ◄── tap ── kavra_divider ◄── vout ◄── stage 2 ◄── v1 ◄── stage 1 ◄── vdd
-              │ trip, ready                   20 pF load ─┘           reservoir, bleed, kavra_park
-              ▼
-    kavra_sequencer ◄── clk, rst_n, en, test_en, window_min, window_max ──► count, done, pass
+              ▲  │ trip, ready                20 pF load ─┘           reservoir, bleed, kavra_park
+              │  ▼
+    clk, en ─► kavra_clockmon ── en_run to the divider and comparator
+
+    kavra_sequencer ◄── clk, rst_n, en, test_en, trip, window_min, window_max ──► count, done, pass
 
 The clock generator turns each clk edge that run lets through into a change
 of its two phases (pa, pb), which are never both low, and four inverter
 drivers carry them to the bottom plates of the pump capacitors. The divider's
 tap sits at one fifth of vout, so the comparator trips at 3.00 V. The
 comparator's ready delay holds trip and run low after en rises, and ready
-releases the park cell.
+releases the park cell. The clock monitor passes en on to the divider and
+comparator only while clk toggles.
 
 Pins
 ----
@@ -59,7 +62,7 @@ Pins
    * - clk
      - input
      - vdd
-     - 10 MHz clock, free-running while en is high
+     - 10 MHz clock, free-running; if it stops while en is high, the rail is parked
    * - en
      - input
      - vdd
@@ -127,6 +130,14 @@ until vout crosses the trip point. From then on run passes single clk edges
 only while the tap is below vref, and the output ripples about 3.0 V. When en
 falls, the park switches return v1 and vout to vdd.
 
+If clk stops at either level while en is high, the clock monitor sees that
+level grow stale and removes en from the divider and comparator. ready then
+clears at once and the park holds v1 and vout at vdd, as on a disable. When
+clk runs again the ready delay starts afresh and the rail starts up as from
+an enable. The rows clockloss_junction, clockloss_restart and
+clockloss_regulated of the specification table hold this state
+(benches/clockloss.sp, clk stopped for 20 us in regulation at 4 uA).
+
 Start-up is the time from en crossing vdd/2 to the first rising edge of trip
 across vdd/2, and it includes the ready delay. Under test mode the sequencer
 counts the same interval in clk cycles. The count is read when done rises,
@@ -183,21 +194,16 @@ overstress rows at the fast corner and both ends of the temperature range.
 Integrator constraints
 ----------------------
 
-The macro has no guard against two states of its inputs, and the chip must
-avoid both.
+clk should keep running while en is high, because vout is parked at vdd, not
+at 3.0 V, while the clock is stopped, and the load switches lose their gate
+drive. The rail itself is protected in that state by the clock monitor.
 
-* clk must keep running while en is high. With the clock stopped the pump
-  delivers nothing and the load discharges vout until the well junctions of
-  the stages carry it. benches/clockloss.sp stops clk for 20 us in
-  regulation at 4 uA and shows this.
-* vref must be valid before the comparator is ready, which is the ready delay
-  after en rises. With vref below the parked tap when ready rises, trip
-  reports a rail that never started, and the rail then collapses.
-  benches/vrefstart.sp ramps vref from 0 V to 0.6 V over 10 us and raises en
-  at 1 us, at 4 uA, and shows this.
-
-The figures of both testbenches at every corner are recorded in
-doc/constraints.rst, written by ``make constraints``.
+vref must be valid before the comparator is ready, which is the ready delay
+after en rises. With vref below the parked tap when ready rises, trip reports
+a rail that never started, and the rail then collapses. The macro does not
+guard against this. benches/vrefstart.sp ramps vref from 0 V to 0.6 V over
+10 us and raises en at 1 us, at 4 uA. Its figures at every corner are recorded
+in doc/constraints.rst, written by ``make constraints``.
 
 Specification
 -------------
@@ -206,15 +212,18 @@ Every figure below comes from a signoff run named in the runs table under it.
 The rows come from signoff/kavra.toml and signoff/kavra_core.toml and the
 limits files that they include. In the whole circuit (signoff/kavra.toml) the
 pump stage and the plate driver are simulated from their extracted layout and
-the clock generator, park, divider and comparator from their schematics, with
-estimated wire loads between blocks. signoff calls such a run schematic, since
-one of its cells is, and the Source column follows it. The drawn core alone
-(signoff/kavra_core.toml) is simulated wholly from the extracted layout. The
-model row compares the state-equation model (model/rail.py), whose parameters
-come from block simulations at the same corner, with the whole circuit on
-transistors. A row given for fewer corners says why in its configuration,
-and its other corners read "not judged". Rows that are not met or not built
-are listed after the tables with their reasons from signoff/pending.
+the clock generator, clock monitor, park, divider and comparator from their
+schematics, with estimated wire loads between blocks. signoff calls such a run
+schematic, since one of its cells is, and the Source column follows it. The
+drawn core alone (signoff/kavra_core.toml) is simulated wholly from the
+extracted layout. The model row compares the state-equation model
+(model/rail.py, doc/model.rst), whose parameters come from block simulations
+at the same corner, with the whole circuit on transistors. The sequencer,
+reset and flow rows simulate no transistors, and their Source column names
+the RTL, the rail model or the routed sequencer instead. A row given for fewer corners
+says why in its configuration, and its other corners read "not judged". Rows
+that are not met or not built are listed after the tables with their reasons
+from signoff/pending.
 
 .. include:: datasheet-tables.rst
 
