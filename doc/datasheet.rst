@@ -279,7 +279,7 @@ Curves
 Generating the tables and curves
 --------------------------------
 
-The tables (doc/datasheet-tables.rst) and the four curves (doc/datasheet-*.png)
+The tables (doc/datasheet-tables.rst) and the four curves (doc/datasheet-\*.png)
 are written by ``make datasheet``, which runs tools/datasheet.py on
 build/signoff/kavra and build/signoff/kavra_core, the folders that
 ``make test`` leaves. The script fails with a one-line error on a missing
