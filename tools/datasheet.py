@@ -27,6 +27,7 @@ SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured":
 # benches that simulate no transistors, whose netlist signoff calls configured
 LOGIC_SOURCES = {"sequencer": "RTL and the rail model", "reset": "RTL", "flow": "routed sequencer"}
 WHERE = re.compile(r"^(\w+)(?: temp=(-?[0-9.]+))?(?:, ([\w/]+) of (\d+) samples)?$")
+SAMPLE = re.compile(r"^(.*)_sample_\d+$")
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TABLES = "datasheet-tables.rst"
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -158,8 +159,14 @@ def run_command(folder):
     runs = {}
     for path in sorted((folder / "spec").glob("*/*"), key=lambda path: (path.parent.name, corner_order(path.name))):
         if path.is_dir():
-            runs.setdefault(path.parent.name, []).append(path.name)
-    return "``signoff sim`` of " + ", ".join(f"{bench} ({', '.join(names)})" for bench, names in runs.items())
+            runs.setdefault(path.parent.name, []).append(SAMPLE.sub(r"\1", path.name))
+    texts = []
+    for bench, names in runs.items():
+        places = [name if names.count(name) == 1 else f"{name}, {names.count(name)} samples"
+                  for name in dict.fromkeys(names)]
+        separator = "; " if any("," in place for place in places) else ", "
+        texts.append(f"{bench} ({separator.join(places)})")
+    return "``signoff sim`` of " + ", ".join(texts)
 
 
 def run_folder(folders, bench, corner):
@@ -219,7 +226,8 @@ def where_text(corner, temp):
 def number(value, unit):
     if unit in COUNTS and value == int(value):
         return str(int(value))
-    return f"{value:#.4g}".rstrip(".")
+    decimals = 3 if abs(value) < 10 else 2 if abs(value) < 100 else 1
+    return f"{value:.{decimals}f}"
 
 
 def limit_text(row):
