@@ -32,6 +32,8 @@ def test_known_row(folder, tmp_path):
            "     - 3.017 V", "     - schematic", "     - regulate", "     - met"]
     assert "\n".join(row) in text
     assert "     - 3.605 V at -40 C, 4.144 V at 105 C" in text
+    assert "     - 2.899 mV (sigma of 50 samples)\n     - not judged\n     - not judged\n     - schematic" in text
+    assert "     - 0.087 ns\n     - not judged\n     - not judged\n     - routed sequencer" in text
     assert "     - not built, on signoff/pending\n     - no sequencer bench yet" in text
     for _, name, _ in datasheet.CURVES:
         assert (out / name).stat().st_size > 1000

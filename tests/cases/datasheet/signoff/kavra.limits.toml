@@ -54,3 +54,21 @@ max = 0
 unit = "failures"
 corners = ["tt"]
 about = "sequencer bench"
+
+[[spec]]
+name = "comparator_offset"
+figure = "offset.offset_mv"
+max = 5
+unit = "mV"
+samples = 50
+statistic = "sigma"
+corners = ["tt"]
+about = "comparator offset"
+
+[[spec]]
+name = "flow_hold"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+about = "hold slack"
