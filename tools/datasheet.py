@@ -208,10 +208,10 @@ def measures(path, names):
     return [found[name] for name in names]
 
 
-def crossing(time, value, level):
+def crossing(time, value, level, where):
     above = numpy.nonzero(value > level)[0]
     if len(above) == 0 or above[0] == 0:
-        raise DatasheetError(f"no rising crossing of {level:.3g} V")
+        raise DatasheetError(f"{where}: no rising crossing of {level:.3g} V")
     index = above[0]
     share = (level - value[index - 1]) / (value[index] - value[index - 1])
     return time[index - 1] + share * (time[index] - time[index - 1])
@@ -367,10 +367,11 @@ def save(chart, path):
 
 
 def regulate_trace(folders, corner):
-    data = wrdata(run_folder(folders, "regulate", corner) / "regulate.txt", 6)
+    path = run_folder(folders, "regulate", corner) / "regulate.txt"
+    data = wrdata(path, 6)
     time, vout, trip, enable = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     half = enable.max() / 2
-    return time, vout, crossing(time, enable, half), crossing(time, trip, half)
+    return time, vout, crossing(time, enable, half, f"{path} v(en)"), crossing(time, trip, half, f"{path} v(trip)")
 
 
 def plot_startup(folders, corners, path):
