@@ -23,8 +23,6 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-* the trapezoidal rule stops with a time step too small once the well junctions conduct
-option method=gear
 tran 2n 30u
 let half = v(vdd)[0]/2
 

@@ -106,6 +106,16 @@ Findings
      - minor
      - A copy of the regulate testbench split the loop delay on the start-up ramp into tap lag, comparator and gate, from vout crossing 3.00 V to trip rising. At fast it was 104 ns: the tap lagged vout/5 by 51 ns, because the comparator's input pair loads the tap with about 180 fF against the 120 fF that the 30 fF speed-up cap compensates, the comparator took 53 ns and the gate 1 ns. The speed-up cap is now about 45 fF (4.6 um MIM).
      - The same copy at fast: tap lag 1.6 ns, comparator 65 ns, gate 0.4 ns. The split is not kept in regulate, because a sample whose comparator trips below 3.00 V has no such crossing (slow sample 6 of the mismatch run). vout at the first trip 3.045 V (fast), 3.024 V (tt) and 3.010 V (slow), within 50 mV of the nominal trip, against 3.093, 3.068 and 3.039 V. Ripple 66, 51 and 54 mV. The tap lag read within about 50 ns at tt and slow, because vout crosses 3.00 V in steps of one pump edge. The comparator's delay, which grows as the overdrive ramps from zero, was not cut.
+   * - D5
+     - clk stopped while en is high: the pump stops with the park open, and vout falls at 4 uA on 24 pF past v1 and vdd onto the well junctions and the park switch's source junction.
+     - serious
+     - kavra_clockmon passes en to the divider and comparator only while clk toggles, so a stopped clock clears ready and the park holds the rail at vdd as on a disable (doc/failures/clock-loss-junctions.rst). Before it, the clock-loss testbench reached 0.86 V (tt) and 1.01 V (slow) on the park source junction, 5.2 to 6.2 us after the stop.
+     - clockloss, clk held low for 20 us: ready cleared 0.34 us (tt), 0.56 us (slow) and 0.19 us (fast) after the stop, junctions at most 0.040 V, restart 3.07, 5.08 and 2.22 us, average output 3.012, 3.006 and 3.021 V afterwards. Rows clockloss_junction, clockloss_restart and clockloss_regulated.
+   * - D6
+     - vref below the parked tap (about vdd/5) when ready rises: trip goes high on a rail that then falls onto the junctions, and the test-mode count reads a start-up that never happened.
+     - serious
+     - Stated as an operating constraint: vref must be within its range before the comparator is ready, 1.16 us after en at fast. testmode now sets window_min to 18 cycles, below the fastest start-up and above the ready delay at tt and fast, so a trip at ready reads as a fail there. A ready that waits for the comparator to see the rail below the trip was not built, because it would hold off ready on a rail re-enabled above the trip, which the reenable row expects to trip.
+     - vrefstart outside CI (`make constraints`, doc/constraints.rst), vref ramped from 0 over 10 us: trip rose at ready, 1.58 us (tt) and 2.30 us (slow) after en, on a rail still at vdd, which then fell to 1.37 V and forward-biased stage 2's p-well junction by 0.44 V (tt) and 0.27 V (slow). The real start-up came at 8.87 and 9.08 us. At fast the simulation stopped with a time step too small 0.73 us after ready, while the rail was falling. The datasheet and the README's port table state the constraint.
 
 Points checked and found sound
 ------------------------------

@@ -53,7 +53,8 @@ def main():
         print()
         print("   * - Figure\n" + "".join(f"     - {corner}\n" for corner in CORNERS), end="")
         for name in names:
-            cells = [results[corner][1].get(name, "") if corner in results else "" for corner in CORNERS]
+            cells = [results[corner][1].get(name, "not printed") if corner in results else "none, see Misses"
+                     for corner in CORNERS]
             print(f"   * - {name}\n" + "".join(f"     - {cell}\n" for cell in cells), end="")
         print()
         for corner, (command, _) in results.items():

@@ -11,10 +11,12 @@ Each stage's NMOS pair sits in its own isolated p-well tied to the stage input, 
           ▲ run (passes or holds each clk edge)          │
           │                                               ▼
  vref ─► kavra_comparator ◄─ tap ─ kavra_divider ◄─ vout ◄─ kavra_stage ◄─ v1 ◄─ kavra_stage ◄─ vdd
-          │ trip                                 20 pF load ┘   (stage 2)   │     (stage 1)
-          ▼                                                    reservoir, bleed, kavra_park (ready)
+          │ trip  ▲ en_run             ▲ en_run  20 pF load ┘   (stage 2)   │     (stage 1)
+          ▼       └───── kavra_clockmon ◄─ clk, en             reservoir, bleed, kavra_park (ready)
  kavra_sequencer ◄─ clk, en, test_en, window_min, window_max ─► count, done, pass
 ```
+
+kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so a stopped clock parks the rail as a disable would.
 
 ## Results
 
@@ -60,9 +62,9 @@ signoff/pending lists every row, cell and fault that is not met or not built, ea
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | core supply, pump input and all control |
 | vss | ground | 0 V | ground and p-substrate |
-| clk | input | vdd | 10 MHz clock, free-running |
+| clk | input | vdd | 10 MHz clock, free-running. If it stops while en is high, the clock monitor parks the rail at vdd within 0.2 to 0.6 us and starts it afresh when clk runs again (clockloss testbench) |
 | en | input | vdd | high runs the rail, low parks v1 and vout at vdd |
-| vref | input | 0.6 V | reference, high impedance |
+| vref | input | 0.6 V | reference, high impedance. It must be valid before the comparator is ready, 1.16 us after en rises at fast. A reference that starts with the rail trips at ready on a rail that never started and forward-biases stage 2's p-well junction by up to 0.44 V (doc/constraints.rst) |
 | vout | output | 3.0 V | the rail, with its 20 pF load capacitor inside the macro |
 | trip | output | vdd | high while the divided output is above vref, held low until the comparator is ready |
 
