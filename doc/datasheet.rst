@@ -70,7 +70,7 @@ Pins
    * - vref
      - input
      - 0.6 V
-     - reference, high impedance
+     - reference, high impedance, valid before the comparator is ready (see Integrator constraints)
    * - vout
      - output
      - 3.0 V
@@ -194,16 +194,40 @@ overstress rows at the fast corner and both ends of the temperature range.
 Integrator constraints
 ----------------------
 
-clk should keep running while en is high, because vout is parked at vdd, not
-at 3.0 V, while the clock is stopped, and the load switches lose their gate
-drive. The rail itself is protected in that state by the clock monitor.
+The chip must keep to the two conditions below. The macro guards against a
+stopped clock, but not against a late reference.
 
-vref must be valid before the comparator is ready, which is the ready delay
-after en rises. With vref below the parked tap when ready rises, trip reports
-a rail that never started, and the rail then collapses. The macro does not
-guard against this. benches/vrefstart.sp ramps vref from 0 V to 0.6 V over
-10 us and raises en at 1 us, at 4 uA. Its figures at every corner are recorded
-in doc/constraints.rst, written by ``make constraints``.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Condition
+     - What happens otherwise
+     - Testbench and figures
+   * - clk keeps running while en is high
+     - The clock monitor parks the rail, so vout sits at vdd, not at 3.0 V, and
+       the load switches lose their gate drive until clk runs again and the rail
+       has started afresh.
+     - benches/clockloss.sp, clk held low for 20 us in regulation at 4 uA. The
+       rows clockloss_junction, clockloss_restart and clockloss_regulated in the
+       tables below.
+   * - vref lies within its range before the comparator is ready
+     - trip rises at ready on a rail still at vdd, the test-mode count reads a
+       start-up that never happened, and vout falls until it forward-biases
+       stage 2's p-well junction. The real start-up follows once vref is valid.
+     - benches/vrefstart.sp, vref ramped from 0 V to 0.6 V over 10 us from time
+       zero and en raised at 1 us, at 4 uA, by ``make constraints``
+       (doc/constraints.rst).
+
+The comparator is ready t_ready after en rises, 1.58 us at tt, 2.30 us at
+slow and 1.16 us at fast, as the model bench measured it (model/params/, by
+``make params``), so vref must be valid no later than 1.16 us after en. In the
+vrefstart runs (``signoff sim signoff/constraints/kavra.toml vrefstart
+--corner CORNER``, recorded in D6 of doc/design_review.rst) trip rose at
+ready, 1.58 us (tt) and 2.30 us (slow) after en, vout fell to 1.37 V and
+forward-biased stage 2's p-well junction by 0.44 V (tt) and 0.27 V (slow), and
+the real start-up came at 8.87 and 9.08 us. The fast run stopped with a time
+step too small while the rail was falling, so it gave no figures.
 
 Specification
 -------------
