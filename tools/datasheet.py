@@ -45,12 +45,13 @@ def load_config(path):
         raise DatasheetError(f"no configuration {path}")
     config = tomllib.loads(path.read_text())
     includes = config.get("include", [])
-    parts = [(config, False)]
+    parts = []
     for include in [includes] if isinstance(includes, str) else includes:
         included = Path(include) if Path(include).is_absolute() else path.parent.parent / include
         if not included.is_file():
             raise DatasheetError(f"no file {included}, included by {path}")
         parts.append((tomllib.loads(included.read_text()), True))
+    parts.append((config, False))
     corners, rows = {}, []
     for part, locked in parts:
         for corner in part.get("corner", []):
