@@ -6,18 +6,23 @@ import fnmatch
 import importlib.util
 import json
 import math
+import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-import matplotlib
+ROOT = Path(__file__).resolve().parent.parent
+
+# font cache under build/, so that an empty or read-only HOME costs no warning on stderr
+os.environ.setdefault("MPLCONFIGDIR", str(ROOT / "build" / "matplotlib"))
+
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/kavra.toml", "signoff/kavra_core.toml")
 FOLDERS = ("build/signoff/kavra", "build/signoff/kavra_core")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
