@@ -79,7 +79,7 @@ Findings
      - Trip pulses shorter than a clk period, or trips around skipped falling edges only, can be missed by a synchronizer on rising clk edges.
      - serious
      - trip sets a flop cleared while en is low, and that flop feeds the two-flop synchronizer.
-     - testmode: count error 0.28, 0.23 and 0.07 cycles at tt, slow and fast. The d_cosim check with 30 ns trips around alternate falling edges counted 60 against 60.1. The sweep of en-to-clk phase and short trips belongs to the sequencer bench, which is not built yet.
+     - testmode: count error 0.28, 0.23 and 0.07 cycles at tt, slow and fast. The d_cosim check with 30 ns trips around alternate falling edges counted 60 against 60.1. The sequencer testbench sweeps 22 en-to-clk phases and feeds trips of 1 to 54 ns at and beside rising and skipped falling clk edges, around the rail model with the tt, slow and fast parameters: no failure in 183 cases, and 140 failures with the planted one-flop synchronizer.
    * - C4
      - Re-enabling a partly decayed rail ends a 1 us ready delay with 50 mV of tap settling left, so trip fires 200 mV below the trip point.
      - serious
