@@ -21,6 +21,9 @@ iload vout 0 {iload}
 
 .save v(vout) v(en) v(trip) v(vdd) v(vref) v(xkavra.xcore.v1) v(xkavra.ready)
 
+* the trapezoidal rule stopped on a time step too small at tt while the rail fell past vdd
+.option method=gear
+
 .control
 set num_threads=1
 tran 2n 30u
