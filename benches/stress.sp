@@ -50,7 +50,7 @@ let before = 1 - after
 
 .control
 print startup_us pair_max_v junction_forward_v
-print pair_clockgen_v pair_drivers_v pair_stage1_v pair_stage2_v pair_park_v pair_divider_v pair_comparator_v
-print junction_clockgen_v junction_drivers_v junction_stage1_v junction_stage2_v junction_park_v junction_divider_v junction_comparator_v
+print pair_clockgen_v pair_drivers_v pair_stage1_v pair_stage2_v pair_park_v pair_divider_v pair_comparator_v pair_monitor_v
+print junction_clockgen_v junction_drivers_v junction_stage1_v junction_stage2_v junction_park_v junction_divider_v junction_comparator_v junction_monitor_v
 .endc
 .end

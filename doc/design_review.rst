@@ -69,7 +69,7 @@ Findings
      - The junction row left out the drain junctions that the plate overlap forward-biases: at fast a rising pump node follows its plate until the other plate falls, and its p+ drain forward-biases the n-well by about 0.6 V.
      - serious
      - junction_forward_v now includes every source and drain junction of the stage and park switches to its own well. Switches of 32/0.35 um (NMOS) and 64/0.15 um (PMOS). The plates must cross near mid-swing (0.1 to 0.5 ns of overlap at the driver inputs).
-     - stress at fast: junction_forward_v 0.858 V (-40 C) and 0.633 V (105 C) with the stage extracted and the overlap chain at its shortest (0.914 and 0.653 V on the first circuit), from the drain junctions of the stage switches. Out of reach with the specified latch and pending (D3).
+     - stress at fast: junction_forward_v 0.856 V (-40 C) and 0.633 V (105 C) with the stage extracted and the overlap chain at its shortest (0.914 and 0.653 V on the first circuit), from the drain junctions of the stage switches. Out of reach with the specified latch and pending (D3).
    * - C2
      - With the 4 uA load connected while disabled, vout falls below v1 and settles about 1.4 V below vdd on the well junctions, and the next start-up is late.
      - serious
@@ -79,7 +79,7 @@ Findings
      - Trip pulses shorter than a clk period, or trips around skipped falling edges only, can be missed by a synchronizer on rising clk edges.
      - serious
      - trip sets a flop cleared while en is low, and that flop feeds the two-flop synchronizer.
-     - testmode: count error 0.28, 0.23 and 0.07 cycles at tt, slow and fast. The d_cosim check with 30 ns trips around alternate falling edges counted 60 against 60.1. The sequencer testbench sweeps 22 en-to-clk phases and feeds trips of 1 to 54 ns at and beside rising and skipped falling clk edges, around the rail model with the tt, slow and fast parameters: no failure in 183 cases, and 140 failures with the planted one-flop synchronizer.
+     - testmode: count error 0.20, 0.21 and 0.81 cycles at tt, slow and fast. The d_cosim check with 30 ns trips around alternate falling edges counted 60 against 60.1. The sequencer testbench sweeps 22 en-to-clk phases and feeds trips of 1 to 54 ns at and beside rising and skipped falling clk edges, around the rail model with the tt, slow and fast parameters: no failure in 183 cases, and 140 failures with the planted one-flop synchronizer.
    * - C4
      - Re-enabling a partly decayed rail ends a 1 us ready delay with 50 mV of tap settling left, so trip fires 200 mV below the trip point.
      - serious
@@ -90,7 +90,7 @@ Findings
      - The node between the two series 0.42/1 um pfets of each decision detector in kavra_clockgen reached 2.73 to 2.89 V at ff, 1.98 V, -40 C, up to 0.9 V into its n-well, and stack nodes of the latch, NOR, NAND and delay gates reached 2.16 to 2.28 V across a device. The stress testbench read only the stage nets (1.03 V). Once it read every device, the comparator's trip and run NOR series nodes also reached 3.1 to 4.2 V.
      - serious
      - Clock generator without floating stack nodes (doc/failures/clock-stack-overstress.rst), an overlap chain of minimum devices, and transmission gates in place of the comparator's two NOR gates. pair_max_v and junction_forward_v of stress now cover every pair and junction of every MOSFET and well diode of the whole circuit, with the worst of each block beside them. The probes are generated from cells/ by benches/probes.py, and a check after every run fails the testbench if the simulated netlist, extracted cells included, has a device that they leave out. The clockgen testbench uses the same probes at 10 ps steps.
-     - clockgen at fast: 2.086 V and 0.106 V (-40 C), 2.082 V and 0.089 V (105 C), met. stress at fast: 3.57 V (-40 C) and 4.21 V (105 C), all in the clock generator, where the 1 ns steps of the 92 us run let the trapezoidal rule ring (doc/failures/stress-step-ringing.rst). With the gear method the same run gives 2.08 V and 2.10 V, the drivers' plate node the worst, which leaves no margin. The row stays in signoff/pending.
+     - clockgen at fast: 2.086 V and 0.106 V (-40 C), 2.082 V and 0.089 V (105 C), met. stress at fast: 3.62 V (-40 C) and 4.32 V (105 C), all in the clock generator, where the 1 ns steps of the 92 us run let the trapezoidal rule ring (doc/failures/stress-step-ringing.rst). With the gear method the same run gives 2.08 V and 2.10 V, the drivers' plate node the worst, which leaves no margin. The row stays in signoff/pending.
    * - D2
      - stress printed only maxima, so a pump that never started at fast and -40 C would pass the overstress rows.
      - serious
@@ -100,7 +100,7 @@ Findings
      - PMOS drains 0.91 V forward at start-up and 0.50 V in regulation at ff, -40 C, and b of stage 2 0.25 to 0.40 V above vout after disable.
      - serious
      - Three recorded attempts and the bound with the specified latch (doc/failures/pump-junction-attempts.rst). The shortest overlap chain was kept. The two attempts whose plates cross near mid-swing were not kept, because they leave both plates low for about 0.5 ns an edge. The drawn stage has a tapped n-well column between the PMOS pair and the isolated p-well, and taps beside every switch (doc/layout.rst).
-     - stress at fast: 0.858 V (-40 C) and 0.633 V (105 C), extracted stage. The bound (\|Vtp\| - d)/2 at d = 0 is 0.36 to 0.45 V at ff and -40 C, above the 0.3 V limit. Out of reach with a pfet_01v8 latch whose n-well is the stage output, and pending with its best figure.
+     - stress at fast: 0.856 V (-40 C) and 0.633 V (105 C), extracted stage. The bound (\|Vtp\| - d)/2 at d = 0 is 0.36 to 0.45 V at ff and -40 C, above the 0.3 V limit. Out of reach with a pfet_01v8 latch whose n-well is the stage output, and pending with its best figure.
    * - D4
      - On the start-up ramp at fast, vout passed 3.00 V about 100 ns before trip rose, against the plan's 50 ns, and the first overshoot made most of the 112 mV of ripple.
      - minor

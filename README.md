@@ -20,19 +20,19 @@ kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so
 
 ## Results
 
-The figures below come from one `make test` on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
+The figures below come from one `make test` on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
 | Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.012 V | 3.004 V | 3.022 V | regulate | met |
-| Ripple, peak to peak, same window | at most 150 mV | 51.5 mV | 53.8 mV | 66.4 mV | regulate | met |
-| Ripple, stretch | at most 80 mV | 51.5 mV | 53.8 mV | 66.4 mV | regulate | met |
-| Start-up, enable to first trip, 4 uA | at most 15 us | 3.08 us | 5.08 us | 2.22 us | regulate | met |
-| Start-up, stretch | at most 8 us | 3.08 us | 5.08 us | 2.22 us | regulate | met |
-| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 24.9 uA | | | regulate | met |
-| Output peak, no load, from enable | at most 3.4 V | | | 3.047 V (-40 C), 3.072 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.565 V (-40 C), 4.213 V (105 C) | stress | **not met**, pending |
-| Junction forward bias | at most 0.3 V | | | 0.858 V (-40 C), 0.633 V (105 C) | stress | **not met**, pending |
+| Ripple, peak to peak, same window | at most 150 mV | 51.5 mV | 54.9 mV | 66.3 mV | regulate | met |
+| Ripple, stretch | at most 80 mV | 51.5 mV | 54.9 mV | 66.3 mV | regulate | met |
+| Start-up, enable to first trip, 4 uA | at most 15 us | 3.08 us | 5.09 us | 2.22 us | regulate | met |
+| Start-up, stretch | at most 8 us | 3.08 us | 5.09 us | 2.22 us | regulate | met |
+| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 25.3 uA | | | regulate | met |
+| Output peak, no load, from enable | at most 3.4 V | | | 3.047 V (-40 C), 3.073 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.618 V (-40 C), 4.323 V (105 C) | stress | **not met**, pending |
+| Junction forward bias | at most 0.3 V | | | 0.856 V (-40 C), 0.633 V (105 C) | stress | **not met**, pending |
 | Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.18 us (-40 C), 2.06 us (105 C) | stress | met |
 | Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.023 V (-40 C), 3.026 V (105 C) | stress | met |
 | Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V | | | 2.086 V (-40 C), 2.082 V (105 C) | clockgen | met |
@@ -40,19 +40,28 @@ The figures below come from one `make test` on a clean clone with an empty HOME 
 | Clock edges missing or extra, phases or plates both low (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | clockgen | met |
 | Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
 | Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
-| Test-mode count against the start-up | within 2 cycles | 0.20 | 0.21 | 0.19 | testmode | met |
+| Test-mode count against the start-up | within 2 cycles | 0.20 | 0.21 | 0.81 | testmode | met |
+| Model start-up against transistors | within 10 % | 0.31 % | 2.91 % | 1.24 % | model | met |
+| Sequencer bench around the rail model, failures | 0 | 0 | | | sequencer | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | reset | met |
+| Routed sequencer: setup slack, hold slack, routing violations (ss and ff at -40 C, 5 % derate) | at least 0 ns, at least 0 ns, 0 | 76.76 ns, 0.087 ns, 0 | | | flow | met |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
+| Junction forward bias with clk stopped for 20 us (own row) | at most 0.3 V | 0.032 V | 0.040 V | 0.029 V | clockloss | met |
+| Start-up after clk runs again (own row) | at most 15 us | 3.07 us | 5.08 us | 2.22 us | clockloss | met |
+| Average output after clk runs again (own row) | 2.88 to 3.12 V | 3.012 V | 3.006 V | 3.021 V | clockloss | met |
 | Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.884 V | 3.702 V | 4.002 V | core (kavra_core.toml) | met |
-| Model start-up against transistors | within 10 % | | | | model | not built, pending |
-| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknown, no negative slack, 0 violations | | | | sequencer, reset, flow | not built, pending |
 
 The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
 The pair row fails in the clock generator alone. stress runs 92 us with steps of up to 1 ns, at which the trapezoidal rule rings on the clock generator's fast inner nodes, while the clockgen testbench at 10 ps steps holds the same circuit to 2.09 V. With the gear method stress gives 2.08 V and 2.10 V, the plate drivers worst, which leaves no margin, so the row stays open (doc/failures/stress-step-ringing.rst). The junction row fails on the drain junctions of the stage switches in the first edges after the park releases. With a pfet_01v8 latch whose n-well is the stage output the forward bias cannot fall below (\|Vtp\| − lift)/2, 0.36 to 0.45 V at ff and -40 C at start-up. Three attempts and that bound are recorded in doc/failures/pump-junction-attempts.rst.
 
-The output at the first trip lies 24 mV (tt), 10 mV (slow) and 45 mV (fast) above 3.00 V, within the 50 mV that the design review asks for, since the tap's speed-up capacitor was matched to the comparator's input load (D4 of doc/design_review.rst).
+The output at the first trip lies 25 mV (tt), 12 mV (slow) and 45 mV (fast) above 3.00 V, within the 50 mV that the design review asks for, since the tap's speed-up capacitor was matched to the comparator's input load (D4 of doc/design_review.rst).
 
-Runs too long for CI are recorded in doc/, failures too. `make crossings` ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs, and the poly resistors at their real values at -40 C and 105 C) and found no row missed but the two open overstress rows (doc/crossings.rst). `make mismatch` ran regulate with 20 samples and offset with 50 at slow and fast (doc/mismatch.rst). Every regulate sample met the limits: average output 2.963 to 3.044 V (slow) and 2.978 to 3.065 V (fast), ripple 46.6 to 54.4 mV and 62.0 to 80.5 mV, start-up 4.74 to 5.58 us and 2.06 to 2.36 us. The offset sigma was 2.92 mV (slow) and 3.00 mV (fast).
+Runs too long for CI are recorded in doc/, failures too. `make crossings` ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs, and the poly resistors at their real values at -40 C and 105 C) and found no row missed but the two open overstress rows (doc/crossings.rst). `make mismatch` ran regulate with 20 samples and offset with 50 at slow and fast (doc/mismatch.rst). Every regulate sample met the limits: average output 2.963 to 3.044 V (slow) and 2.978 to 3.065 V (fast), ripple 46.6 to 54.4 mV and 62.0 to 80.5 mV, start-up 4.74 to 5.58 us and 2.06 to 2.36 us. The offset sigma was 2.92 mV (slow) and 3.00 mV (fast). Both records were made before the clock monitor was added and were not run again with it.
+
+The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
+
+signoff's fault check planted six faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length (offset row), the divider's speed-up capacitor tied to vss (ripple row, moving the model's loop delay from 41.5 to 156.6 ns at fast), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
