@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from record import heading, misses_section, usage
+from record import heading, misses_section, paragraph, usage
 
 CORNERS = ("tt", "slow", "fast")
 BENCHES = {
@@ -30,14 +30,12 @@ def main():
     folder = Path(usage(sys.argv, "constraints_report.py", "FOLDER"))
     misses = []
     heading("Operating constraints", "=")
-    print("The testbench runs the whole circuit (stage and driver extracted, the other cells schematic) by")
-    print("`make constraints`. No row of the specification judges it. It shows the state that the")
-    print("integrator must avoid, whose figures the datasheet quotes.")
-    print()
+    paragraph("The testbench runs the whole circuit (stage and driver extracted, the other cells schematic) by",
+              "`make constraints`. No row of the specification judges it. It shows the state that the",
+              "integrator must avoid, whose figures the datasheet quotes.")
     for bench, (title, text) in BENCHES.items():
         heading(title)
-        print(text)
-        print()
+        paragraph(text)
         results = {}
         for corner in CORNERS:
             command, status, figures = read(folder / f"{bench}_{corner}.log", bench, corner)

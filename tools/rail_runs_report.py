@@ -3,7 +3,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from record import heading, misses_section, usage
+from record import heading, misses_section, paragraph, usage
 
 CORNERS = ("tt", "slow", "fast")
 ENABLE = re.compile(r"^enable (\d+) on_us ([\d.]+) off_us ([\d.]+) startup_us (none|[\d.]+)"
@@ -29,11 +29,10 @@ def main():
     folder = Path(usage(sys.argv, "rail_runs_report.py", "FOLDER"))
     misses = []
     heading("Real-number model runs", "=")
-    print("The real-number model (model/kavra_rail.sv) ran in Icarus with the parameters that the model bench")
-    print("extracted at each corner (model/params/), by `make rail-runs`. The output below comes from the model,")
-    print("not from transistors. Each enable starts from the parked rail. The average, lowest and highest output")
-    print("are taken from the first trip to the disable, sampled every 10 ns.")
-    print()
+    paragraph("The real-number model (model/kavra_rail.sv) ran in Icarus with the parameters that the model bench",
+              "extracted at each corner (model/params/), by `make rail-runs`. The output below comes from the model,",
+              "not from transistors. Each enable starts from the parked rail. The average, lowest and highest output",
+              "are taken from the first trip to the disable, sampled every 10 ns.")
     for corner in CORNERS:
         command, status, enables, steps, unread = read(folder / f"{corner}.log")
         if status != "exit 0":

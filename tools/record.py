@@ -7,6 +7,11 @@ def heading(text, mark="-"):
     print()
 
 
+def paragraph(*lines):
+    print("\n".join(lines))
+    print()
+
+
 def misses_section(misses, clean):
     heading("Misses")
     if not misses:
