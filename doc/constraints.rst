@@ -18,62 +18,62 @@ benches/vrefstart.sp ramps vref from 0 V to 0.6 V over 10 us from time zero and 
      - slow
      - fast
    * - ready_time
-     - none, see Misses
-     - 3.2981e-06
+     - 2.5825e-06
+     - 3.2971e-06
      - none, see Misses
    * - trip_first
-     - none, see Misses
-     - 3.298e-06
+     - 2.5824e-06
+     - 3.2969e-06
      - none, see Misses
    * - vout_first_trip_v
-     - none, see Misses
+     - 1.7681
      - 1.5795
      - none, see Misses
    * - vref_first_trip_v
-     - none, see Misses
-     - 0.19773
+     - 0.15475
+     - 0.19768
      - none, see Misses
    * - vout_min_v
-     - none, see Misses
-     - 1.3492
+     - 1.3728
+     - 1.3491
      - none, see Misses
    * - park_source_forward_v
-     - none, see Misses
-     - 0.27077
+     - 0.42718
+     - 0.27087
      - none, see Misses
    * - stage2_well_forward_v
-     - none, see Misses
-     - 0.27748
+     - 0.43734
+     - 0.27457
      - none, see Misses
    * - stage1_well_forward_v
-     - none, see Misses
-     - 0.22154
+     - 0.096608
+     - 0.21997
      - none, see Misses
    * - vout_up
-     - none, see Misses
-     - 9.9559e-06
+     - 9.8535e-06
+     - 9.9551e-06
      - none, see Misses
    * - trip_real
-     - none, see Misses
-     - 1.0089e-05
+     - 9.8701e-06
+     - 1.0078e-05
      - none, see Misses
    * - vout_end_v
-     - none, see Misses
-     - 3.0052
+     - 3.0174
+     - 3.0049
      - none, see Misses
    * - false_startup_us
-     - none, see Misses
-     - 2.298
+     - 1.5824
+     - 2.2969
      - none, see Misses
    * - real_startup_us
-     - none, see Misses
-     - 9.0887
+     - 8.8701
+     - 9.0781
      - none, see Misses
 
+* ``signoff sim signoff/constraints/kavra.toml vrefstart --corner tt``
 * ``signoff sim signoff/constraints/kavra.toml vrefstart --corner slow``
 
 Misses
 ------
 
-* vrefstart at tt: no figures, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.91006e-06, timestep = 2.5e-21: trouble with node "xkavra.xcore.pla1", tran simulation(s) aborted and 1 more; see build/constraints/vrefstart_tt/spec/vrefstart/tt/run.log
-* vrefstart at fast: no figures, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.3486e-06, timestep = 2.5e-21: trouble with node "xkavra.xcore.pla1", tran simulation(s) aborted and 1 more; see build/constraints/vrefstart_fast/spec/vrefstart/fast/run.log
+* vrefstart at fast: no figures, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.89495e-06, timestep = 2.5e-21: trouble with node "xkavra.xcore.pla1", tran simulation(s) aborted and 1 more; see build/constraints/vrefstart_fast/spec/vrefstart/fast/run.log

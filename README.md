@@ -113,6 +113,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min a temperature (not measured again) |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
 | core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
+| clockloss | benches/clockloss.sp | whole circuit at 4 uA, clk held low for 20 us in regulation and then running again, the clock monitor's park and restart | 95 s |
 | model | benches/model.py | block simulations of the pump core, divider and comparator give the rail model's parameters, then the model's start-up is compared with the whole circuit's from rest at 4 uA | 2 to 3 min |
 | reset | benches/reset.sh, benches/reset_tb.sv | the sequencer in Icarus, reset from unknown inputs and from 40 seeded random ones, counting outputs still unknown | under 1 s |
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
