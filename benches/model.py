@@ -1,6 +1,3 @@
-"""Model bench: block simulations give the rail model's parameters, then the model's start-up is
-compared with the whole circuit's at the same corner."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Edge-by-edge state equations of the Kavra rail, shared with model/kavra_rail.sv."""
-
 import math
 from dataclasses import dataclass
 
