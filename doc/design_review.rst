@@ -64,7 +64,7 @@ Findings
      - About 20 whole-circuit runs of 3 min take 60 min in series.
      - minor
      - signoff runs benches in parallel, stress has a 6 min budget.
-     - The whole CI run took 9.3 min of wall time on 8 cores (57 min of CPU) with the stage and driver extracted and the clockgen testbench added. A regulate run takes 184 s of CPU and a stress run 352 s.
+     - The whole CI run took 18.6 min of wall time on 8 cores with the model, clockloss, sequencer, reset and flow testbenches and six planted faults, against 9.3 min before them. A regulate run takes 184 s of CPU and a stress run 352 s.
    * - C1
      - The junction row left out the drain junctions that the plate overlap forward-biases: at fast a rising pump node follows its plate until the other plate falls, and its p+ drain forward-biases the n-well by about 0.6 V.
      - serious
