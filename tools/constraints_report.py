@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from record import heading, misses_section, paragraph, usage
+from record import heading, list_table, misses_section, paragraph, usage
 
 CORNERS = ("tt", "slow", "fast")
 BENCHES = {
@@ -46,15 +46,9 @@ def main():
         names = []
         for _, figures in results.values():
             names += [name for name in figures if name not in names]
-        print(f".. list-table:: {title}")
-        print("   :header-rows: 1")
-        print()
-        print("   * - Figure\n" + "".join(f"     - {corner}\n" for corner in CORNERS), end="")
-        for name in names:
-            cells = [results[corner][1].get(name, "not printed") if corner in results else "none, see Misses"
-                     for corner in CORNERS]
-            print(f"   * - {name}\n" + "".join(f"     - {cell}\n" for cell in cells), end="")
-        print()
+        lines = [[name] + [results[corner][1].get(name, "not printed") if corner in results else "none, see Misses"
+                           for corner in CORNERS] for name in names]
+        print("\n".join(list_table(title, ["Figure", *CORNERS], lines)))
         for corner, (command, _) in results.items():
             print(f"* ``{command}``")
         print()

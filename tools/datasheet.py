@@ -23,6 +23,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tools"))
+from record import list_table  # noqa: E402
+
 CONFIGS = ("signoff/kavra.toml", "signoff/kavra_core.toml")
 FOLDERS = ("build/signoff/kavra", "build/signoff/kavra_core")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -304,14 +307,6 @@ def row_entry(row, corners, values, pending):
     return dict(name=row["name"], about=row.get("about", ""), limit=limit_text(row), cells=cells,
                 source=source, bench=bench, status=status, reason=reason,
                 folders=sorted({record["folder"] for record in records}))
-
-
-def list_table(title, header, lines, widths):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for line in [header] + lines:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {item}" for item in line[1:]]
-    return text + [""]
 
 
 def escape(text):

@@ -3,7 +3,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from record import heading, misses_section, paragraph, usage
+from record import heading, list_table, misses_section, paragraph, usage
 
 CORNERS = ("tt", "slow", "fast")
 ENABLE = re.compile(r"^enable (\d+) on_us ([\d.]+) off_us ([\d.]+) startup_us (none|[\d.]+)"
@@ -44,13 +44,10 @@ def main():
         heading(title)
         print(f"Command: ``{command}``")
         print()
-        print(".. list-table:: Load steps in regulation, 20 us after the step")
-        print("   :header-rows: 1")
-        print()
-        print("   * - Step (uA)\n     - Average (V)\n     - Lowest (V)\n     - Highest (V)")
-        for start, end, average, lowest, highest in steps:
-            print(f"   * - {start} to {end}\n     - {average}\n     - {lowest}\n     - {highest}")
-        print()
+        print("\n".join(list_table("Load steps in regulation, 20 us after the step",
+                                    ["Step (uA)", "Average (V)", "Lowest (V)", "Highest (V)"],
+                                    [[f"{start} to {end}", average, lowest, highest]
+                                     for start, end, average, lowest, highest in steps])))
         for number, on, off, startup, average, lowest, highest in enables:
             if startup != "none" and float(startup) > 15.0:
                 misses.append(f"{corner}: enable {number} started in {startup} us, over the 15 us limit")
@@ -66,15 +63,11 @@ def main():
                   f"{min(averages):.4f} to {max(averages):.4f} V. Enables whose on time was shorter than the "
                   f"start-up, so that they ended before the first trip: {len(short)}.")
         print()
-        print(".. list-table:: Each enable")
-        print("   :header-rows: 1")
-        print()
-        print("   * - Enable\n     - On (us)\n     - Off (us)\n     - Start-up (us)\n     - Average (V)\n"
-              "     - Lowest (V)\n     - Highest (V)")
-        for number, on, off, startup, average, lowest, highest in enables:
-            cells = [number, on, off, startup, average or "", lowest or "", highest or ""]
-            print("   * - " + "\n     - ".join(cells))
-        print()
+        print("\n".join(list_table("Each enable",
+                                    ["Enable", "On (us)", "Off (us)", "Start-up (us)", "Average (V)", "Lowest (V)",
+                                     "Highest (V)"],
+                                    [[number, on, off, startup, average or "", lowest or "", highest or ""]
+                                     for number, on, off, startup, average, lowest, highest in enables])))
     misses_section(misses, "Every run ended normally and every line of its log was read.")
 
 

@@ -12,6 +12,17 @@ def paragraph(*lines):
     print()
 
 
+def list_table(title, header, lines, widths=None):
+    text = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1"]
+    if widths:
+        text.append(f"   :widths: {' '.join(map(str, widths))}")
+    text.append("")
+    for line in [header] + lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {item}" for item in line[1:]]
+    return text + [""]
+
+
 def misses_section(misses, clean):
     heading("Misses")
     if not misses:
