@@ -21,6 +21,9 @@ cgates vout 0 2p
 
 .save v(vdd) v(en) v(trip) v(vout)
 
+* gear, because the trapezoidal rule rings past the rails on small inner nodes at these steps
+.options method=gear
+
 .control
 set num_threads=1
 tran 1n 92u
