@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 benches/probes.py write {bench} > benches/{bench}_probes.inc"
 
 # for each testbench: its deck, the instances whose devices are probed, and the blocks by instance path
-BENCHES = {
-    "stress": ("benches/stress.sp", ["xkavra"], [
+WHOLE_CIRCUIT = [
         ("xkavra.xclock.", "clockgen"),
         ("xkavra.xcore.xdrv", "drivers"),
         ("xkavra.xcore.xstage1.", "stage1"),
@@ -23,18 +22,26 @@ BENCHES = {
         ("xkavra.xcore.dsub1", "stage1"),
         ("xkavra.xcore.dpw2", "stage2"),
         ("xkavra.xcore.dsub2", "stage2"),
-    ]),
+]
+BENCHES = {
+    "stress": ("benches/stress.sp", ["xkavra"], WHOLE_CIRCUIT),
+    "clockloss": ("benches/clockloss.sp", ["xkavra"], WHOLE_CIRCUIT),
     "clockgen": ("benches/clockgen.sp", ["xclock", "xdrva1", "xdrvb1", "xdrva2", "xdrvb2", "xrunn", "xrunp"], [
         ("xclock.", "clockgen"),
         ("xdrv", "drivers"),
         ("xrun", "source"),
     ]),
 }
+# the stage switches, whose own source and drain junctions have a figure of their own
+SWITCHES = ("xkavra.xcore.xstage1.", "xkavra.xcore.xstage2.")
 BLOCKS = ["clockgen", "drivers", "stage1", "stage2", "park", "divider", "comparator", "monitor"]
 BLOCK_OF_PATH = BENCHES["stress"][2]
 
 PAIR_TOP = "pair_max_v"
 JUNCTION_TOP = "junction_forward_v"
+SWITCH_TOP = "junction_switches_v"
+OTHER_TOP = "junction_other_v"
+SWITCH_VECTOR = "switch_forward"
 
 # the testbench sets after to 1 from enable on and before to its complement
 PAIR_TERM = "abs(v({})-v({}))*after"
@@ -289,8 +296,9 @@ def circuit_devices(bench="stress"):
 
 def write_bench(bench):
     table = BENCHES[bench][2]
+    switches = SWITCHES if table is WHOLE_CIRCUIT else None
     return write(circuit_devices(bench), bench_blocks(bench), lambda name: block_of(name, table),
-                 COMMAND.format(bench=bench))
+                 COMMAND.format(bench=bench), switches)
 
 
 def assignments(name, terms):
@@ -299,7 +307,27 @@ def assignments(name, terms):
     return lines
 
 
-def write(devices, blocks=BLOCKS, assign=block_of, command=COMMAND.format(bench="stress")):
+def junction_groups(devices, switches):
+    """junction terms of the switches' own sources and drains, and all the others
+
+    A junction of another device between the same two nodes in the same direction is the same
+    voltage, so it goes with the switches.
+    """
+    own = set()
+    for item in devices:
+        if item.kind in ("nmos", "pmos") and item.name.startswith(switches):
+            own |= item.junctions()
+    every = set().union(*(item.junctions() for item in devices))
+    return own, every - own
+
+
+def elementwise_max(name, terms):
+    lines = [f"let {name} = {terms[0]}"]
+    lines += [f"let {name} = 0.5*({name}+{term}+abs({name}-{term}))" for term in terms[1:]]
+    return lines
+
+
+def write(devices, blocks=BLOCKS, assign=block_of, command=COMMAND.format(bench="stress"), switches=None):
     pairs = {block: set() for block in blocks}
     junctions = {block: set() for block in blocks}
     for item in devices:
@@ -325,6 +353,16 @@ def write(devices, blocks=BLOCKS, assign=block_of, command=COMMAND.format(bench=
     lines += ["", "* whole circuit"]
     lines += assignments(PAIR_TOP, [f"pair_{block}_v" for block in blocks])
     lines += assignments(JUNCTION_TOP, [f"junction_{block}_v" for block in blocks])
+
+    if switches:
+        own, other = junction_groups(devices, switches)
+        if not own or not other:
+            raise NetlistError("no switch junction or no other junction to probe")
+        lines += ["", "* stage switches' own junctions and every other junction"]
+        lines += assignments(SWITCH_TOP, [JUNCTION_TERM.format(*junction) for junction in sorted(own)])
+        lines += assignments(OTHER_TOP, [JUNCTION_TERM.format(*junction) for junction in sorted(other)])
+        lines += ["", "* stage switches at every time point, unmasked, for figures by phase"]
+        lines += elementwise_max(SWITCH_VECTOR, ["(v({})-v({}))".format(*junction) for junction in sorted(own)])
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -370,7 +408,17 @@ def figure_terms(lines):
     junctions = {term for kind, term in reached[JUNCTION_TOP] if kind == "junction"}
     if len(pairs) != len(reached[PAIR_TOP]) or len(junctions) != len(reached[JUNCTION_TOP]):
         raise NetlistError("a junction term reaches the pair figure or a pair term the junction figure")
-    return pairs, junctions
+    groups = [name for name in (SWITCH_TOP, OTHER_TOP) if name in reached]
+    if len(groups) == 1:
+        raise NetlistError(f"{groups[0]} is computed without its counterpart")
+    grouped = None
+    if groups:
+        grouped = set()
+        for name in groups:
+            if any(kind != "junction" for kind, _ in reached[name]):
+                raise NetlistError(f"a pair term reaches {name}")
+            grouped |= {term for _, term in reached[name]}
+    return pairs, junctions, grouped
 
 
 def saved_nodes(lines):
@@ -407,7 +455,7 @@ def netlist(deck, kit):
 
 def check(deck, log, kit):
     devices, lines = netlist(deck, kit)
-    pairs, junctions = figure_terms(lines)
+    pairs, junctions, grouped = figure_terms(lines)
     saved = saved_nodes(lines)
 
     problems = []
@@ -427,6 +475,10 @@ def check(deck, log, kit):
             problems.append(f"{item.name} ({item.model}): pair {' '.join(sorted(pair))} not probed")
         for junction in sorted(item.junctions() - junctions):
             problems.append(f"{item.name} ({item.model}): junction {' to '.join(junction)} not probed")
+        if grouped is not None:
+            for junction in sorted(item.junctions() - grouped):
+                problems.append(f"{item.name} ({item.model}): junction {' to '.join(junction)} "
+                                f"in neither {SWITCH_TOP} nor {OTHER_TOP}")
     return devices, problems
 
 

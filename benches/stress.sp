@@ -52,7 +52,21 @@ let before = 1 - after
 .include $ROOT/benches/stress_probes.inc
 
 .control
-print startup_us pair_max_v junction_forward_v
+
+* stage switches by phase: both start-ups, both stretches of regulation, and parked
+meas tran en_fall when v(en)=$&half fall=1
+meas tran en_rise_again when v(en)=$&half rise=2
+meas tran trip_again when v(trip)=$&half rise=1 from=$&en_rise_again
+meas tran startup_first max switch_forward from=$&en_rise to=$&trip_first
+meas tran startup_again max switch_forward from=$&en_rise_again to=$&trip_again
+meas tran regulation_first max switch_forward from=$&trip_first to=$&en_fall
+meas tran regulation_again max switch_forward from=$&trip_again to=$&stop
+meas tran switches_parked_v max switch_forward from=$&en_fall to=$&en_rise_again
+let switches_startup_v = max(startup_first, startup_again)
+let switches_regulation_v = max(regulation_first, regulation_again)
+
+print startup_us pair_max_v junction_forward_v junction_switches_v junction_other_v
+print switches_startup_v switches_regulation_v switches_parked_v
 print pair_clockgen_v pair_drivers_v pair_stage1_v pair_stage2_v pair_park_v pair_divider_v pair_comparator_v pair_monitor_v
 print junction_clockgen_v junction_drivers_v junction_stage1_v junction_stage2_v junction_park_v junction_divider_v junction_comparator_v junction_monitor_v
 .endc

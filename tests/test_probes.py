@@ -37,14 +37,14 @@ def assign(name):
     return "nmos" if name.startswith("xn.") else "pmos"
 
 
-def deck_file(folder, values, *extra):
+def deck_file(folder, values, *extra, figures=FIGURES):
     cells = [name for name in extra if name.startswith("pulldown")] or ["pulldown.sp"]
     extra = [name for name in extra if not name.startswith("pulldown")]
     lines = ["probe testbench", ".param " + " ".join(f"{name}={value}" for name, value in {**BASE, **values}.items())]
     lines += [f".include {CASES / name}" for name in ["circuit.sp", *cells, *extra]]
     lines += [".option rshunt=1e12", ".control", "set num_threads=1", "tran 0.1n 4n"]
     lines += ["let after = time ge 2n", "let before = 1 - after", ".endc"]
-    lines += [f".include {folder / 'probes.inc'}", ".control", "print " + " ".join(FIGURES), ".endc", ".end"]
+    lines += [f".include {folder / 'probes.inc'}", ".control", "print " + " ".join(figures), ".endc", ".end"]
     path = folder / "deck.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -52,12 +52,12 @@ def deck_file(folder, values, *extra):
 
 @pytest.fixture
 def bench(tmp_path):
-    def run(values, include, *extra):
+    def run(values, include, *extra, figures=FIGURES):
         (tmp_path / "probes.inc").write_text(include)
-        deck = deck_file(tmp_path, values, *extra)
+        deck = deck_file(tmp_path, values, *extra, figures=figures)
         result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
         (tmp_path / "run.log").write_text(result.stdout)
-        figures = dict(re.findall(r"^(\w+_v)\s*=\s*(\S+)", result.stdout, re.M))
+        figures = dict(re.findall(r"^(\w+_v|switch_peak)\s*=\s*(\S+)", result.stdout, re.M))
         return deck, tmp_path / "run.log", {name: float(value) for name, value in figures.items()}
     return run
 
@@ -66,6 +66,15 @@ def bench(tmp_path):
 def generated(tmp_path):
     devices, _ = probes.netlist(write_plain_deck(tmp_path), KIT)
     return probes.write(devices, ["nmos", "pmos"], assign)
+
+
+@pytest.fixture
+def grouped(tmp_path):
+    devices, _ = probes.netlist(write_plain_deck(tmp_path), KIT)
+    return probes.write(devices, ["nmos", "pmos"], assign, switches=("xn.",))
+
+
+GROUP_FIGURES = ["junction_forward_v", "junction_switches_v", "junction_other_v", "switch_peak"]
 
 
 def write_plain_deck(folder, *extra):
@@ -196,6 +205,59 @@ def test_command_fails_on_a_problem(bench, generated, capsys):
     assert "xextra" in capsys.readouterr().err
 
 
+# switches and the rest
+
+def test_junction_groups_by_device_and_by_node_pair():
+    switch = probes.Device("xs.m1", "nmos", ["d", "g", "s", "w"], "sky130_fd_pr__nfet_01v8")
+    twin = probes.Device("xo.m2", "nmos", ["s", "g2", "x", "w"], "sky130_fd_pr__nfet_01v8")
+    other = probes.Device("xo.m3", "pmos", ["d", "g", "y", "n"], "sky130_fd_pr__pfet_01v8")
+    own, rest = probes.junction_groups([switch, twin, other], ("xs.",))
+    assert own == {("w", "d"), ("w", "s")}
+    assert rest == {("w", "x"), ("d", "n"), ("y", "n")}
+
+
+def test_switch_and_other_figures(bench, grouped):
+    _, _, figures = bench({}, grouped, figures=GROUP_FIGURES[:3])
+    assert figures["junction_switches_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["junction_other_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["junction_forward_v"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_switch_figures_swap_with_the_voltages(bench, grouped):
+    _, _, figures = bench(dict(d2=0.2, b2=1.2, anode=1.6), grouped, figures=GROUP_FIGURES[:3])
+    assert figures["junction_switches_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["junction_other_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_switch_vector_is_unmasked(bench, grouped):
+    include = grouped.replace(".endc", "let switch_peak = vecmax(switch_forward)\n.endc")
+    _, _, figures = bench(dict(early=-0.5), include, figures=GROUP_FIGURES)
+    assert figures["junction_switches_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["switch_peak"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_grouped_deck_passes_the_check(bench, grouped):
+    deck, log, _ = bench({}, grouped, figures=GROUP_FIGURES[:3])
+    _, problems = probes.check(deck, log, KIT)
+    assert problems == []
+
+
+def test_junction_left_out_of_both_groups_fails(bench, grouped):
+    dropped = "\n".join(line for line in grouped.splitlines()
+                         if not (line.startswith("let junction_other_v") and "v(d1)-v(b1)" in line)) + "\n"
+    assert dropped != grouped
+    deck, log, _ = bench({}, dropped, figures=GROUP_FIGURES[:3])
+    _, problems = probes.check(deck, log, KIT)
+    assert problems == ["xp (sky130_fd_pr__pfet_01v8): junction d1 to b1 in neither junction_switches_v nor junction_other_v"]
+
+
+def test_one_group_alone_fails(bench, grouped):
+    alone = "\n".join(line for line in grouped.splitlines() if not line.startswith("let junction_other_v")) + "\n"
+    deck, log, _ = bench({}, alone, figures=GROUP_FIGURES[:2])
+    with pytest.raises(probes.NetlistError, match="without its counterpart"):
+        probes.check(deck, log, KIT)
+
+
 # the whole circuit
 
 def test_circuit_devices():
@@ -212,6 +274,21 @@ def test_circuit_devices():
 def test_committed_include_is_generated():
     committed = (ROOT / "benches" / "stress_probes.inc").read_text()
     assert committed == probes.write_bench("stress")
+
+
+def test_committed_clockloss_include_is_generated():
+    committed = (ROOT / "benches" / "clockloss_probes.inc").read_text()
+    assert committed == probes.write_bench("clockloss")
+
+
+def test_stage_switch_junctions():
+    own, other = probes.junction_groups(probes.circuit_devices(), probes.SWITCHES)
+    assert ("xkavra.xcore.xstage2.a", "vout") in own
+    assert ("xkavra.xcore.v1", "xkavra.xcore.xstage2.b") in own
+    assert ("vdd", "xkavra.xcore.xstage1.a") in own
+    assert ("xkavra.xcore.v1", "vout") not in own
+    assert all("xstage" in anode + cathode for anode, cathode in own)
+    assert not own & other
 
 
 def test_committed_clock_include_is_generated():
