@@ -2,15 +2,16 @@ Drain junction forward bias, attempt 4: soft start of the plate drive
 =====================================================================
 
 The four plate drivers took their supply from a PMOS header in a cell
-kavra_softstart in place of vdd. While the comparator's ready is low, the header's gate is held
-at vdd and the drivers' supply is discharged through 10 MOhm. When ready rises
+kavra_softstart in place of vdd. While the comparator's ready was low, the header's gate was held
+at vdd and the drivers' supply was discharged through 10 MOhm. When ready rises
 and the park releases, the gate falls through 10 MOhm on about 1.45 pF (gate
 capacitor and header gate), so the header passed slowly through weak
 inversion. The plate inverters were then current-starved, each plate rose over
-most of its half period, and the first transfers run at a few microamperes.
-The header is 96/0.15 um, against the two 4.4 um plate PMOS devices that switch
-on each edge, and is fully on (gate at 0.5 V at -40 C about 8 us after the
-release, falling further) once the rail regulates. A 0.45 pF capacitor holds
+most of its half period, and the first transfers ran at a few microamperes.
+The header was 96/0.15 um, against the two 4.4 um plate PMOS devices that switch
+on each edge. It was not yet fully on at the first trip: at -40 C its gate was
+at 1.11 V when the rail first tripped, 6 us after the release, and at 0.95 V
+1.6 us later, still falling. A 0.45 pF capacitor held
 the supply node, because without it the ready edge pulled the node 0.3 V below
 ground through the discharge switch and the drivers' terminal pair reached
 2.28 V.
