@@ -74,6 +74,15 @@ stress_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml stress f
 reenable_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml reenable fast -
 regulate_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml regulate fast -
 stress_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml stress fast 105
+clockloss_fast_low_supply . signoff/crossings/kavra.toml clockloss fast_low_supply -
+clockloss_fast_cold . signoff/crossings/kavra.toml clockloss fast_cold -
+clockloss_slow_low_rc . signoff/crossings/kavra.toml clockloss slow_low_rc -
+clockloss_fast_high_rc . signoff/crossings/kavra.toml clockloss fast_high_rc -
+clockloss_sf . signoff/crossings/kavra.toml clockloss sf -
+clockloss_fs . signoff/crossings/kavra.toml clockloss fs -
+clockloss_poly_slow_cold build/crossings/poly_slow_cold signoff/kavra.toml clockloss slow -
+clockloss_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml clockloss fast -40
+clockloss_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml clockloss fast -
 LIST
 )
 

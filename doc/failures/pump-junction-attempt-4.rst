@@ -1,236 +1,0 @@
-Drain junction forward bias, attempt 4: soft start of the plate drive
-=====================================================================
-
-The four plate drivers took their supply from a PMOS header in a cell
-kavra_softstart in place of vdd. While the comparator's ready was low, the header's gate was held
-at vdd and the drivers' supply was discharged through 10 MOhm. When ready rises
-and the park releases, the gate falls through 10 MOhm on about 1.45 pF (gate
-capacitor and header gate), so the header passed slowly through weak
-inversion. The plate inverters were then current-starved, each plate rose over
-most of its half period, and the first transfers ran at a few microamperes.
-The header was 96/0.15 um, against the two 4.4 um plate PMOS devices that switch
-on each edge. It was not yet fully on at the first trip: at -40 C its gate was
-at 1.11 V when the rail first tripped, 6 us after the release, and at 0.95 V
-1.6 us later, still falling. A 0.45 pF capacitor held
-the supply node, because without it the ready edge pulled the node 0.3 V below
-ground through the discharge switch and the drivers' terminal pair reached
-2.28 V.
-
-Runs and figures
-----------------
-
-Every run below is the stress testbench at ff, 1.98 V, with the stage and the
-driver extracted and the other blocks, kavra_softstart included, from the
-schematic. A scratch copy of the testbench adds the stage switches' largest
-forward bias in each phase: start-up (enable to the first trip), regulation
-(to disable), parked (disable to re-enable), re-enable start-up and
-regulation after it. "p" is the PMOS drains, "n" the NMOS drains, both stages.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - before, -40 C
-     - soft start, -40 C
-     - before, 105 C
-     - soft start, 105 C
-   * - start-up, p / n
-     - 0.834 / 0.328 V
-     - 0.522 / 0.321 V
-     - 0.610 / 0.502 V
-     - 0.392 / 0.422 V
-   * - regulation, p / n
-     - 0.468 / 0.106 V
-     - 0.419 / 0.101 V
-     - 0.369 / 0.196 V
-     - 0.343 / 0.190 V
-   * - parked, p / n
-     - 0.466 / 0.082 V
-     - 0.456 / 0.397 V
-     - 0.254 / 0.028 V
-     - 0.234 / 0.028 V
-   * - re-enable start-up, p / n
-     - 0.805 / 0.260 V
-     - 0.510 / 0.379 V
-     - 0.623 / 0.501 V
-     - 0.391 / 0.422 V
-   * - row figure (every junction)
-     - 0.834 V
-     - 0.522 V
-     - 0.623 V
-     - 0.422 V
-   * - plate drivers, junction
-     - 0.101 V
-     - 0.359 V
-     - 0.119 V
-     - 0.388 V
-   * - plate drivers, terminal pair
-     - 2.081 V
-     - 2.040 V
-     - 2.099 V
-     - 2.044 V
-   * - park cell, junction
-     - 0.509 V
-     - 0.496 V
-     - 0.324 V
-     - 0.279 V
-   * - start-up, enable to first trip
-     - 2.18 us
-     - 6.95 us
-     - 2.06 us
-     - 3.68 us
-   * - output peak
-     - 3.047 V
-     - 3.067 V
-     - 3.073 V
-     - 3.056 V
-
-The start-up figure at -40 C fell from 0.834 to 0.522 V and at 105 C from
-0.623 to 0.422 V. It is still the largest of the run at both temperatures, and
-the row stays open. The drivers' own junctions rose from about 0.1 V to 0.36
-and 0.39 V, above the 0.3 V limit, because the drivers' wells now follow the
-ramped supply while their outputs are coupled to the pump nodes. The parked
-figure is unchanged on the PMOS side (the pump node stranded above the high
-plate after disable), and the slow discharge of the high plates moves the
-stranded nodes of stage 1 below the stage input by up to 0.40 V at -40 C,
-which the discharge switches from each pump node to its stage output would
-remove. The regulation figure falls only slightly, since the header is fully
-on there.
-
-The change was not kept. The regulate testbench, which runs the default
-trapezoidal rule, aborted with the soft start at tt (3.92 us) and at slow
-(5.28 us) with "Timestep too small" on the input inverter's output of the
-driver of plate a1, while the starved drivers' supply was near its threshold,
-so the start-up, output, ripple and supply-current rows were left unmeasured.
-Regulate at fast, testmode, clockloss and the model testbench were not run
-with it. In stress at fast the start-up was 6.95 us (-40 C) and 3.68 us (105 C),
-within the 15 us limit and the 8 us stretch, and the start-up at slow, where
-the header's threshold is higher, was not measured.
-
-A first version with 1 MOhm in the gate ramp and 2 pF on the drivers' supply
-was amplitude-limited rather than current-limited. Each edge then stepped the
-plates by the supply voltage and the transfer came in a burst of a few
-nanoseconds, and a shortened stress copy (enable at 1 us, disable at 12 us) at
--40 C gave 0.810 V at start-up.
-
-Bound at the operating point
-----------------------------
-
-The bound of the earlier note splits \|Vtp\| − lift evenly between the two
-drain junctions. At the operating point the split is not free. The delivering
-PMOS (64/0.15 um) and the NMOS that recharges the falling node (32/0.35 um)
-carry the same charge, and each one's current depends on both junctions (the
-gate drive of either is d + jp + jn for the PMOS and d + jp for the NMOS, with d
-the stage lift). Given the current I and the lift d, the two junction
-voltages jp and jn follow. They were found from DC sweeps of one device of each
-kind from the kit (sky130.lib.spice, corner ff), jp and jn from 0 to 0.7 V in
-10 mV steps at lifts from −0.05 to 0.51 V, with the source junction forward as in
-the stage:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Lift d
-     - I = 0.5 uA, -40 C
-     - I = 10 uA, -40 C
-     - I = 300 uA, -40 C
-     - I = 0.5 uA, 105 C
-     - I = 10 uA, 105 C
-   * - 0
-     - 0.337 / 0.15 V
-     - 0.479 / 0.12 V
-     - 0.608 / 0.15 V
-     - 0.01 / 0.27 V
-     - 0.04 / 0.37 V
-   * - 0.1 V
-     - 0.305 / 0.10 V
-     - 0.447 / 0.07 V
-     - 0.570 / 0.11 V
-     - 0.01 / 0.20 V
-     - 0.03 / 0.30 V
-   * - 0.2 V
-     - 0.272 / 0.05 V
-     - 0.409 / 0.03 V
-     - 0.525 / 0.08 V
-     - 0.01 / 0.12 V
-     - 0.03 / 0.23 V
-   * - 0.51 V
-     - 0.089 / 0.01 V
-     - 0.213 / 0.01 V
-     - 0.341 / 0.04 V
-     - 0.01 / 0.01 V
-     - 0.01 / 0.03 V
-
-(jp / jn in each cell.) At -40 C the NMOS is so much stronger that the PMOS
-drain carries almost the whole sum, and at 105 C the reverse holds.
-
-Start-up. Stage 1 must lift 47 pF (the 20 pF load, 2 pF of gates and the 3 pF
-reservoir, seen through two stages) by 0.51 V to 3.0 V at 1.98 V, and supply
-the divider (0.4 to 0.6 uA) and the bleed. Integrating the lift at the largest
-current that keeps the worse junction at J gives the shortest start-up that
-any plate drive can reach:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Worse junction J
-     - current at d = 0, -40 C
-     - shortest lift, -40 C
-     - current at d = 0, 105 C
-     - shortest lift, 105 C
-   * - 0.30 V
-     - 0.22 uA
-     - never (below the divider's current)
-     - 1.1 uA
-     - 2.3 us
-   * - 0.35 V
-     - 0.59 uA
-     - 18.6 us
-     - 6.1 uA
-     - 0.2 us
-   * - 0.40 V
-     - 1.9 uA
-     - 4.1 us
-     - 304 uA
-     - 0.02 us
-   * - 0.45 V
-     - 5.1 uA
-     - 1.1 us
-     - 981 uA
-     - 0.01 us
-
-The comparator is ready about 1.16 us after enable at fast, which leaves about
-13.8 us of the 15 us start-up limit and 6.8 us of the 8 us stretch. At -40 C the
-start-up therefore needs a PMOS drain junction of at least about 0.36 V even
-with an ideal drive, and about 0.39 V within the stretch. With the PMOS drain
-below 0.34 V the stage cannot even feed the divider at zero lift. At 105 C an
-ideal drive could meet 0.3 V in about 2.3 us. The soft start reaches 0.52 V
-(-40 C) and 0.42 V (105 C), because its current rises with time and not with
-the lift, so it runs at about 10 uA while the lift is still near zero.
-
-Regulation. A fired edge moves about 1 pC. Spread over the 50 ns half period
-this is 20 uA, which needs 0.15 V at -40 C and a lift of 0.51 V, and even 1 mA
-needs only 0.27 V. The 0.42 to 0.47 V seen in regulation is set by the plate
-edges (the rising node runs ahead of its gate, the falling node), not by the
-charge per edge.
-
-Parked. The pump node above the high plate needs no current and rests where
-disable left it. Lowering the plate, as the soft start's discharge does, moves
-about 1.3 pC through a latch device whose gate is at the stage input. At
--40 C the NMOS in that connection carries 5.5 nA at 0.3 V (the PMOS above the
-stage output 19 nA), so a plate fall within the 60 us off time of the stress
-testbench needs about 0.34 V. At 105 C the same device carries 1 uA at 0.3 V.
-Only a switch that ties each pump node to its stage output while parked brings
-this phase under 0.3 V at -40 C.
-
-The row is not met. The best figures with the soft start are 0.52 V at
-start-up, 0.42 V in regulation, 0.46 V while parked and 0.51 V at the re-enable
-start-up (all -40 C), and 0.42 V at 105 C. With this stage the start-up bound
-at -40 C is about 0.36 V within the start-up limit, so the row stays out of
-reach at -40 C whatever the plate drive.
-
-Runs: ``signoff sim signoff/kavra.toml stress --corner fast --at temp=-40`` and
-``--at temp=105`` on a scratch copy of the stress testbench with the phase
-figures, before and after the change; the shortened copy for the first version;
-ngspice DC sweeps of one pfet_01v8 (64/0.15 um, 8 fingers) and one nfet_01v8
-(32/0.35 um, 4 fingers) at ff, -40 C and 105 C.
