@@ -12,6 +12,12 @@ xnr holdb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xpl hold holdb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpr holdb hold vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* level shifter loads
+* neither output has a driver while its nmos turns off and the opposite pmos has not yet turned
+* on, so the falling gate edge pulled holdb 0.54 v below ground through the gate charge
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 ff, bottom plate on vss
+xcholdb holdb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ matches xchold
+
 * hold switches, on while en is low
 * vdd to v1 to vout in series, so each stage output stays at or above its input
 xp1 v1 hold vdd vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
