@@ -237,15 +237,20 @@ def draw_stage(layout):
 
 def draw_driver(layout):
     cell = Cell(layout, "kavra_driver")
-    width, rail = 3.2, 0.5
+    width, rail = 6.4, 0.5
 
     # two inverters: (left edge, nmos width, pmos width)
     inverters = [(0.5, 0.42, 1.5), (2.0, 1.25, 4.4)]
+
+    # hold nand on in and out, and the hold pmos that it gates
+    nand_x, nand_n, nand_p = 3.5, 0.42, 1.5
+    hold_x, hold_p = 5.2, 8.8
+
     n_bottom = 1.0
     pad_y = n_bottom + max(n for _, n, _ in inverters) + 0.4
     well_y = pad_y + 0.4
     p_bottom = well_y + 0.7
-    top = p_bottom + max(p for _, _, p in inverters) + 1.5
+    top = p_bottom + max(hold_p, max(p for _, _, p in inverters)) + 1.5
 
     # rails and their taps
     cell.box("met1", 0, 0, width, rail)
@@ -261,6 +266,29 @@ def draw_driver(layout):
     cell.box("nwell", -0.2, well_y, width + 0.2, top + 0.2)
     cell.label("met1", "vss", 0.2, rail / 2)
     cell.label("met1", "vdd", 0.2, top - rail / 2)
+
+    def pad(x, right_of=None):
+        """A gate contact at pad_y centred on x, its poly bar running to the gate line."""
+        gate_left, gate_right = right_of if right_of else (x, x)
+        cell.box("poly", min(x - 0.135, gate_left), pad_y - 0.165, max(x + 0.135, gate_right), pad_y + 0.165)
+        cell.licons(x - 0.085, pad_y - 0.085, x + 0.085, pad_y + 0.085)
+        cell.box("npc", x - 0.185, pad_y - 0.185, x + 0.185, pad_y + 0.185)
+        cell.box("li", x - 0.165, pad_y - 0.085, x + 0.165, pad_y + 0.085)
+
+    def metal_pad(x, y, half=0.145):
+        cell.mcons(x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        cell.box("met1", x - half, y - half, x + half, y + half)
+
+    def diffusion(kind, x0, y0, device_width, gates):
+        x1 = snap(x0 + (gates + 1) * STRIP + gates * 0.15)
+        y1 = y0 + device_width
+        cell.box("diff", x0, y0, x1, y1)
+        cell.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        strips = [snap(x0 + index * (STRIP + 0.15) + STRIP / 2) for index in range(gates + 1)]
+        return strips, y1
+
+    def contact(xc, y0, y1):
+        cell.licons(xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06)
 
     pads = []
     for x0, n_width, p_width in inverters:
@@ -287,24 +315,73 @@ def draw_driver(layout):
 
         # gate line with a contact pad to its left, between the two diffusions
         cell.box("poly", gate, n_bottom - 0.13, gate + 0.15, p_bottom + p_width + 0.13)
-        pad = x0
-        cell.box("poly", pad - 0.135, pad_y - 0.165, gate + 0.15, pad_y + 0.165)
-        cell.licons(pad - 0.085, pad_y - 0.085, pad + 0.085, pad_y + 0.085)
-        cell.box("npc", pad - 0.185, pad_y - 0.185, pad + 0.185, pad_y + 0.185)
-        cell.box("li", pad - 0.165, pad_y - 0.085, pad + 0.165, pad_y + 0.085)
-        pads.append((pad, drain))
+        pad(x0, (gate, gate + 0.15))
+        pads.append((x0, drain))
 
-    # in on the first pad, mid from the first drain to the second pad, out on the second drain
-    pad, _ = pads[0]
-    cell.mcons(pad - 0.085, pad_y - 0.085, pad + 0.085, pad_y + 0.085)
-    cell.box("met1", pad - 0.145, pad_y - 0.145, pad + 0.145, pad_y + 0.145)
-    cell.label("met1", "in", pad, pad_y)
+    # nand: nmos vss, in, stack, out, hold and pmos vdd, in, hold, out, vdd
+    n_strips, n_top = diffusion("n", nand_x, n_bottom, nand_n, 2)
+    p_strips, p_top = diffusion("p", nand_x, p_bottom, nand_p, 2)
+    for xc in n_strips:
+        contact(xc, n_bottom, n_top)
+    for xc in p_strips:
+        contact(xc, p_bottom, p_top)
+    cell.box("li", n_strips[0] - 0.085, 0.1, n_strips[0] + 0.085, n_top + 0.02)
+    cell.box("li", n_strips[1] - 0.085, n_bottom - 0.02, n_strips[1] + 0.085, n_top + 0.02)
+    for xc in (p_strips[0], p_strips[2]):
+        cell.box("li", xc - 0.085, p_bottom - 0.02, xc + 0.085, top - 0.1)
+    cell.box("li", p_strips[1] - 0.085, p_bottom - 0.02, p_strips[1] + 0.085, p_top + 0.02)
+    nand_gates = [snap(nand_x + STRIP + index * (STRIP + 0.15)) for index in range(2)]
+    for gate in nand_gates:
+        cell.box("poly", gate, n_bottom - 0.13, gate + 0.15, p_top + 0.13)
+    in_pad = nand_x
+    out_pad = snap(nand_gates[1] + 0.15 + STRIP / 2)
+    pad(in_pad, (nand_gates[0], nand_gates[0] + 0.15))
+    pad(out_pad, (nand_gates[1], nand_gates[1] + 0.15))
+
+    # hold pmos: vdd on the left strip, out on the right
+    h_strips, h_top = diffusion("p", hold_x, p_bottom, hold_p, 1)
+    for xc in h_strips:
+        contact(xc, p_bottom, h_top)
+    cell.box("li", h_strips[0] - 0.085, p_bottom - 0.02, h_strips[0] + 0.085, top - 0.1)
+    cell.box("li", h_strips[1] - 0.085, p_bottom - 0.02, h_strips[1] + 0.085, h_top + 0.02)
+    hold_gate = snap(hold_x + STRIP)
+    cell.box("poly", hold_gate, pad_y - 0.165, hold_gate + 0.15, h_top + 0.13)
+    pad(hold_x, (hold_gate, hold_gate + 0.15))
+
+    # hold: nand nmos drain along the bottom in li, nand pmos drain across in first metal
+    hold_y = n_bottom + 0.21
+    cell.box("li", n_strips[2] - 0.085, n_bottom - 0.02, n_strips[2] + 0.085, n_top + 0.02)
+    cell.box("li", n_strips[2] - 0.085, hold_y - 0.085, hold_x + 0.085, hold_y + 0.085)
+    cell.box("li", hold_x - 0.085, hold_y - 0.085, hold_x + 0.085, pad_y)
+    hold_metal = p_bottom + 0.5
+    metal_pad(p_strips[1], hold_metal)
+    metal_pad(hold_x, pad_y)
+    cell.box("met1", p_strips[1] - 0.145, hold_metal - 0.145, hold_x + 0.145, hold_metal + 0.145)
+    cell.box("met1", hold_x - 0.145, pad_y - 0.145, hold_x + 0.145, hold_metal + 0.145)
+
+    # in on the first pad, carried to the nand in first metal along the pad row
+    first_pad, _ = pads[0]
+    metal_pad(first_pad, pad_y)
+    metal_pad(in_pad, pad_y)
+    cell.box("met1", first_pad - 0.145, pad_y - 0.145, in_pad + 0.145, pad_y + 0.145)
+    cell.label("met1", "in", first_pad, pad_y)
+
+    # mid from the first drain to the second pad
     first_drain = pads[0][1]
     cell.box("li", first_drain - 0.085, pad_y - 0.085, pads[1][0], pad_y + 0.085)
+
+    # out: second drain, hold pmos drain and the nand's out gate, joined in second metal
     _, drain = pads[1]
-    cell.mcons(drain - 0.085, p_bottom + 1.0, drain + 0.085, p_bottom + 2.0)
-    cell.box("met1", drain - 0.13, p_bottom + 0.94, drain + 0.13, p_bottom + 2.06)
-    cell.label("met1", "out", drain, p_bottom + 1.5)
+    out_y = p_bottom + 1.5
+    for xc in (drain, h_strips[1]):
+        cell.mcons(xc - 0.085, out_y - 0.5, xc + 0.085, out_y + 0.5)
+        cell.box("met1", xc - 0.13, out_y - 0.56, xc + 0.13, out_y + 0.56)
+        cell.vias(xc - 0.075, out_y - 0.075, xc + 0.075, out_y + 0.075)
+    metal_pad(out_pad, pad_y, 0.165)
+    cell.vias(out_pad - 0.075, pad_y - 0.075, out_pad + 0.075, pad_y + 0.075)
+    cell.box("met2", drain - 0.13, out_y - 0.13, h_strips[1] + 0.13, out_y + 0.13)
+    cell.box("met2", out_pad - 0.13, pad_y - 0.13, out_pad + 0.13, out_y + 0.13)
+    cell.label("met1", "out", drain, out_y)
     return cell
 
 
