@@ -15,7 +15,7 @@ xreadyn ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xreadyp ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwready ready vss 30f
 
-xpark ready v1 vout vdd vss kavra_park
+xpark ready v1 vout a1 b1 a2 b2 vdd vss kavra_park
 
 * pump stand-in
 * the stages are not clocked here, so v1 and vout are lifted to their regulated levels through
@@ -37,8 +37,8 @@ cwpa1 pla1 vss 10f
 cwpb1 plb1 vss 10f
 cwpa2 pla2 vss 10f
 cwpb2 plb2 vss 10f
-xstage1 vdd v1 pla1 plb1 kavra_stage
-xstage2 v1 vout pla2 plb2 kavra_stage
+xstage1 vdd v1 pla1 plb1 a1 b1 kavra_stage
+xstage2 v1 vout pla2 plb2 a2 b2 kavra_stage
 
 * well junctions as in kavra_core
 dpw1 vdd v1 pwell_dnwell area=88.14 pj=38.2

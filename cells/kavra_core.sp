@@ -15,8 +15,8 @@ cwpa2 pla2 vss 10f
 cwpb2 plb2 vss 10f
 
 * stages
-xstage1 vdd v1 pla1 plb1 kavra_stage
-xstage2 v1 vout pla2 plb2 kavra_stage
+xstage1 vdd v1 pla1 plb1 a1 b1 kavra_stage
+xstage2 v1 vout pla2 plb2 a2 b2 kavra_stage
 
 * well junctions, areas from the drawn stage: isolated p-well 7.8 x 11.3 um, deep n-well 20.1 x 14.3 um
 * inside an n-well ring 21.1 x 15.3 um, whose outer edge is the sidewall to the substrate
@@ -35,7 +35,8 @@ dsub2 vss vout substrate_dnwell area=287.43 pj=72.8
 xres v1 vss sky130_fd_pr__cap_mim_m3_1 w=38.75 l=38.75 $ 3 pf, absorbs stage 1 delivery against stage 2 intake on each edge
 xbleed v1 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=1355 $ 10 mohm, about 30 us with the reservoir
 
-* park, held until the comparator is ready, so the load cannot pull vout under v1 in the ready delay
-xpark ready v1 vout vdd vss kavra_park
+* park, held until the comparator is ready, so the load cannot pull vout under v1 in the ready delay,
+* and while parked joins each pump node to its stage output
+xpark ready v1 vout a1 b1 a2 b2 vdd vss kavra_park
 
 .ends kavra_core

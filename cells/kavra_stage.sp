@@ -1,4 +1,4 @@
-.subckt kavra_stage in out pla plb
+.subckt kavra_stage in out pla plb a b
 
 * nmos latch, p-well at in
 * l=0.35 because nfet_01v8 has a higher threshold at minimum length, and in regulation the gate drive is only the stage lift

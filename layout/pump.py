@@ -176,6 +176,9 @@ def draw_stage(layout):
     nmos_right = latch_row(cell, "n", nmos_left, diff_bottom, 8.0, 0.35, 4, straps)
     cell.box("met2", 2.6, straps["a"][0], nmos_right, straps["a"][1])
     cell.box("met2", 2.6, straps["b"][0], nmos_right, straps["b"][1])
+    # the pump nodes are ports, for the park's pump-node switches
+    cell.label("met2", "a", 5.0, (straps["a"][0] + straps["a"][1]) / 2)
+    cell.label("met2", "b", 5.0, (straps["b"][0] + straps["b"][1]) / 2)
 
     # out: pmos sources, ring and guard
     cell.box("met2", 0.7, straps["source"][0], 10.9, straps["source"][1])
@@ -244,7 +247,7 @@ def draw_driver(layout):
 
     # hold nand on in and out, and the hold pmos that it gates
     nand_x, nand_n, nand_p = 3.5, 0.42, 1.5
-    hold_x, hold_p = 5.2, 8.8
+    hold_x, hold_p = 5.3, 8.8  # its psdm 0.38 um from the nand's
 
     n_bottom = 1.0
     pad_y = n_bottom + max(n for _, n, _ in inverters) + 0.4
@@ -379,8 +382,9 @@ def draw_driver(layout):
         cell.vias(xc - 0.075, out_y - 0.075, xc + 0.075, out_y + 0.075)
     metal_pad(out_pad, pad_y, 0.165)
     cell.vias(out_pad - 0.075, pad_y - 0.075, out_pad + 0.075, pad_y + 0.075)
-    cell.box("met2", drain - 0.13, out_y - 0.13, h_strips[1] + 0.13, out_y + 0.13)
-    cell.box("met2", out_pad - 0.13, pad_y - 0.13, out_pad + 0.13, out_y + 0.13)
+    # 0.16 um around each via centre, so second metal encloses each via by 0.085 um on all sides
+    cell.box("met2", drain - 0.16, out_y - 0.16, h_strips[1] + 0.16, out_y + 0.16)
+    cell.box("met2", out_pad - 0.16, pad_y - 0.16, out_pad + 0.16, out_y + 0.16)
     cell.label("met1", "out", drain, out_y)
     return cell
 

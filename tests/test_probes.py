@@ -265,10 +265,10 @@ def test_circuit_devices():
     thin = [item for item in devices if item.thin_oxide]
     thick = [item for item in devices if item.kind in ("nmos", "pmos") and not item.thin_oxide]
     diodes = [item for item in devices if item.kind == "diode"]
-    assert (len(thin), len(thick), len(diodes)) == (183, 6, 4)
+    assert (len(thin), len(thick), len(diodes)) == (203, 10, 4)
     assert all(item.name.startswith("xkavra.xcore.xpark.") for item in thick)
     stage = {item.name: item for item in devices}["xkavra.xcore.xstage2.xmpa"]
-    assert stage.nodes == ["xkavra.xcore.xstage2.a", "xkavra.xcore.xstage2.b", "vout", "vout"]
+    assert stage.nodes == ["xkavra.xcore.a2", "xkavra.xcore.b2", "vout", "vout"]
 
 
 def test_committed_include_is_generated():
@@ -283,11 +283,14 @@ def test_committed_clockloss_include_is_generated():
 
 def test_stage_switch_junctions():
     own, other = probes.junction_groups(probes.circuit_devices(), probes.SWITCHES)
-    assert ("xkavra.xcore.xstage2.a", "vout") in own
-    assert ("xkavra.xcore.v1", "xkavra.xcore.xstage2.b") in own
-    assert ("vdd", "xkavra.xcore.xstage1.a") in own
+    assert ("xkavra.xcore.a2", "vout") in own
+    assert ("xkavra.xcore.v1", "xkavra.xcore.b2") in own
+    assert ("vdd", "xkavra.xcore.a1") in own
     assert ("xkavra.xcore.v1", "vout") not in own
-    assert all("xstage" in anode + cathode for anode, cathode in own)
+    pump_nodes = {f"xkavra.xcore.{node}" for node in ("a1", "b1", "a2", "b2")}
+    assert all({anode, cathode} & pump_nodes for anode, cathode in own)
+    # the park's pump-node switch shares the stage pmos drain junction, so it is not in other
+    assert ("xkavra.xcore.a1", "xkavra.xcore.v1") in own
     assert not own & other
 
 

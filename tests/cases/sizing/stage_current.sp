@@ -19,7 +19,7 @@ vout out 0 {vout}
 * 2 ns plate edges at 10 MHz, the rising plate ahead of the falling one
 vpa pla 0 pulse(0 {vdd} 0 2n 2n 49n 100n)
 vpb plb 0 pulse({vdd} 0 1n 2n 2n 49n 100n)
-xstage in out pla plb kavra_stage
+xstage in out pla plb a b kavra_stage
 
 .control
 set num_threads=1
