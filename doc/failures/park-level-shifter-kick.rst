@@ -101,13 +101,18 @@ of clk and far inside the start-up. The park turns on within 1 ns.
 
 At slow the worst junction is now the body of xp2 (v1 over vout, 0.087 V). The
 row park_junction holds the park testbench to 0.3 V at fast at both
-temperatures.
+temperatures. In the whole circuit, stress at fast gives 0.101 V (-40 C)
+and 0.104 V (105 C) on every junction outside the stage switches, both in the
+clock generator, and the park's level shifter stays under them (row
+stress_junction_other). Those stress runs also had the plate drivers' hold
+PMOS and the park's pump-node switches.
 
 Runs
 ----
 
 ``signoff sim signoff/kavra.toml park --corner fast --at temp=-40``, ``--corner
 fast --at temp=105`` and ``--corner slow``, on the netlist before and after the
-capacitors. The stress figures come from ``signoff sim signoff/kavra.toml stress
---corner fast --at temp=-40`` and ``--at temp=105`` on a copy of
-benches/stress.sp that prints further figures.
+capacitors. The stress figures before the capacitors come from ``signoff sim
+signoff/kavra.toml stress --corner fast --at temp=-40`` and ``--at temp=105`` on
+a copy of benches/stress.sp that prints further figures, and those after from
+the same commands on benches/stress.sp, which now prints them.
