@@ -5,7 +5,7 @@ PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch params rail-runs constraints datasheet pending clean
+.PHONY: all setup tools rtl layout regulate sim probes test crossings mismatch convergence params rail-runs constraints datasheet pending clean
 
 all: regulate
 
@@ -51,6 +51,9 @@ crossings: setup rtl layout
 
 mismatch: setup rtl layout
 	@bash tools/mismatch.sh
+
+convergence: setup rtl layout
+	@bash tools/convergence.sh
 
 # the model bench at each corner, whose parameters the real-number model reads
 params: setup rtl layout

@@ -72,6 +72,7 @@ let before = 1 - after
 .control
 print startup_us vout_before_v ready_clear_low_us ready_clear_high_us vout_parked_low_v vout_parked_high_v
 print junction_other_v junction_switches_v junction_park_v junction_stage1_v junction_stage2_v
+print junction_clockgen_v junction_drivers_v junction_divider_v junction_comparator_v junction_monitor_v
 print restart_low_us restart_high_us restart_us vout_after_low_v vout_after_high_v vout_after_v
 .endc
 .end

@@ -21,6 +21,9 @@ cspeedup vout vss 5f
 * foot, on while enabled
 * 4 um keeps its 200 ohm at 0.02 % of the bottom unit, out of the trip
 xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the foot floats behind 1 mohm once xfoot is off, so the falling gate pulled it 0.23 v below
+* vss at tt through the gate charge. a capacitor holds it
+xcfoot foot vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 ff, bottom plate on vss
 
 * tap hold at vdd while disabled
 * vout drains into vdd through it, so the comparator inputs never see the rail

@@ -28,7 +28,7 @@ xp2 vout hold v1 vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 * junction, 0.38 v over v1 or 0.45 v over vout at ff -40 c, for the whole off time. each switch
 * joins a pump node to its stage output, with the stage's own pmos n-well as its body, so running
 * it adds no junction that the stage does not already have
-xd1a a1 hold v1 v1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum size: 1 pf from 0.45 v in about 10 ns, off in regulation at vsg under 0.5 v
+xd1a a1 hold v1 v1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the pump node has the whole off time to settle and vsg stays under 0.5 v in regulation
 xd1b b1 hold v1 v1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xd1a
 xd2a a2 hold vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xd1a
 xd2b b2 hold vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xd1a

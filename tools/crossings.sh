@@ -98,6 +98,6 @@ run_one() {
 }
 export -f run_one
 
-echo "$runs" | xargs -P "$(nproc)" -L 1 bash -c 'run_one "$@"' _
+echo "$runs" | xargs -P "${JOBS:-$(nproc)}" -L 1 bash -c 'run_one "$@"' _
 python3 tools/crossings_report.py "$out/logs" > doc/crossings.rst
 echo "crossings: record written to doc/crossings.rst"

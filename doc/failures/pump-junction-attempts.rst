@@ -252,17 +252,26 @@ plates by the supply voltage and the transfer came in a burst of a few
 nanoseconds, and a shortened stress copy (enable at 1 us, disable at 12 us) at
 -40 C gave 0.810 V at start-up.
 
-Stranded pump node after disable
+Stranded pump nodes while parked
 --------------------------------
 
 When en falls the plates stop with one plate high. The pump node above it
 follows vout down through its PMOS until vout reaches v1 + \|Vtp\|, and then
-rests on its own drain junction, 0.40 V above vout at fast and -40 C and 0.48 V
-at slow, for as long as the rail is off. This does not set the row's figure,
-which comes from start-up, so the discharge switches that would remove it (a
-thick-oxide PMOS from each pump node to its stage output, on while parked)
-would need two more ports on kavra_stage for no change in the figure. They were
-not added.
+rests on its own drain junction for as long as the rail is off: b1 0.38 V above
+v1 and b2 0.45 V above vout at fast and -40 C. The parked figure of the stage
+switches was 0.466 V (-40 C) and 0.254 V (105 C).
+
+The stage now has its pump nodes as ports (a and b, labelled on their
+second-metal straps in the drawn stage), and the park joins each pump node to
+its stage output through a pfet_g5v0d10v5 of 0.42/0.5 um whose gate is hold,
+so the four switches are on while the park is. The body of each switch is the
+stage output, which is also the n-well of the stage PMOS, so the switch's
+junction on the pump node is the same junction voltage as the stage PMOS drain
+and adds none of its own. In regulation hold is at vout and the switches see at
+most 0.47 V from source to gate, below the thick-oxide threshold. With them
+stress at fast gives 0.149 V (-40 C) and 0.099 V (105 C) while parked (row
+stress_junction_parked). The start-up after the re-enable takes 2.17 us at -40 C,
+as the first does.
 
 First bound, from the threshold alone
 -------------------------------------
@@ -439,6 +448,33 @@ start-up, 0.42 V in regulation, 0.46 V while parked and 0.51 V at the re-enable
 start-up (all -40 C), and 0.42 V at 105 C. With this stage the start-up bound
 at -40 C is about 0.36 V within the start-up limit, so the row stays out of
 reach at -40 C whatever the plate drive.
+
+The kept design (no soft start, the drivers' hold PMOS and the park's pump-node
+switches) gives these figures of the stage switches in stress at fast, gear,
+1 ns steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - -40 C
+     - 105 C
+   * - start-up, enable to the first trip
+     - 0.802 V
+     - 0.602 V
+   * - regulation
+     - 0.473 V
+     - 0.360 V
+   * - parked
+     - 0.149 V
+     - 0.099 V
+   * - every other junction of the circuit
+     - 0.101 V
+     - 0.104 V
+
+Start-up sets the row's figure at both temperatures. Regulation is also over
+0.3 V, because of the plate edges. Only the parked phase and the junctions
+outside the stage switches meet the limit.
 
 Runs: ``signoff sim signoff/kavra.toml stress --corner fast --at temp=-40`` and
 ``--at temp=105`` on a scratch copy of the stress testbench with the phase

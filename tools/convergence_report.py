@@ -1,0 +1,85 @@
+"""Write the convergence record in reStructuredText from the runs of tools/convergence.sh."""
+
+import pathlib
+import re
+import sys
+
+from record import heading, list_table, misses_section, paragraph, usage
+
+BENCHES = [("stress", "1 ns", "0.25 ns"), ("clockloss", "2 ns", "0.5 ns")]
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
+CPU = re.compile(r"^cpu_s = (\d+)$")
+EXIT = re.compile(r"^exit (-?\d+)$")
+
+
+def figures(folder, bench):
+    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    if len(logs) != 1:
+        return None
+    found = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def summary(log):
+    cpu = code = None
+    rows = []
+    for line in log.read_text(errors="replace").splitlines():
+        if CPU.match(line):
+            cpu = int(CPU.match(line).group(1))
+        elif EXIT.match(line):
+            code = int(EXIT.match(line).group(1))
+        elif line.startswith("row "):
+            rows.append(line)
+    return cpu, code, rows
+
+
+def main(out):
+    out = pathlib.Path(out)
+    misses = []
+    heading("Convergence of the long testbenches", "=")
+    paragraph(
+        "This file is written by ``make convergence`` (tools/convergence.sh and",
+        "tools/convergence_report.py) and is not edited by hand. The whole-circuit",
+        "testbenches that judge maxima over a long run use the gear method. Each ran at",
+        "fast and -40 C as committed and on a copy whose time step and largest step",
+        "are a quarter of it, both with ``signoff sim signoff/kavra.toml BENCH --corner",
+        "fast --at temp=-40``. Drawn cells are simulated as extracted, the rest as",
+        "schematic. CPU is the user and system time of signoff and the ngspice run",
+        "that it started.")
+    for bench, full_step, quarter_step in BENCHES:
+        heading(bench)
+        full = figures(out / "runs" / f"{bench}_full", bench)
+        quarter = figures(out / "runs" / f"{bench}_quarter", bench)
+        full_cpu, full_code, full_rows = summary(out / "logs" / f"{bench}_full.log")
+        quarter_cpu, quarter_code, quarter_rows = summary(out / "logs" / f"{bench}_quarter.log")
+        if full is None or quarter is None:
+            misses.append(f"{bench}: a run left no single run.log")
+            paragraph(f"The {bench} runs left no figures to compare.")
+            continue
+        lines = []
+        for name in sorted(set(full) & set(quarter)):
+            difference = quarter[name] - full[name]
+            lines.append([name, f"{full[name]:.5g}", f"{quarter[name]:.5g}", f"{difference:+.4g}"])
+        for name in sorted(set(full) ^ set(quarter)):
+            misses.append(f"{bench}: {name} printed by one run only")
+        lines.append(["CPU", f"{full_cpu} s", f"{quarter_cpu} s", ""])
+        lines.append(["signoff exit", f"{full_code}", f"{quarter_code}", ""])
+        print("\n".join(list_table(f"{bench}, fast, -40 C", ["Figure", full_step, quarter_step, "difference"], lines)))
+        if full_cpu is None or quarter_cpu is None or full_code is None or quarter_code is None:
+            misses.append(f"{bench}: a run has no cpu time or exit code")
+        for line in full_rows:
+            paragraph(f"{full_step}: {line}")
+        for line in quarter_rows:
+            paragraph(f"{quarter_step}: {line}")
+    misses_section(misses, "Every run printed its figures.")
+
+
+if __name__ == "__main__":
+    main(usage(sys.argv, "convergence_report.py", "OUT"))
