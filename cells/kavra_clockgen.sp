@@ -28,6 +28,9 @@ xns1 selectn select vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xps1 selectn select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xns2 late selectn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xps2 late selectn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* late only opens a latch, so its edges are slowed with a mim load. at full speed they
+* kicked open1n and open2n up to 0.09 V above vdd through the gates of the nor and the nand.
+xcs2 late vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 11 ff, no timing hazard on opening, bottom plate on vss
 
 * latch enables, closed on early and opened on late
 * late always follows early, so it drives the output side of each stack and the series node
@@ -95,6 +98,9 @@ xpk4 fallylow fally vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xck4 fallylow vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 ff, bottom plate on vss
 
 * set and reset from the selected latch, transmission-gate muxes on select
+* while select rises, both pfets of a mux are off until selectn falls, and its output
+* floated at vdd and was kicked 0.1 V above it. the mim on each output holds that kick near
+* 0.03 V and slows the set and reset edges, which pulled q and qn 0.08 V below ground.
 xnu1 set select risexlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpu1 set selectn risexlow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnu2 set selectn fallxlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -103,6 +109,8 @@ xnv1 reset select riseylow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xpv1 reset selectn riseylow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnv2 reset selectn fallylow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpv2 reset select fallylow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcu1 set vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 11 ff, a third of the detector's 32 ff, bottom plate on vss
+xcv1 reset vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ matches xcu1
 
 * phase latch, driving the toggle mux and one phase nand each
 * set and reset overpower the cross-coupled pair, which has no series node
@@ -129,12 +137,16 @@ xpb2 pb pad vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 * pa and pb are both high for this chain's delay plus one nand at every transition.
 * minimum devices keep it short, because the driver's falling plate leads the rising
 * one and the plates must cross near mid-swing to share the stage threshold.
+* pa3 and pb3 each carry a mim. with minimum stages and no load, each fast edge kicked the
+* next node up to 0.1 V past vdd, most at pa3, pb3, pad and pbd. the mim adds about 0.05 ns
+* to the overlap at fast.
 xnd1 pa1 pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd1 pa1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd2 pa2 pa1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd2 pa2 pa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd3 pa3 pa2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd3 pa3 pa2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcd3 pa3 vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 11 ff, slows the edge into the last stage, bottom plate on vss
 xnd4 pad pa3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd4 pad pa3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnd5 pb1 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -143,6 +155,7 @@ xnd6 pb2 pb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xpd6 pb2 pb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd7 pb3 pb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd7 pb3 pb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcd7 pb3 vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ matches xcd3
 xnd8 pbd pb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd8 pbd pb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
