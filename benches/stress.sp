@@ -21,12 +21,14 @@ cgates vout 0 2p
 
 .save v(vdd) v(en) v(trip) v(vout)
 
-* gear, because the trapezoidal rule rings past the rails on small inner nodes at these steps
+* gear, because the trapezoidal rule rings past the rails on small inner nodes at these steps.
+* 0.5 ns, because at 1 ns one step took a whole late phase toggle at once, and the nand's
+* series node read 0.47 v below vss
 .options method=gear
 
 .control
 set num_threads=1
-tran 1n 92u
+tran 0.5n 92u
 let half = v(vdd)[0]/2
 meas tran en_rise when v(en)=$&half rise=1
 meas tran trip_first when v(trip)=$&half rise=1

@@ -12,15 +12,15 @@ copy=$out/quarter
 mkdir -p "$copy/build"
 rsync -a --exclude build --exclude .git ./ "$copy/"
 cp -r build/rtl build/gds "$copy/build/" 2>/dev/null
-sed -i 's/^tran 1n 92u$/tran 0.25n 92u/' "$copy/benches/stress.sp"
+sed -i 's/^tran 0.5n 92u$/tran 0.125n 92u/' "$copy/benches/stress.sp"
 sed -i 's/^tran 2n 80u$/tran 0.5n 80u/' "$copy/benches/clockloss.sp"
-grep -q '^tran 0.25n 92u$' "$copy/benches/stress.sp" || { echo "convergence: stress.sp has no 'tran 1n 92u' line"; exit 1; }
+grep -q '^tran 0.125n 92u$' "$copy/benches/stress.sp" || { echo "convergence: stress.sp has no 'tran 0.5n 92u' line"; exit 1; }
 grep -q '^tran 0.5n 80u$' "$copy/benches/clockloss.sp" || { echo "convergence: clockloss.sp has no 'tran 2n 80u' line"; exit 1; }
 
 # label, folder, bench, step
 runs=$(cat <<'LIST'
-stress_full . stress 1n
-stress_quarter build/convergence/quarter stress 0.25n
+stress_full . stress 0.5n
+stress_quarter build/convergence/quarter stress 0.125n
 clockloss_full . clockloss 2n
 clockloss_quarter build/convergence/quarter clockloss 0.5n
 LIST

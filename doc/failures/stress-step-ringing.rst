@@ -56,15 +56,30 @@ to 0.44 V at -40 C, which was not explained.
 Fix
 ---
 
-None yet. The testbench keeps the trapezoidal rule and 1 ns steps, so its pair
-figure overstates the clock generator, and the row stands in signoff/pending.
-A figure of 2.10 V against a 2.1 V limit is no margin, so the gear runs do not
-close it either. The clockgen testbench (10 ps steps, own rows clockgen_pair
-and clockgen_junction) is the check that stands in for the clock generator and
-the drivers. Closing the row needs the drivers' plate node kept off the rails
-and the stress run at a step that resolves the clock generator.
+stress runs on the gear method, which damps instead of ringing. With gear at
+1 ns steps the pair figure fell to 2.081 V (-40 C) and 2.099 V (105 C), on the
+plate drivers (doc/failures/driver-plate-lift.rst), and a quarter-step run at
+fast and -40 C agreed within 3 mV on the pair, junction and peak figures and
+within 20 mV on the park's kick (0.509 and 0.489 V). The park's junction kick
+read 0.509 V against 0.12 V with the trapezoidal rule, which was real
+(doc/failures/park-level-shifter-kick.rst).
 
-Run: ``signoff sim signoff/kavra.toml stress --corner fast --at temp=-40`` and
-``--at temp=105``, on copies with ``.options method=gear`` and with
-``tran 0.25n 92u 0 0.25n`` in benches/stress.sp, and with abstol removed from
-signoff/kavra.toml.
+After the clock generator's edges were slowed (doc/failures/clockgen-overshoot.rst),
+gear at 1 ns gave 2.415 V and 0.471 V at fast and -40 C on the phase NAND's
+series node na, and the same run at 0.25 ns gave 2.054 V and 0.076 V. The
+node sank in one step of 1 ns that took a whole late phase toggle at once:
+qn, pa, pad, pb and pbd all moved within that step, so the order in which the
+NAND's two NMOS devices turned off was lost. stress now runs at steps of up to
+0.5 ns, and clockloss at 2 ns. ``make convergence`` runs both at fast and
+-40 C at their own step and at a quarter of it, with CPU times
+(doc/convergence.rst).
+
+Runs
+----
+
+``signoff sim signoff/kavra.toml stress --corner fast --at temp=-40`` and
+``--at temp=105`` on copies with ``.options method=gear`` and with ``tran 0.25n
+92u 0 0.25n`` in benches/stress.sp, and with abstol removed from
+signoff/kavra.toml, for the trapezoidal figures. For the 1 ns and 0.25 ns gear
+runs on the slowed clock generator, the same command on copies of
+benches/stress.sp that print every pair and junction of the clock generator.
