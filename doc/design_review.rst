@@ -116,6 +116,36 @@ Findings
      - serious
      - Stated as an operating constraint: vref must be within its range before the comparator is ready, 1.16 us after en at fast. testmode now sets window_min to 18 cycles, below the fastest start-up and above the ready delay at tt and fast, so a trip at ready reads as a fail there. A ready that waits for the comparator to see the rail below the trip was not built, because it would hold off ready on a rail re-enabled above the trip, which the reenable row expects to trip.
      - vrefstart outside CI (`make constraints`, doc/constraints.rst), vref ramped from 0 over 10 us: trip rose at ready, 1.58 us (tt) and 2.30 us (slow) after en, on a rail still at vdd, which then fell to 1.37 V and forward-biased stage 2's p-well junction by 0.44 V (tt) and 0.27 V (slow). The real start-up came at 8.87 and 9.08 us. At fast the simulation stopped with a time step too small 0.73 us after ready, while the rail was falling. The datasheet and the README's port table state the constraint.
+   * - E1
+     - When ready falls, the park's xnr turns off before xpr turns on, and holdb, with no load of its own, is pulled below ground through the gate charge. Its n+ drain was forward-biased by 0.509 V (-40 C) and 0.324 V (105 C) in stress at fast with gear, and by 0.539 V on the park alone at 10 ps steps, on every disable and every park after a clock loss. The junction row's larger figure on the stage drains hid it.
+     - serious
+     - 43 fF MIM capacitors to vss on hold and holdb (doc/failures/park-level-shifter-kick.rst). The divider's foot, which floats in the same way when en_run falls (0.231 V at tt in clockloss), carries 43 fF as well (doc/failures/divider-foot-kick.rst). New rows: stress_junction_other holds every junction outside the stage switches' own sources and drains to 0.3 V at fast and both temperatures from the stress run, and park_junction holds the park testbench. clockloss reads every junction through the same probes.
+     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.087 V (slow), release 20.6 ns at slow. stress_junction_other: 0.101 V (-40 C) and 0.104 V (105 C), both in the clock generator. clockloss_junction at tt: 0.091 V. Met.
+   * - E2
+     - The plate drivers reached 2.081 V (-40 C) and 2.099 V (105 C) against the 2.1 V pair limit in stress with gear. When pla1 rises, a1 climbs 0.62 V while plb1 is still high, b1 rises 0.11 V with it, and plb1 follows through its 1 pF to 0.10 V above vdd, across the plate inverter's NMOS.
+     - serious
+     - A hold PMOS (8.8/0.15 um) on the high plate of each driver, gated by a NAND of in and out, so it turns on only once the plate is past mid-swing (doc/failures/driver-plate-lift.rst). A wider plate PMOS was tried first and raised the lift to 0.18 V. The drawn driver carries the NAND and the hold PMOS.
+     - stress pair_drivers_v: 2.048 V (-40 C) and 2.051 V (105 C). The row's figure is now the clock generator's, 2.081 V (-40 C) and 2.065 V (105 C), 19 mV under the limit at -40 C. overstress_pair is met and off signoff/pending.
+   * - E3
+     - stress integrated 92 us with the trapezoidal rule at steps of up to 1 ns, which rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's 0.51 V kick as 0.12 V.
+     - serious
+     - stress and clockloss use the gear method (doc/failures/stress-step-ringing.rst). ``make convergence`` runs both at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
+     - CONVERGENCE_FIGURES
+   * - E4
+     - The junction row was written up as out of reach from (\|Vtp\| − lift)/2, which assumes conduction only above \|Vtp\|. The stranded pump nodes rested 0.38 V (b1 − v1) and 0.45 V (b2 − vout) forward while parked, and the drains sat 0.43 to 0.47 V forward in regulation.
+     - serious
+     - The stage's pump nodes are ports, and four pfet_g5v0d10v5 switches in the park join each to its stage output while parked. Attempt 4, a soft start of the plate drive from a PMOS header whose gate ramps on 10 MOhm, lowered the start-up figure to 0.52 V (-40 C) and 0.42 V (105 C) and was not kept, because regulate aborted at tt and slow and the drivers' junctions rose to 0.39 V. The bound was redone at the operating point from DC sweeps of the stage devices against the charge that the start-up must carry (doc/failures/pump-junction-attempts.rst). stress prints the stage switches' figure by phase.
+     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.802 and 0.602 V, regulation 0.473 and 0.360 V, parked 0.149 and 0.099 V (row stress_junction_parked, met). At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
+   * - E5
+     - The pair row's pending reason said that the figure lay all in the clock generator, from the trapezoidal run.
+     - minor
+     - The pending reasons state what the gear run shows.
+     - signoff/pending: the pair row is met and removed, and the junction row's reason gives each phase's figure and the bound.
+   * - E6
+     - doc/crossings.rst and doc/mismatch.rst were made before the clock monitor, clockloss had not run at the crossings or with the poly resistors at their real values, and clk stopping high was not benched.
+     - minor
+     - clockloss stops clk low for 20 us and then high for 20 us, and runs at the crossings and with the poly resistors at their real values at -40 C and 105 C. Both records made again on this circuit.
+     - RECORDS_FIGURES
 
 Points checked and found sound
 ------------------------------

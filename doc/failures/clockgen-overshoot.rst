@@ -95,6 +95,26 @@ phase overlap from 0.17 to 0.32 ns at fast and was not kept.
 After the fix the worst pair at fast and -40 C is pa2 to vss at 2.065 V, the
 bump from the fast edge of pa1. At 105 C it is fallylow to vss at 2.058 V.
 
+In the whole circuit
+--------------------
+
+stress at fast, gear, 0.5 ns steps gives the clock generator 2.047 V (-40 C)
+and 2.041 V (105 C), and the row's figure is the drivers' 2.054 V and 2.052 V,
+46 mV under the limit at its worst. At 1 ns steps stress read 2.415 V on the
+phase NAND's series node na at -40 C, which a 0.25 ns run did not show, so
+stress now runs at 0.5 ns (doc/failures/stress-step-ringing.rst).
+
+The longer phase overlap costs the stage switches' junctions. In stress at
+1 ns steps the start-up figure rose from 0.802 to 0.847 V (-40 C) and from
+0.602 to 0.638 V (105 C), and the regulation figure from 0.473 to 0.481 V and
+from 0.360 to 0.410 V. That row is out of reach with or without the loads
+(doc/failures/pump-junction-attempts.rst). regulate at slow gave 5.04 us of
+start-up, 50.2 mV of ripple and 3.007 V, and at fast 2.22 us, 66.9 mV and
+3.022 V, and the drawn core's signoff configuration passed. These come from
+``signoff sim signoff/kavra.toml stress --corner fast --at temp=-40`` and
+``--at temp=105``, ``signoff sim signoff/kavra.toml regulate --corner slow``
+and ``--corner fast``, and ``signoff run signoff/kavra_core.toml``.
+
 Runs
 ----
 

@@ -83,7 +83,10 @@ in 0.73 to 0.80 ns against 1.55 to 1.79 ns, and fall in 1.46 to 1.91 ns against
      - 2.051 V
 
 The stage switches' junction figures did not rise: 0.802 V at start-up and
-0.473 V in regulation at -40 C, against 0.834 V and 0.468 V before.
+0.473 V in regulation at -40 C, against 0.834 V and 0.468 V before. With the
+clock generator's later change (doc/failures/clockgen-overshoot.rst) and
+stress at 0.5 ns steps, the drivers give 2.054 V (-40 C) and 2.052 V (105 C),
+46 and 48 mV under the limit, and they are the row's worst block.
 
 Runs
 ----

@@ -269,7 +269,7 @@ stage output, which is also the n-well of the stage PMOS, so the switch's
 junction on the pump node is the same junction voltage as the stage PMOS drain
 and adds none of its own. In regulation hold is at vout and the switches see at
 most 0.47 V from source to gate, below the thick-oxide threshold. With them
-stress at fast gives 0.149 V (-40 C) and 0.099 V (105 C) while parked (row
+stress at fast gives 0.132 V (-40 C) and 0.099 V (105 C) while parked (row
 stress_junction_parked). The start-up after the re-enable takes 2.17 us at -40 C,
 as the first does.
 
@@ -449,9 +449,10 @@ start-up (all -40 C), and 0.42 V at 105 C. With this stage the start-up bound
 at -40 C is about 0.36 V within the start-up limit, so the row stays out of
 reach at -40 C whatever the plate drive.
 
-The kept design (no soft start, the drivers' hold PMOS and the park's pump-node
-switches) gives these figures of the stage switches in stress at fast, gear,
-1 ns steps:
+The kept design (no soft start, the drivers' hold PMOS, the park's pump-node
+switches and the clock generator's slowed edges) gives these figures of the
+stage switches in stress at fast, gear, 0.5 ns steps (``signoff sim
+signoff/kavra.toml stress --corner fast --at temp=-40`` and ``--at temp=105``):
 
 .. list-table::
    :header-rows: 1
@@ -460,17 +461,24 @@ switches) gives these figures of the stage switches in stress at fast, gear,
      - -40 C
      - 105 C
    * - start-up, enable to the first trip
-     - 0.802 V
-     - 0.602 V
+     - 0.844 V
+     - 0.639 V
    * - regulation
-     - 0.473 V
-     - 0.360 V
+     - 0.486 V
+     - 0.410 V
    * - parked
-     - 0.149 V
+     - 0.132 V
      - 0.099 V
    * - every other junction of the circuit
-     - 0.101 V
-     - 0.104 V
+     - 0.075 V
+     - 0.111 V
+
+The clock generator's slowed edges (doc/failures/clockgen-overshoot.rst)
+lengthen the phase overlap by about 0.05 ns at fast, and at 1 ns steps they
+raised the start-up figure from 0.802 to 0.847 V (-40 C) and from 0.602 to
+0.638 V (105 C), and the regulation figure from 0.473 to 0.481 V and from
+0.360 to 0.410 V. That was accepted for the 35 mV of pair margin that they give
+the clock generator, since the row is out of reach either way.
 
 Start-up sets the row's figure at both temperatures. Regulation is also over
 0.3 V, because of the plate edges. Only the parked phase and the junctions
