@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1 to D4, whose figures come from the whole circuit with the stage and driver extracted, from the ``make test`` run recorded in the README where the row names a row of the specification. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
+The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1 to D4, whose figures come from the whole circuit with the stage and driver extracted, from the ``make test`` run recorded in the README where the row names a row of the specification. A review of the drawn core, the model and the logic added E1 to E6, whose figures come from stress and clockloss on the gear method with the stage and driver extracted. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
 
 Findings
 --------
@@ -90,7 +90,7 @@ Findings
      - The node between the two series 0.42/1 um pfets of each decision detector in kavra_clockgen reached 2.73 to 2.89 V at ff, 1.98 V, -40 C, up to 0.9 V into its n-well, and stack nodes of the latch, NOR, NAND and delay gates reached 2.16 to 2.28 V across a device. The stress testbench read only the stage nets (1.03 V). Once it read every device, the comparator's trip and run NOR series nodes also reached 3.1 to 4.2 V.
      - serious
      - Clock generator without floating stack nodes (doc/failures/clock-stack-overstress.rst), an overlap chain of minimum devices, and transmission gates in place of the comparator's two NOR gates. pair_max_v and junction_forward_v of stress now cover every pair and junction of every MOSFET and well diode of the whole circuit, with the worst of each block beside them. The probes are generated from cells/ by benches/probes.py, and a check after every run fails the testbench if the simulated netlist, extracted cells included, has a device that they leave out. The clockgen testbench uses the same probes at 10 ps steps.
-     - clockgen at fast: 2.086 V and 0.106 V (-40 C), 2.082 V and 0.089 V (105 C), met. stress at fast: 3.62 V (-40 C) and 4.32 V (105 C), all in the clock generator, where the 1 ns steps of the 92 us run let the trapezoidal rule ring (doc/failures/stress-step-ringing.rst). With the gear method the same run gives 2.08 V and 2.10 V, the drivers' plate node the worst, which leaves no margin. The row stays in signoff/pending.
+     - clockgen at fast: 2.086 V and 0.106 V (-40 C), 2.082 V and 0.089 V (105 C), met. stress at fast: 3.62 V (-40 C) and 4.32 V (105 C), all in the clock generator, where the 1 ns steps of the 92 us run let the trapezoidal rule ring (doc/failures/stress-step-ringing.rst). With the gear method the same run gave 2.08 V and 2.10 V, the drivers' plate node the worst, which left no margin, and the row is now met with margin (E2, E3).
    * - D2
      - stress printed only maxima, so a pump that never started at fast and -40 C would pass the overstress rows.
      - serious
@@ -100,7 +100,7 @@ Findings
      - PMOS drains 0.91 V forward at start-up and 0.50 V in regulation at ff, -40 C, and b of stage 2 0.25 to 0.40 V above vout after disable.
      - serious
      - Three recorded attempts and the bound with the specified latch (doc/failures/pump-junction-attempts.rst). The shortest overlap chain was kept. The two attempts whose plates cross near mid-swing were not kept, because they leave both plates low for about 0.5 ns an edge. The drawn stage has a tapped n-well column between the PMOS pair and the isolated p-well, and taps beside every switch (doc/layout.rst).
-     - stress at fast: 0.856 V (-40 C) and 0.633 V (105 C), extracted stage. The bound (\|Vtp\| - d)/2 at d = 0 is 0.36 to 0.45 V at ff and -40 C, above the 0.3 V limit. Out of reach with a pfet_01v8 latch whose n-well is the stage output, and pending with its best figure.
+     - stress at fast: 0.856 V (-40 C) and 0.633 V (105 C), extracted stage. The bound (\|Vtp\| - d)/2 at d = 0 is 0.36 to 0.45 V at ff and -40 C, above the 0.3 V limit. Out of reach with a pfet_01v8 latch whose n-well is the stage output, and pending with its best figure. E4 has the figures on the gear method and the bound at the operating point.
    * - D4
      - On the start-up ramp at fast, vout passed 3.00 V about 100 ns before trip rose, against the plan's 50 ns, and the first overshoot made most of the 112 mV of ripple.
      - minor
@@ -120,12 +120,12 @@ Findings
      - When ready falls, the park's xnr turns off before xpr turns on, and holdb, with no load of its own, is pulled below ground through the gate charge. Its n+ drain was forward-biased by 0.509 V (-40 C) and 0.324 V (105 C) in stress at fast with gear, and by 0.539 V on the park alone at 10 ps steps, on every disable and every park after a clock loss. The junction row's larger figure on the stage drains hid it.
      - serious
      - 43 fF MIM capacitors to vss on hold and holdb (doc/failures/park-level-shifter-kick.rst). The divider's foot, which floats in the same way when en_run falls (0.231 V at tt in clockloss), carries 43 fF as well (doc/failures/divider-foot-kick.rst). New rows: stress_junction_other holds every junction outside the stage switches' own sources and drains to 0.3 V at fast and both temperatures from the stress run, and park_junction holds the park testbench. clockloss reads every junction through the same probes.
-     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.087 V (slow), release 20.6 ns at slow. stress_junction_other: 0.101 V (-40 C) and 0.104 V (105 C), both in the clock generator. clockloss_junction at tt: 0.091 V. Met.
+     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.075 V (-40 C) and 0.111 V (105 C). clockloss_junction: 0.091 V (tt) and 0.121 V (slow) once the divider's foot was held, against 0.231 and 0.172 V before. Met.
    * - E2
      - The plate drivers reached 2.081 V (-40 C) and 2.099 V (105 C) against the 2.1 V pair limit in stress with gear. When pla1 rises, a1 climbs 0.62 V while plb1 is still high, b1 rises 0.11 V with it, and plb1 follows through its 1 pF to 0.10 V above vdd, across the plate inverter's NMOS.
      - serious
      - A hold PMOS (8.8/0.15 um) on the high plate of each driver, gated by a NAND of in and out, so it turns on only once the plate is past mid-swing (doc/failures/driver-plate-lift.rst). A wider plate PMOS was tried first and raised the lift to 0.18 V. The drawn driver carries the NAND and the hold PMOS.
-     - stress pair_drivers_v: 2.048 V (-40 C) and 2.051 V (105 C). The row's figure is now the clock generator's, 2.081 V (-40 C) and 2.065 V (105 C), 19 mV under the limit at -40 C. overstress_pair is met and off signoff/pending.
+     - stress pair_drivers_v with the hold PMOS: 2.048 V (-40 C) and 2.051 V (105 C). The clock generator, then the worst block at 2.081 V, had its kicked nodes loaded with 11 fF MIM capacitors (doc/failures/clockgen-overshoot.rst): 2.065 V and 2.058 V on its own testbench. stress at fast, 0.5 ns steps: 2.054 V (-40 C) and 2.052 V (105 C), the drivers worst and the clock generator at 2.047 and 2.041 V, so at least 46 mV of margin in the whole circuit and 35 mV on the clockgen testbench. overstress_pair is met and off signoff/pending.
    * - E3
      - stress integrated 92 us with the trapezoidal rule at steps of up to 1 ns, which rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's 0.51 V kick as 0.12 V.
      - serious
@@ -135,7 +135,7 @@ Findings
      - The junction row was written up as out of reach from (\|Vtp\| − lift)/2, which assumes conduction only above \|Vtp\|. The stranded pump nodes rested 0.38 V (b1 − v1) and 0.45 V (b2 − vout) forward while parked, and the drains sat 0.43 to 0.47 V forward in regulation.
      - serious
      - The stage's pump nodes are ports, and four pfet_g5v0d10v5 switches in the park join each to its stage output while parked. Attempt 4, a soft start of the plate drive from a PMOS header whose gate ramps on 10 MOhm, lowered the start-up figure to 0.52 V (-40 C) and 0.42 V (105 C) and was not kept, because regulate aborted at tt and slow and the drivers' junctions rose to 0.39 V. The bound was redone at the operating point from DC sweeps of the stage devices against the charge that the start-up must carry (doc/failures/pump-junction-attempts.rst). stress prints the stage switches' figure by phase.
-     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.802 and 0.602 V, regulation 0.473 and 0.360 V, parked 0.149 and 0.099 V (row stress_junction_parked, met). At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
+     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.844 and 0.639 V, regulation 0.486 and 0.410 V, parked 0.132 and 0.099 V (row stress_junction_parked, met), against 0.466 and 0.254 V parked before the switches. At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
    * - E5
      - The pair row's pending reason said that the figure lay all in the clock generator, from the trapezoidal run.
      - minor

@@ -57,6 +57,9 @@ across their gap. The halves are 2.2 um apart because every capacitor must keep
 first draw with 1.6 um broke. Third-metal risers carry a and b from their straps
 to the top plates.
 
+The pump nodes a and b are labelled as ports on their second-metal straps, so
+that the park can join each one to its stage output while the rail is off.
+
 The drawn stage is shown in doc/layout-stage.png, written by
 ``python3 layout/plot.py build/gds/kavra_stage.gds doc/layout-stage.png``.
 
@@ -66,7 +69,14 @@ Driver
 Each driver is two inverters side by side between a vss rail with its substrate
 taps and a vdd rail with its n-well taps, each gate contacted to its left
 between the NMOS and PMOS diffusions. The first inverter's drain (mid) reaches
-the second gate in local interconnect.
+the second gate in local interconnect. To their right are the NAND of in and
+out, with its two series NMOS devices in one diffusion and its two PMOS devices
+sharing the vdd strip, and the 8.8 um hold PMOS, whose gate is the NAND's
+output (hold). hold runs along the NMOS row in local interconnect and across to
+the hold PMOS in first metal. out joins the plate inverter's drain, the hold
+PMOS drain and the NAND's out gate in second metal. The drawn driver is shown
+in doc/layout-driver.png, written by ``python3 layout/plot.py
+build/gds/kavra_driver.gds doc/layout-driver.png``.
 
 Results
 -------
@@ -86,7 +96,7 @@ SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
    * - Stage area
      - 2746.6 um2
    * - Driver area
-     - 35.55 um2
+     - 97.07 um2
    * - Stage wiring capacitance
      - 246 fF in all
    * - Planted fault (one a half of each stage left unconnected)
