@@ -123,7 +123,7 @@ Operation
 
 While en is low the clock is held, the comparator is off with trip, run and
 ready low, the divider's foot is open with the tap held at vdd, and the park
-switches tie v1 and vout to vdd. When en rises the foot closes and the tap
+switches tie v1 and vout to vdd and join each pump node to its stage output. When en rises the foot closes and the tap
 falls toward vout/5. No edge reaches the pump until the ready delay has
 passed, after which the park releases and the pump runs on every clk edge
 until vout crosses the trip point. From then on run passes single clk edges
@@ -136,7 +136,8 @@ clears at once and the park holds v1 and vout at vdd, as on a disable. When
 clk runs again the ready delay starts afresh and the rail starts up as from
 an enable. The rows clockloss_junction, clockloss_restart and
 clockloss_regulated of the specification table hold this state
-(benches/clockloss.sp, clk stopped for 20 us in regulation at 4 uA).
+(benches/clockloss.sp, clk stopped low for 20 us in regulation at 4 uA, then
+high for 20 us).
 
 Start-up is the time from en crossing vdd/2 to the first rising edge of trip
 across vdd/2, and it includes the ready delay. Under test mode the sequencer
@@ -299,8 +300,9 @@ each.
 
 .. figure:: layout-driver.png
 
-   The drawn plate driver (kavra_driver), two inverters between the vss rail
-   (bottom) and the vdd rail in its n-well (top), written by
+   The drawn plate driver (kavra_driver), two inverters, the NAND of in and
+   out and the hold PMOS between the vss rail (bottom) and the vdd rail in its
+   n-well (top), written by
    ``python3 layout/plot.py build/gds/kavra_driver.gds doc/layout-driver.png``.
 
 Generating the tables and curves

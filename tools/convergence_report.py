@@ -9,6 +9,7 @@ from record import heading, list_table, misses_section, paragraph, usage
 BENCHES = [("stress", "0.5 ns", "0.125 ns"), ("clockloss", "2 ns", "0.5 ns")]
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 CPU = re.compile(r"^cpu_s = (\d+)$")
+TOLERANCE_V = 0.005
 EXIT = re.compile(r"^exit (-?\d+)$")
 
 
@@ -63,10 +64,17 @@ def main(out):
             misses.append(f"{bench}: a run left no single run.log")
             paragraph(f"The {bench} runs left no figures to compare.")
             continue
+        if not set(full) & set(quarter):
+            misses.append(f"{bench}: the two runs have no figure in common")
+            paragraph(f"The {bench} runs have no figure in common to compare.")
+            continue
         lines = []
+        moved = []
         for name in sorted(set(full) & set(quarter)):
             difference = quarter[name] - full[name]
             lines.append([name, f"{full[name]:.5g}", f"{quarter[name]:.5g}", f"{difference:+.4g}"])
+            if name.endswith("_v") and abs(difference) > TOLERANCE_V:
+                moved.append(f"{name} ({difference * 1e3:+.1f} mV)")
         for name in sorted(set(full) ^ set(quarter)):
             misses.append(f"{bench}: {name} printed by one run only")
         lines.append(["CPU", f"{full_cpu} s", f"{quarter_cpu} s", ""])
@@ -74,6 +82,11 @@ def main(out):
         print("\n".join(list_table(f"{bench}, fast, -40 C", ["Figure", full_step, quarter_step, "difference"], lines)))
         if full_cpu is None or quarter_cpu is None or full_code is None or quarter_code is None:
             misses.append(f"{bench}: a run has no cpu time or exit code")
+        if moved:
+            paragraph(f"Voltages that moved by more than {TOLERANCE_V * 1e3:.0f} mV at the quarter step, so that their "
+                      f"figure at {full_step} does not stand: " + ", ".join(moved) + ".")
+        else:
+            paragraph(f"Every voltage agrees within {TOLERANCE_V * 1e3:.0f} mV at the quarter step.")
         for line in full_rows:
             paragraph(f"{full_step}: {line}")
         for line in quarter_rows:
