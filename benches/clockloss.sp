@@ -27,10 +27,12 @@ iload vout 0 {iload}
 
 * gear, because the junction figures are maxima on small nodes
 .options method=gear
+* steps of up to 0.5 ns: at 2 ns the divider's and comparator's kicks when en_run
+* falls read 48 and 31 mv low at fast -40 c (doc/convergence.rst)
 
 .control
 set num_threads=1
-tran 2n 80u
+tran 0.5n 80u
 let half = v(vdd)[0]/2
 
 * regulation before the first stop

@@ -13,20 +13,22 @@ mkdir -p "$copy/build"
 rsync -a --exclude build --exclude .git ./ "$copy/"
 cp -r build/rtl build/gds "$copy/build/" 2>/dev/null
 sed -i 's/^tran 0.5n 92u$/tran 0.125n 92u/' "$copy/benches/stress.sp"
-sed -i 's/^tran 2n 80u$/tran 0.5n 80u/' "$copy/benches/clockloss.sp"
+sed -i 's/^tran 0.5n 80u$/tran 0.125n 80u/' "$copy/benches/clockloss.sp"
 grep -q '^tran 0.125n 92u$' "$copy/benches/stress.sp" || { echo "convergence: stress.sp has no 'tran 0.5n 92u' line"; exit 1; }
-grep -q '^tran 0.5n 80u$' "$copy/benches/clockloss.sp" || { echo "convergence: clockloss.sp has no 'tran 2n 80u' line"; exit 1; }
+grep -q '^tran 0.125n 80u$' "$copy/benches/clockloss.sp" || { echo "convergence: clockloss.sp has no 'tran 0.5n 80u' line"; exit 1; }
 
-# four times the steps need more than the 45 minutes that ci allows a stress run
-sed -i '/^name = "stress"$/,/^minutes = / s/^minutes = .*/minutes = 240/' "$copy/signoff/kavra.toml"
-grep -A2 '^name = "stress"$' "$copy/signoff/kavra.toml" | grep -q '^minutes = 240$' || { echo "convergence: no stress time-out to raise"; exit 1; }
+# four times the steps need more than the 45 and 30 minutes that ci allows a stress and a clockloss run
+for bench in stress clockloss; do
+  sed -i "/^name = \"$bench\"\$/,/^minutes = / s/^minutes = .*/minutes = 240/" "$copy/signoff/kavra.toml"
+  grep -A2 "^name = \"$bench\"\$" "$copy/signoff/kavra.toml" | grep -q '^minutes = 240$' || { echo "convergence: no $bench time-out to raise"; exit 1; }
+done
 
 # label, folder, bench, step
 runs=$(cat <<'LIST'
 stress_full . stress 0.5n
 stress_quarter build/convergence/quarter stress 0.125n
-clockloss_full . clockloss 2n
-clockloss_quarter build/convergence/quarter clockloss 0.5n
+clockloss_full . clockloss 0.5n
+clockloss_quarter build/convergence/quarter clockloss 0.125n
 LIST
 )
 

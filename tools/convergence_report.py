@@ -6,7 +6,7 @@ import sys
 
 from record import heading, list_table, misses_section, paragraph, usage
 
-BENCHES = [("stress", "0.5 ns", "0.125 ns"), ("clockloss", "2 ns", "0.5 ns")]
+BENCHES = [("stress", "0.5 ns", "0.125 ns"), ("clockloss", "0.5 ns", "0.125 ns")]
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 CPU = re.compile(r"^cpu_s = (\d+)$")
 TOLERANCE_V = 0.005

@@ -70,9 +70,17 @@ series node na, and the same run at 0.25 ns gave 2.054 V and 0.076 V. The
 node sank in one step of 1 ns that took a whole late phase toggle at once:
 qn, pa, pad, pb and pbd all moved within that step, so the order in which the
 NAND's two NMOS devices turned off was lost. stress now runs at steps of up to
-0.5 ns, and clockloss at 2 ns. ``make convergence`` runs both at fast and
--40 C at their own step and at a quarter of it, with CPU times
-(doc/convergence.rst).
+0.5 ns. ``make convergence`` runs stress and clockloss at fast and -40 C at
+their own step and at a quarter of it, with CPU times (doc/convergence.rst).
+
+clockloss first ran at steps of up to 2 ns. Its quarter-step run at 0.5 ns
+(``make convergence`` of commit a36e2fe, 2026-12-25) gave the row's figure
+within 0.3 mV (0.1014 and 0.1016 V, on the clock monitor), but the divider's
+and the comparator's own junction figures, from their kicks when en_run falls,
+read 41 and 68 mV at 2 ns against 89 and 99 mV at 0.5 ns. At slow, where the
+comparator's 0.105 V lies close to the row's 0.111 V, the row's figure could
+not stand on the 2 ns run. clockloss now runs at steps of up to 0.5 ns too,
+which cost 371 s of CPU against 272 s.
 
 Runs
 ----
