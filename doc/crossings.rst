@@ -77,11 +77,11 @@ clockgen_fast_cold
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0017949..1.9855, run_after=-3.3546e-06..1.9884, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=2.0862, junction_forward_v=0.1062, pair_clockgen_v=2.0862, pair_drivers_v=2.0138, pair_source_v=2.0075, junction_clockgen_v=0.1062, junction_drivers_v=0.027186, junction_source_v=0.027453
-   sample_time=1.5051e-07..2.7505e-06, run_before=0.00023491..1.9854, run_after=0.00023158..1.9843, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=2.0815, junction_forward_v=0.088724, pair_clockgen_v=2.0815, pair_drivers_v=2.0136, pair_source_v=2.0079, junction_clockgen_v=0.088724, junction_drivers_v=0.024309, junction_source_v=0.027901
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0017949..1.9855, run_after=-3.3546e-06..1.9884, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=2.0862, junction_forward_v=0.1062, pair_clockgen_v=2.0862, pair_drivers_v=2.0138, pair_source_v=2.0075, junction_clockgen_v=0.1062, junction_drivers_v=0.027186, junction_source_v=0.027453
-   clockgen_pair, met on the schematic: 2.086197 V (at most 2.1) at fast_cold temp=-40; 2 values from 2.0815 to 2.0862
-   clockgen_junction, met on the schematic: 0.1061973 V (at most 0.3) at fast_cold temp=-40; 2 values from 0.088724 to 0.1062
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0017949..1.9856, run_after=-3.6322e-06..2.007, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=2.0651, junction_forward_v=0.085105, pair_clockgen_v=2.0651, pair_drivers_v=2.0065, pair_source_v=2.0082, junction_clockgen_v=0.085105, junction_drivers_v=0.025431, junction_source_v=0.028197
+   sample_time=1.5051e-07..2.7505e-06, run_before=0.00023491..1.9854, run_after=0.00022651..1.989, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=2.0581, junction_forward_v=0.078055, pair_clockgen_v=2.0581, pair_drivers_v=2.0047, pair_source_v=2.0048, junction_clockgen_v=0.078055, junction_drivers_v=0.022271, junction_source_v=0.024754
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0017949..1.9856, run_after=-3.6322e-06..2.007, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=2.0651, junction_forward_v=0.085105, pair_clockgen_v=2.0651, pair_drivers_v=2.0065, pair_source_v=2.0082, junction_clockgen_v=0.085105, junction_drivers_v=0.025431, junction_source_v=0.028197
+   clockgen_pair, met on the schematic: 2.065105 V (at most 2.1) at fast_cold temp=-40; 2 values from 2.0581 to 2.0651
+   clockgen_junction, met on the schematic: 0.08510493 V (at most 0.3) at fast_cold temp=-40; 2 values from 0.078055 to 0.085105
    clockgen_edges, met on the schematic: 0 edges (at most 0) at fast_cold
    clockgen_phases, met on the schematic: 0 points (at most 0) at fast_cold
 
@@ -92,11 +92,11 @@ clockgen_fast_high_rc
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0017949..1.9855, run_after=-3.2661e-06..1.9947, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=2.0831, junction_forward_v=0.10041, pair_clockgen_v=2.0831, pair_drivers_v=2.0155, pair_source_v=2.0104, junction_clockgen_v=0.10041, junction_drivers_v=0.027343, junction_source_v=0.030354
-   sample_time=1.5051e-07..2.7505e-06, run_before=0.00023491..1.9854, run_after=-0.00092305..1.9932, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=2.0763, junction_forward_v=0.088723, pair_clockgen_v=2.0763, pair_drivers_v=2.0144, pair_source_v=2.0101, junction_clockgen_v=0.088723, junction_drivers_v=0.024332, junction_source_v=0.030148
-   sample_time=1.5051e-07..2.7505e-06, run_before=0.00023491..1.9854, run_after=-0.00092305..1.9932, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=2.0763, junction_forward_v=0.088723, pair_clockgen_v=2.0763, pair_drivers_v=2.0144, pair_source_v=2.0101, junction_clockgen_v=0.088723, junction_drivers_v=0.024332, junction_source_v=0.030148
-   clockgen_pair, met on the schematic: 2.083059 V (at most 2.1) at fast_high_rc temp=-40; 2 values from 2.0763 to 2.0831
-   clockgen_junction, met on the schematic: 0.1004114 V (at most 0.3) at fast_high_rc temp=-40; 2 values from 0.088723 to 0.10041
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0017949..1.9855, run_after=-4.6097e-05..1.9864, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=2.0653, junction_forward_v=0.085325, pair_clockgen_v=2.0653, pair_drivers_v=2.0054, pair_source_v=1.9953, junction_clockgen_v=0.085325, junction_drivers_v=0.025417, junction_source_v=0.015249
+   sample_time=1.5051e-07..2.7505e-06, run_before=0.00023491..1.9854, run_after=0.00017834..2.0003, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=2.0487, junction_forward_v=0.068706, pair_clockgen_v=2.0487, pair_drivers_v=2.0039, pair_source_v=2.0005, junction_clockgen_v=0.068706, junction_drivers_v=0.02231, junction_source_v=0.020467
+   sample_time=1.5051e-07..2.7505e-06, run_before=0.00023491..1.9854, run_after=0.00017834..2.0003, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=2.0487, junction_forward_v=0.068706, pair_clockgen_v=2.0487, pair_drivers_v=2.0039, pair_source_v=2.0005, junction_clockgen_v=0.068706, junction_drivers_v=0.02231, junction_source_v=0.020467
+   clockgen_pair, met on the schematic: 2.065325 V (at most 2.1) at fast_high_rc temp=-40; 2 values from 2.0487 to 2.0653
+   clockgen_junction, met on the schematic: 0.08532544 V (at most 0.3) at fast_high_rc temp=-40; 2 values from 0.068706 to 0.085325
    clockgen_edges, met on the schematic: 0 edges (at most 0) at fast_high_rc
    clockgen_phases, met on the schematic: 0 points (at most 0) at fast_high_rc
 
@@ -107,11 +107,11 @@ clockgen_fast_low_supply
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0016448..1.6262, run_after=-0.0022637..1.6282, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.7252, junction_forward_v=0.10403, pair_clockgen_v=1.7252, pair_drivers_v=1.6539, pair_source_v=1.6368, junction_clockgen_v=0.10403, junction_drivers_v=0.03394, junction_source_v=0.016768
-   sample_time=1.5051e-07..2.7505e-06, run_before=0.00013703..1.6256, run_after=9.1992e-05..1.646, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.7092, junction_forward_v=0.089175, pair_clockgen_v=1.7092, pair_drivers_v=1.6525, pair_source_v=1.6467, junction_clockgen_v=0.089175, junction_drivers_v=0.023551, junction_source_v=0.026687
-   sample_time=1.5051e-07..2.7505e-06, run_before=0.00013703..1.6256, run_after=9.1992e-05..1.646, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.7092, junction_forward_v=0.089175, pair_clockgen_v=1.7092, pair_drivers_v=1.6525, pair_source_v=1.6467, junction_clockgen_v=0.089175, junction_drivers_v=0.023551, junction_source_v=0.026687
-   clockgen_pair, met on the schematic: 1.725181 V (at most 2.1) at fast_low_supply temp=-40; 2 values from 1.7092 to 1.7252
-   clockgen_junction, met on the schematic: 0.1040322 V (at most 0.3) at fast_low_supply temp=-40; 2 values from 0.089175 to 0.10403
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0016448..1.6262, run_after=-0.0022626..1.6282, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.7127, junction_forward_v=0.092653, pair_clockgen_v=1.7127, pair_drivers_v=1.6529, pair_source_v=1.6305, junction_clockgen_v=0.092653, junction_drivers_v=0.032898, junction_source_v=0.01045
+   sample_time=1.5051e-07..2.7505e-06, run_before=0.00013703..1.6256, run_after=-0.00020402..1.6262, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.6935, junction_forward_v=0.073494, pair_clockgen_v=1.6935, pair_drivers_v=1.6441, pair_source_v=1.6318, junction_clockgen_v=0.073494, junction_drivers_v=0.021901, junction_source_v=0.011821
+   sample_time=1.5051e-07..2.7505e-06, run_before=0.00013703..1.6256, run_after=-0.00020402..1.6262, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.6935, junction_forward_v=0.073494, pair_clockgen_v=1.6935, pair_drivers_v=1.6441, pair_source_v=1.6318, junction_clockgen_v=0.073494, junction_drivers_v=0.021901, junction_source_v=0.011821
+   clockgen_pair, met on the schematic: 1.712653 V (at most 2.1) at fast_low_supply temp=-40; 2 values from 1.6935 to 1.7127
+   clockgen_junction, met on the schematic: 0.09265307 V (at most 0.3) at fast_low_supply temp=-40; 2 values from 0.073494 to 0.092653
    clockgen_edges, met on the schematic: 0 edges (at most 0) at fast_low_supply
    clockgen_phases, met on the schematic: 0 points (at most 0) at fast_low_supply
 
@@ -122,11 +122,11 @@ clockgen_fs
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0022759..1.8057, run_after=-0.0029549..1.8072, fired_edges=10, open_edges=12, edge_errors=0, both_low_points=0, pair_max_v=1.9247, junction_forward_v=0.12472, pair_clockgen_v=1.9247, pair_drivers_v=1.8412, pair_source_v=1.8174, junction_clockgen_v=0.12472, junction_drivers_v=0.04119, junction_source_v=0.017393
-   sample_time=1.5051e-07..2.7505e-06, run_before=0.00014645..1.8057, run_after=0.00012171..1.8068, fired_edges=14, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.9041, junction_forward_v=0.10408, pair_clockgen_v=1.9041, pair_drivers_v=1.8342, pair_source_v=1.818, junction_clockgen_v=0.10408, junction_drivers_v=0.029411, junction_source_v=0.018013
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0026132..1.8057, run_after=-1.6076e-05..1.807, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.9152, junction_forward_v=0.11523, pair_clockgen_v=1.9152, pair_drivers_v=1.8342, pair_source_v=1.8217, junction_clockgen_v=0.11523, junction_drivers_v=0.034011, junction_source_v=0.021702
-   clockgen_pair, met on the schematic: 1.924723 V (at most 2.1) at fs temp=-40; 2 values from 1.9041 to 1.9247
-   clockgen_junction, met on the schematic: 0.1247232 V (at most 0.3) at fs temp=-40; 2 values from 0.10408 to 0.12472
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0022759..1.8057, run_after=-0.0029538..1.8072, fired_edges=10, open_edges=12, edge_errors=0, both_low_points=0, pair_max_v=1.907, junction_forward_v=0.10699, pair_clockgen_v=1.907, pair_drivers_v=1.8395, pair_source_v=1.8107, junction_clockgen_v=0.10699, junction_drivers_v=0.039548, junction_source_v=0.010745
+   sample_time=1.5051e-07..2.7505e-06, run_before=0.00014645..1.8057, run_after=0.00013705..1.8068, fired_edges=14, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.8832, junction_forward_v=0.083175, pair_clockgen_v=1.8832, pair_drivers_v=1.8281, pair_source_v=1.8079, junction_clockgen_v=0.083175, junction_drivers_v=0.028078, junction_source_v=0.0078694
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0026132..1.8057, run_after=8.0475e-08..1.807, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.8931, junction_forward_v=0.093082, pair_clockgen_v=1.8931, pair_drivers_v=1.8321, pair_source_v=1.8086, junction_clockgen_v=0.093082, junction_drivers_v=0.03205, junction_source_v=0.0085616
+   clockgen_pair, met on the schematic: 1.906994 V (at most 2.1) at fs temp=-40; 2 values from 1.8832 to 1.907
+   clockgen_junction, met on the schematic: 0.1069939 V (at most 0.3) at fs temp=-40; 2 values from 0.083175 to 0.10699
    clockgen_edges, met on the schematic: 0 edges (at most 0) at fs
    clockgen_phases, met on the schematic: 0 points (at most 0) at fs
 
@@ -137,11 +137,11 @@ clockgen_sf
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0014677..1.8073, run_after=-0.0018976..1.8099, fired_edges=10, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.9168, junction_forward_v=0.10214, pair_clockgen_v=1.9168, pair_drivers_v=1.8419, pair_source_v=1.816, junction_clockgen_v=0.10214, junction_drivers_v=0.030126, junction_source_v=0.016032
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021098..1.8065, run_after=-0.00066399..1.8037, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.9046, junction_forward_v=0.087198, pair_clockgen_v=1.9046, pair_drivers_v=1.833, pair_source_v=1.8192, junction_clockgen_v=0.087198, junction_drivers_v=0.023695, junction_source_v=0.019198
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0019419..1.8069, run_after=-0.0022859..1.8074, fired_edges=10, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.9185, junction_forward_v=0.092811, pair_clockgen_v=1.9185, pair_drivers_v=1.8363, pair_source_v=1.8168, junction_clockgen_v=0.092811, junction_drivers_v=0.02556, junction_source_v=0.016819
-   clockgen_pair, met on the schematic: 1.916773 V (at most 2.1) at sf temp=-40; 2 values from 1.9046 to 1.9168
-   clockgen_junction, met on the schematic: 0.1021405 V (at most 0.3) at sf temp=-40; 2 values from 0.087198 to 0.10214
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0014677..1.8073, run_after=-0.0018865..1.8097, fired_edges=10, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.9122, junction_forward_v=0.11223, pair_clockgen_v=1.9122, pair_drivers_v=1.8286, pair_source_v=1.8133, junction_clockgen_v=0.11223, junction_drivers_v=0.028643, junction_source_v=0.013337
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021098..1.8065, run_after=6.6851e-06..1.8037, fired_edges=10, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.8649, junction_forward_v=0.064893, pair_clockgen_v=1.8649, pair_drivers_v=1.8257, pair_source_v=1.8141, junction_clockgen_v=0.064893, junction_drivers_v=0.022048, junction_source_v=0.014063
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0019419..1.8069, run_after=-0.0022734..1.8075, fired_edges=10, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.8757, junction_forward_v=0.075687, pair_clockgen_v=1.8757, pair_drivers_v=1.8262, pair_source_v=1.8117, junction_clockgen_v=0.075687, junction_drivers_v=0.024128, junction_source_v=0.011661
+   clockgen_pair, met on the schematic: 1.912229 V (at most 2.1) at sf temp=-40; 2 values from 1.8649 to 1.9122
+   clockgen_junction, met on the schematic: 0.1122289 V (at most 0.3) at sf temp=-40; 2 values from 0.064893 to 0.11223
    clockgen_edges, met on the schematic: 0 edges (at most 0) at sf
    clockgen_phases, met on the schematic: 0 points (at most 0) at sf
 
@@ -152,11 +152,11 @@ clockgen_slow
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030619..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7532, junction_forward_v=0.13191, pair_clockgen_v=1.7532, pair_drivers_v=1.6699, pair_source_v=1.6391, junction_clockgen_v=0.13191, junction_drivers_v=0.049934, junction_source_v=0.019116
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0033594..1.6269, run_after=-0.0022226..1.6285, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.7313, junction_forward_v=0.10355, pair_clockgen_v=1.7313, pair_drivers_v=1.653, pair_source_v=1.6373, junction_clockgen_v=0.10355, junction_drivers_v=0.029364, junction_source_v=0.017295
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030619..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7532, junction_forward_v=0.13191, pair_clockgen_v=1.7532, pair_drivers_v=1.6699, pair_source_v=1.6391, junction_clockgen_v=0.13191, junction_drivers_v=0.049934, junction_source_v=0.019116
-   clockgen_pair, met on the schematic: 1.753239 V (at most 2.1) at slow temp=-40; 2 values from 1.7313 to 1.7532
-   clockgen_junction, met on the schematic: 0.131915 V (at most 0.3) at slow temp=-40; 2 values from 0.10355 to 0.13191
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030619..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7521, junction_forward_v=0.13208, pair_clockgen_v=1.7521, pair_drivers_v=1.6693, pair_source_v=1.6391, junction_clockgen_v=0.13208, junction_drivers_v=0.049257, junction_source_v=0.019116
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0033594..1.6269, run_after=-0.0022225..1.6285, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.6992, junction_forward_v=0.079214, pair_clockgen_v=1.6992, pair_drivers_v=1.6476, pair_source_v=1.6303, junction_clockgen_v=0.079214, junction_drivers_v=0.027558, junction_source_v=0.010253
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030619..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7521, junction_forward_v=0.13208, pair_clockgen_v=1.7521, pair_drivers_v=1.6693, pair_source_v=1.6391, junction_clockgen_v=0.13208, junction_drivers_v=0.049257, junction_source_v=0.019116
+   clockgen_pair, met on the schematic: 1.752076 V (at most 2.1) at slow temp=-40; 2 values from 1.6992 to 1.7521
+   clockgen_junction, met on the schematic: 0.1320757 V (at most 0.3) at slow temp=-40; 2 values from 0.079214 to 0.13208
    clockgen_edges, met on the schematic: 0 edges (at most 0) at slow
    clockgen_phases, met on the schematic: 0 points (at most 0) at slow
 
@@ -167,13 +167,121 @@ clockgen_slow_low_rc
 
 .. code-block:: text
 
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030622..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7546, junction_forward_v=0.13455, pair_clockgen_v=1.7546, pair_drivers_v=1.6698, pair_source_v=1.6391, junction_clockgen_v=0.13455, junction_drivers_v=0.049842, junction_source_v=0.019116
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0033594..1.6269, run_after=-0.0022226..1.6285, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.7303, junction_forward_v=0.10417, pair_clockgen_v=1.7303, pair_drivers_v=1.6529, pair_source_v=1.6339, junction_clockgen_v=0.10417, junction_drivers_v=0.02941, junction_source_v=0.01389
-   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030622..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7546, junction_forward_v=0.13455, pair_clockgen_v=1.7546, pair_drivers_v=1.6698, pair_source_v=1.6391, junction_clockgen_v=0.13455, junction_drivers_v=0.049842, junction_source_v=0.019116
-   clockgen_pair, met on the schematic: 1.754553 V (at most 2.1) at slow_low_rc temp=-40; 2 values from 1.7303 to 1.7546
-   clockgen_junction, met on the schematic: 0.1345534 V (at most 0.3) at slow_low_rc temp=-40; 2 values from 0.10417 to 0.13455
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030622..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7547, junction_forward_v=0.13471, pair_clockgen_v=1.7547, pair_drivers_v=1.6701, pair_source_v=1.6391, junction_clockgen_v=0.13471, junction_drivers_v=0.050131, junction_source_v=0.019116
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0033594..1.6269, run_after=-0.0022226..1.6285, fired_edges=12, open_edges=10, edge_errors=0, both_low_points=0, pair_max_v=1.6985, junction_forward_v=0.078532, pair_clockgen_v=1.6985, pair_drivers_v=1.6478, pair_source_v=1.6379, junction_clockgen_v=0.078532, junction_drivers_v=0.027787, junction_source_v=0.017926
+   sample_time=1.5051e-07..2.7505e-06, run_before=-0.0021789..1.6277, run_after=-0.0030622..1.6306, fired_edges=12, open_edges=8, edge_errors=0, both_low_points=0, pair_max_v=1.7547, junction_forward_v=0.13471, pair_clockgen_v=1.7547, pair_drivers_v=1.6701, pair_source_v=1.6391, junction_clockgen_v=0.13471, junction_drivers_v=0.050131, junction_source_v=0.019116
+   clockgen_pair, met on the schematic: 1.754706 V (at most 2.1) at slow_low_rc temp=-40; 2 values from 1.6985 to 1.7547
+   clockgen_junction, met on the schematic: 0.1347056 V (at most 0.3) at slow_low_rc temp=-40; 2 values from 0.078532 to 0.13471
    clockgen_edges, met on the schematic: 0 edges (at most 0) at slow_low_rc
    clockgen_phases, met on the schematic: 0 points (at most 0) at slow_low_rc
+
+clockloss_fast_cold
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/kavra.toml clockloss --corner fast_cold ``
+
+.. code-block:: text
+
+   trip_first=3.4115e-06, vout_before_v=3.0145, ready_fall_low=1.221e-05, vout_parked_low_v=1.9605, trip_again_low=3.4411e-05, vout_after_low_v=3.0143, ready_fall_high=4.826e-05, vout_parked_high_v=1.9605, trip_again_high=7.0462e-05, vout_after_high_v=3.0141, startup_us=2.4115, ready_clear_low_us=0.21007, ready_clear_high_us=0.21016, junction_other_v=0.10161, junction_switches_v=0.15276, junction_park_v=0.15276, junction_stage1_v=0.15276, junction_stage2_v=0.13478, junction_clockgen_v=0.062585, junction_drivers_v=0.0019431, junction_divider_v=0.089317, junction_comparator_v=0.098711, junction_monitor_v=0.10161, restart_low_us=2.4115, restart_high_us=2.4115, restart_us=2.4115, vout_after_v=3.0143
+   clockloss_junction, met on the schematic: 0.101607 V (at most 0.3) at fast_cold
+   clockloss_restart, met on the schematic: 2.41152 us (at most 15) at fast_cold
+   clockloss_regulated, met on the schematic: 3.01426 V (at least 2.88, at most 3.12) at fast_cold
+
+clockloss_fast_high_rc
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/kavra.toml clockloss --corner fast_high_rc ``
+
+.. code-block:: text
+
+   trip_first=3.9969e-06, vout_before_v=3.0319, ready_fall_low=1.2394e-05, vout_parked_low_v=1.954, trip_again_low=3.4996e-05, vout_after_low_v=3.0322, ready_fall_high=4.8445e-05, vout_parked_high_v=1.954, trip_again_high=7.1046e-05, vout_after_high_v=3.0323, startup_us=2.9969, ready_clear_low_us=0.39422, ready_clear_high_us=0.39455, junction_other_v=0.11591, junction_switches_v=0.10022, junction_park_v=0.10022, junction_stage1_v=0.053428, junction_stage2_v=0.10022, junction_clockgen_v=0.046251, junction_drivers_v=0.0013699, junction_divider_v=0.032269, junction_comparator_v=0.037159, junction_monitor_v=0.11591, restart_low_us=2.9965, restart_high_us=2.9962, restart_us=2.9965, vout_after_v=3.0323
+   clockloss_junction, met on the schematic: 0.1159072 V (at most 0.3) at fast_high_rc
+   clockloss_restart, met on the schematic: 2.99646 us (at most 15) at fast_high_rc
+   clockloss_regulated, met on the schematic: 3.032268 V (at least 2.88, at most 3.12) at fast_high_rc
+
+clockloss_fast_low_supply
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/kavra.toml clockloss --corner fast_low_supply ``
+
+.. code-block:: text
+
+   trip_first=4.4799e-06, vout_before_v=2.9963, ready_fall_low=1.2217e-05, vout_parked_low_v=1.5857, trip_again_low=3.548e-05, vout_after_low_v=2.9964, ready_fall_high=4.8267e-05, vout_parked_high_v=1.5857, trip_again_high=7.1529e-05, vout_after_high_v=2.9965, startup_us=3.4799, ready_clear_low_us=0.21672, ready_clear_high_us=0.21737, junction_other_v=0.088405, junction_switches_v=0.10643, junction_park_v=0.10643, junction_stage1_v=0.049579, junction_stage2_v=0.10643, junction_clockgen_v=0.05154, junction_drivers_v=0.0035621, junction_divider_v=0.035115, junction_comparator_v=0.029276, junction_monitor_v=0.088405, restart_low_us=3.4796, restart_high_us=3.4794, restart_us=3.4796, vout_after_v=2.9964
+   clockloss_junction, met on the schematic: 0.08840487 V (at most 0.3) at fast_low_supply
+   clockloss_restart, met on the schematic: 3.47957 us (at most 15) at fast_low_supply
+   clockloss_regulated, met on the schematic: 2.996435 V (at least 2.88, at most 3.12) at fast_low_supply
+
+clockloss_fs
+~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/kavra.toml clockloss --corner fs ``
+
+.. code-block:: text
+
+   trip_first=4.2245e-06, vout_before_v=3.0257, ready_fall_low=1.241e-05, vout_parked_low_v=1.774, trip_again_low=3.5224e-05, vout_after_low_v=3.0252, ready_fall_high=4.8461e-05, vout_parked_high_v=1.774, trip_again_high=7.1274e-05, vout_after_high_v=3.0252, startup_us=3.2245, ready_clear_low_us=0.4105, ready_clear_high_us=0.41085, junction_other_v=0.097902, junction_switches_v=0.1304, junction_park_v=0.1304, junction_stage1_v=0.079796, junction_stage2_v=0.1304, junction_clockgen_v=0.052864, junction_drivers_v=0.0027184, junction_divider_v=0.036114, junction_comparator_v=0.097902, junction_monitor_v=0.077693, restart_low_us=3.2244, restart_high_us=3.2244, restart_us=3.2244, vout_after_v=3.0252
+   clockloss_junction, met on the schematic: 0.0979024 V (at most 0.3) at fs
+   clockloss_restart, met on the schematic: 3.22441 us (at most 15) at fs
+   clockloss_regulated, met on the schematic: 3.02523 V (at least 2.88, at most 3.12) at fs
+
+clockloss_poly_fast_cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kavra.toml clockloss --corner fast --at temp=-40``
+
+.. code-block:: text
+
+   trip_first=3.5613e-06, vout_before_v=3.0162, ready_fall_low=1.2263e-05, vout_parked_low_v=1.9605, trip_again_low=3.4561e-05, vout_after_low_v=3.016, ready_fall_high=4.8314e-05, vout_parked_high_v=1.9605, trip_again_high=7.0611e-05, vout_after_high_v=3.0159, startup_us=2.5613, ready_clear_low_us=0.26322, ready_clear_high_us=0.26378, junction_other_v=0.10134, junction_switches_v=0.13431, junction_park_v=0.13431, junction_stage1_v=0.10536, junction_stage2_v=0.13431, junction_clockgen_v=0.060969, junction_drivers_v=0.001892, junction_divider_v=0.047317, junction_comparator_v=0.061462, junction_monitor_v=0.10134, restart_low_us=2.5612, restart_high_us=2.5612, restart_us=2.5612, vout_after_v=3.016
+   clockloss_junction, met on the schematic: 0.1013426 V (at most 0.3) at fast temp=-40.0
+   clockloss_restart, met on the schematic: 2.56119 us (at most 15) at fast temp=-40.0
+   clockloss_regulated, met on the schematic: 3.01597 V (at least 2.88, at most 3.12) at fast temp=-40.0
+
+clockloss_poly_fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kavra.toml clockloss --corner fast ``
+
+.. code-block:: text
+
+   trip_first=3.0179e-06, vout_before_v=3.0205, ready_fall_low=1.2146e-05, vout_parked_low_v=1.954, trip_again_low=3.4018e-05, vout_after_low_v=3.0205, ready_fall_high=4.8197e-05, vout_parked_high_v=1.954, trip_again_high=7.0068e-05, vout_after_high_v=3.0203, startup_us=2.0179, ready_clear_low_us=0.14625, ready_clear_high_us=0.14658, junction_other_v=0.10834, junction_switches_v=0.099153, junction_park_v=0.099153, junction_stage1_v=0.053816, junction_stage2_v=0.099153, junction_clockgen_v=0.062366, junction_drivers_v=0.0013059, junction_divider_v=0.042542, junction_comparator_v=0.035746, junction_monitor_v=0.10834, restart_low_us=2.0179, restart_high_us=2.0179, restart_us=2.0179, vout_after_v=3.0205
+   clockloss_junction, met on the schematic: 0.108336 V (at most 0.3) at fast
+   clockloss_restart, met on the schematic: 2.01795 us (at most 15) at fast
+   clockloss_regulated, met on the schematic: 3.020461 V (at least 2.88, at most 3.12) at fast
+
+clockloss_poly_slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kavra.toml clockloss --corner slow ``
+
+.. code-block:: text
+
+   trip_first=6.5195e-06, vout_before_v=3.0056, ready_fall_low=1.2697e-05, vout_parked_low_v=1.5822, trip_again_low=3.7519e-05, vout_after_low_v=3.0064, ready_fall_high=4.8747e-05, vout_parked_high_v=1.5822, trip_again_high=7.357e-05, vout_after_high_v=3.0063, startup_us=5.5195, ready_clear_low_us=0.69652, ready_clear_high_us=0.69671, junction_other_v=0.1135, junction_switches_v=0.15265, junction_park_v=0.15265, junction_stage1_v=0.12728, junction_stage2_v=0.15265, junction_clockgen_v=0.1135, junction_drivers_v=0.0026127, junction_divider_v=0.026455, junction_comparator_v=0.10385, junction_monitor_v=0.079349, restart_low_us=5.5193, restart_high_us=5.5199, restart_us=5.5199, vout_after_v=3.0064
+   clockloss_junction, met on the schematic: 0.1135041 V (at most 0.3) at slow
+   clockloss_restart, met on the schematic: 5.51991 us (at most 15) at slow
+   clockloss_regulated, met on the schematic: 3.006402 V (at least 2.88, at most 3.12) at slow
+
+clockloss_sf
+~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/kavra.toml clockloss --corner sf ``
+
+.. code-block:: text
+
+   trip_first=4.0008e-06, vout_before_v=3.0061, ready_fall_low=1.2272e-05, vout_parked_low_v=1.7668, trip_again_low=3.5e-05, vout_after_low_v=3.0058, ready_fall_high=4.8322e-05, vout_parked_high_v=1.7668, trip_again_high=7.105e-05, vout_after_high_v=3.0058, startup_us=3.0008, ready_clear_low_us=0.27174, ready_clear_high_us=0.2725, junction_other_v=0.095224, junction_switches_v=0.13631, junction_park_v=0.13631, junction_stage1_v=0.083746, junction_stage2_v=0.13631, junction_clockgen_v=0.047153, junction_drivers_v=0.0019783, junction_divider_v=0.035274, junction_comparator_v=0.04191, junction_monitor_v=0.095224, restart_low_us=3.0001, restart_high_us=2.9996, restart_us=3.0001, vout_after_v=3.0058
+   clockloss_junction, met on the schematic: 0.09522353 V (at most 0.3) at sf
+   clockloss_restart, met on the schematic: 3.0001 us (at most 15) at sf
+   clockloss_regulated, met on the schematic: 3.005839 V (at least 2.88, at most 3.12) at sf
+
+clockloss_slow_low_rc
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crossings/kavra.toml clockloss --corner slow_low_rc ``
+
+.. code-block:: text
+
+   trip_first=5.6519e-06, vout_before_v=2.9911, ready_fall_low=1.2295e-05, vout_parked_low_v=1.5823, trip_again_low=3.672e-05, vout_after_low_v=2.9917, ready_fall_high=4.8346e-05, vout_parked_high_v=1.5823, trip_again_high=7.277e-05, vout_after_high_v=2.9912, startup_us=4.6519, ready_clear_low_us=0.29528, ready_clear_high_us=0.29565, junction_other_v=0.11379, junction_switches_v=0.15306, junction_park_v=0.15306, junction_stage1_v=0.11047, junction_stage2_v=0.15306, junction_clockgen_v=0.11379, junction_drivers_v=0.0026535, junction_divider_v=0.042151, junction_comparator_v=0.10799, junction_monitor_v=0.093011, restart_low_us=4.7203, restart_high_us=4.7199, restart_us=4.7203, vout_after_v=2.9912
+   clockloss_junction, met on the schematic: 0.1137921 V (at most 0.3) at slow_low_rc
+   clockloss_restart, met on the schematic: 4.72028 us (at most 15) at slow_low_rc
+   clockloss_regulated, met on the schematic: 2.991211 V (at least 2.88, at most 3.12) at slow_low_rc
 
 core_fast_cold
 ~~~~~~~~~~~~~~
@@ -182,8 +290,8 @@ core_fast_cold
 
 .. code-block:: text
 
-   vout_open_v=4.2068
-   core_headroom, met: 4.206826 V (at least 3.12) at fast_cold
+   vout_open_v=4.15
+   core_headroom, met: 4.149993 V (at least 3.12) at fast_cold
 
 core_fast_high_rc
 ~~~~~~~~~~~~~~~~~
@@ -192,8 +300,8 @@ core_fast_high_rc
 
 .. code-block:: text
 
-   vout_open_v=4.074
-   core_headroom, met: 4.073999 V (at least 3.12) at fast_high_rc
+   vout_open_v=4.0428
+   core_headroom, met: 4.04276 V (at least 3.12) at fast_high_rc
 
 core_fast_low_supply
 ~~~~~~~~~~~~~~~~~~~~
@@ -202,8 +310,8 @@ core_fast_low_supply
 
 .. code-block:: text
 
-   vout_open_v=3.3717
-   core_headroom, met: 3.371688 V (at least 3.12) at fast_low_supply
+   vout_open_v=3.3296
+   core_headroom, met: 3.329565 V (at least 3.12) at fast_low_supply
 
 core_fs
 ~~~~~~~
@@ -212,8 +320,8 @@ core_fs
 
 .. code-block:: text
 
-   vout_open_v=3.8679
-   core_headroom, met: 3.867863 V (at least 3.12) at fs
+   vout_open_v=3.806
+   core_headroom, met: 3.805974 V (at least 3.12) at fs
 
 core_sf
 ~~~~~~~
@@ -222,8 +330,8 @@ core_sf
 
 .. code-block:: text
 
-   vout_open_v=3.9196
-   core_headroom, met: 3.919575 V (at least 3.12) at sf
+   vout_open_v=3.8507
+   core_headroom, met: 3.850728 V (at least 3.12) at sf
 
 core_slow
 ~~~~~~~~~
@@ -232,8 +340,8 @@ core_slow
 
 .. code-block:: text
 
-   vout_open_v=3.7027
-   core_headroom, met: 3.702707 V (at least 3.12) at slow
+   vout_open_v=3.6122
+   core_headroom, met: 3.612247 V (at least 3.12) at slow
 
 core_slow_low_rc
 ~~~~~~~~~~~~~~~~
@@ -242,8 +350,8 @@ core_slow_low_rc
 
 .. code-block:: text
 
-   vout_open_v=3.4911
-   core_headroom, met: 3.49111 V (at least 3.12) at slow_low_rc
+   vout_open_v=3.4682
+   core_headroom, met: 3.46823 V (at least 3.12) at slow_low_rc
 
 reenable_fast_cold
 ~~~~~~~~~~~~~~~~~~
@@ -252,7 +360,7 @@ reenable_fast_cold
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.1569e-06, ready_us=1.1564
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.1558e-06, ready_us=1.1552
    reenable_decision, met on the schematic: 0 decisions (at most 0) at fast_cold
 
 reenable_fast_high_rc
@@ -262,7 +370,7 @@ reenable_fast_high_rc
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=3.0051e-06, ready_us=2.0045
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=3.0038e-06, ready_us=2.0032
    reenable_decision, met on the schematic: 0 decisions (at most 0) at fast_high_rc
 
 reenable_fast_low_supply
@@ -272,7 +380,7 @@ reenable_fast_low_supply
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.2011e-06, ready_us=1.2006
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.2029e-06, ready_us=1.2024
    reenable_decision, met on the schematic: 0 decisions (at most 0) at fast_low_supply
 
 reenable_fs
@@ -282,7 +390,7 @@ reenable_fs
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.7474e-06, ready_us=1.7469
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=2.7465e-06, ready_us=1.7459
    reenable_decision, met on the schematic: 0 decisions (at most 0) at fs
 
 reenable_poly_fast_cold
@@ -292,7 +400,7 @@ reenable_poly_fast_cold
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.3432e-06, ready_us=1.3426
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.3464e-06, ready_us=1.3458
    reenable_decision, met on the schematic: 0 decisions (at most 0) at fast temp=-40.0
 
 reenable_poly_fast_hot
@@ -302,7 +410,7 @@ reenable_poly_fast_hot
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=1.9638e-06, ready_us=0.96323
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=1.9633e-06, ready_us=0.96272
    reenable_decision, met on the schematic: 0 decisions (at most 0) at fast
 
 reenable_poly_slow_cold
@@ -312,7 +420,7 @@ reenable_poly_slow_cold
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=3.7153e-06, ready_us=2.7147
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=3.7131e-06, ready_us=2.7125
    reenable_decision, met on the schematic: 0 decisions (at most 0) at slow
 
 reenable_sf
@@ -322,7 +430,7 @@ reenable_sf
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.4349e-06, ready_us=1.4343
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0006e-06, trip_rise=2.4326e-06, ready_us=1.4321
    reenable_decision, met on the schematic: 0 decisions (at most 0) at sf
 
 reenable_slow
@@ -332,7 +440,7 @@ reenable_slow
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=3.2942e-06, ready_us=2.2937
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=3.2953e-06, ready_us=2.2948
    reenable_decision, met on the schematic: 0 decisions (at most 0) at slow
 
 reenable_slow_low_rc
@@ -342,7 +450,7 @@ reenable_slow_low_rc
 
 .. code-block:: text
 
-   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=2.3429e-06, ready_us=1.3424
+   false_trips=0, missed_trips=0, wrong_decisions=0, en_rise=1.0005e-06, trip_rise=2.3488e-06, ready_us=1.3483
    reenable_decision, met on the schematic: 0 decisions (at most 0) at slow_low_rc
 
 regulate_fast_cold
@@ -352,14 +460,14 @@ regulate_fast_cold
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=3.4203e-06, vout_first_trip_v=3.0328, cross_vout=3.4017e-06, cross_tap=3.3569e-06, cross_decision=3.4198e-06, vout_avg_v=3.0138, vout_max=3.0403, vout_min=2.9832, charge_start=1.6608, charge_end=3.0039, tail_avg=5.1005e-06, en_rise_again=2.4001e-05, trip_again=2.6396e-05, vout_retrip_v=3.012, startup_rest_us=2.4198, startup_reenable_us=2.3951, startup_us=2.4198, ripple_mv=57.076, supply_ua=26.863, tail_ua=5.1005, loop_tap_ns=-44.828, loop_comparator_ns=62.948, loop_gate_ns=0.496, loop_delay_ns=18.616
-   vout_avg, met on the schematic: 3.013815 V (at least 2.88, at most 3.12) at fast_cold
-   vout_avg_typical, met on the schematic: 3.013815 V (at least 2.88, at most 3.12) at fast_cold
-   ripple, met on the schematic: 57.076 mV (at most 150) at fast_cold
-   ripple_stretch, met on the schematic: 57.076 mV (at most 80) at fast_cold
-   startup, met on the schematic: 2.419766 us (at most 15) at fast_cold
-   startup_stretch, met on the schematic: 2.419766 us (at most 8) at fast_cold
-   supply_current, met on the schematic: 26.86296 uA (at most 50) at fast_cold
+   en_rise=1.0005e-06, trip_first=3.4125e-06, vout_first_trip_v=3.0445, vout_avg_v=3.0147, vout_max=3.0445, vout_min=2.9831, charge_start=1.7191, charge_end=3.1283, tail_avg=5.1005e-06, en_rise_again=2.4001e-05, trip_again=2.6412e-05, vout_retrip_v=3.0445, startup_rest_us=2.412, startup_reenable_us=2.4119, startup_us=2.412, ripple_mv=61.384, supply_ua=28.183, tail_ua=5.1005
+   vout_avg, met on the schematic: 3.014739 V (at least 2.88, at most 3.12) at fast_cold
+   vout_avg_typical, met on the schematic: 3.014739 V (at least 2.88, at most 3.12) at fast_cold
+   ripple, met on the schematic: 61.384 mV (at most 150) at fast_cold
+   ripple_stretch, met on the schematic: 61.384 mV (at most 80) at fast_cold
+   startup, met on the schematic: 2.41202 us (at most 15) at fast_cold
+   startup_stretch, met on the schematic: 2.41202 us (at most 8) at fast_cold
+   supply_current, met on the schematic: 28.1827 uA (at most 50) at fast_cold
 
 regulate_fast_high_rc
 ~~~~~~~~~~~~~~~~~~~~~
@@ -368,14 +476,14 @@ regulate_fast_high_rc
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=3.9843e-06, vout_first_trip_v=3.0253, cross_vout=3.9526e-06, cross_tap=3.953e-06, cross_decision=3.9841e-06, vout_avg_v=3.0327, vout_max=3.065, vout_min=2.9985, charge_start=2.2609, charge_end=4.135, tail_avg=4.8995e-06, en_rise_again=2.4001e-05, trip_again=2.6984e-05, vout_retrip_v=3.026, startup_rest_us=2.9837, startup_reenable_us=2.9831, startup_us=2.9837, ripple_mv=66.496, supply_ua=37.483, tail_ua=4.8995, loop_tap_ns=0.351, loop_comparator_ns=31.127, loop_gate_ns=0.199, loop_delay_ns=31.677
-   vout_avg, met on the schematic: 3.032684 V (at least 2.88, at most 3.12) at fast_high_rc
-   vout_avg_typical, met on the schematic: 3.032684 V (at least 2.88, at most 3.12) at fast_high_rc
-   ripple, met on the schematic: 66.496 mV (at most 150) at fast_high_rc
-   ripple_stretch, met on the schematic: 66.496 mV (at most 80) at fast_high_rc
-   startup, met on the schematic: 2.983733 us (at most 15) at fast_high_rc
-   startup_stretch, met on the schematic: 2.983733 us (at most 8) at fast_high_rc
-   supply_current, met on the schematic: 37.48264 uA (at most 50) at fast_high_rc
+   en_rise=1.0005e-06, trip_first=3.9968e-06, vout_first_trip_v=3.0159, vout_avg_v=3.032, vout_max=3.0658, vout_min=2.9983, charge_start=2.4373, charge_end=4.5323, tail_avg=4.8995e-06, en_rise_again=2.4001e-05, trip_again=2.6997e-05, vout_retrip_v=3.0158, startup_rest_us=2.9962, startup_reenable_us=2.9964, startup_us=2.9964, ripple_mv=67.433, supply_ua=41.898, tail_ua=4.8995
+   vout_avg, met on the schematic: 3.032046 V (at least 2.88, at most 3.12) at fast_high_rc
+   vout_avg_typical, met on the schematic: 3.032046 V (at least 2.88, at most 3.12) at fast_high_rc
+   ripple, met on the schematic: 67.433 mV (at most 150) at fast_high_rc
+   ripple_stretch, met on the schematic: 67.433 mV (at most 80) at fast_high_rc
+   startup, met on the schematic: 2.99638 us (at most 15) at fast_high_rc
+   startup_stretch, met on the schematic: 2.99638 us (at most 8) at fast_high_rc
+   supply_current, met on the schematic: 41.89822 uA (at most 50) at fast_high_rc
 
 regulate_fast_low_supply
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,14 +492,14 @@ regulate_fast_low_supply
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=4.4668e-06, vout_first_trip_v=3.0202, cross_vout=4.4037e-06, cross_tap=4.4038e-06, cross_decision=4.4666e-06, vout_avg_v=2.9966, vout_max=3.0205, vout_min=2.9756, charge_start=2.0758, charge_end=3.8343, tail_avg=4.3729e-06, en_rise_again=2.4001e-05, trip_again=2.7467e-05, vout_retrip_v=3.0201, startup_rest_us=3.4663, startup_reenable_us=3.4665, startup_us=3.4665, ripple_mv=44.968, supply_ua=35.17, tail_ua=4.3729, loop_tap_ns=0.154, loop_comparator_ns=62.834, loop_gate_ns=0.174, loop_delay_ns=63.162
-   vout_avg, met on the schematic: 2.996593 V (at least 2.88, at most 3.12) at fast_low_supply
-   vout_avg_typical, met on the schematic: 2.996593 V (at least 2.88, at most 3.12) at fast_low_supply
-   ripple, met on the schematic: 44.968 mV (at most 150) at fast_low_supply
-   ripple_stretch, met on the schematic: 44.968 mV (at most 80) at fast_low_supply
-   startup, met on the schematic: 3.46651 us (at most 15) at fast_low_supply
-   startup_stretch, met on the schematic: 3.46651 us (at most 8) at fast_low_supply
-   supply_current, met on the schematic: 35.16956 uA (at most 50) at fast_low_supply
+   en_rise=1.0005e-06, trip_first=4.4811e-06, vout_first_trip_v=3.0088, vout_avg_v=2.9958, vout_max=3.0189, vout_min=2.9746, charge_start=2.2062, charge_end=4.1081, tail_avg=4.3729e-06, en_rise_again=2.4001e-05, trip_again=2.7481e-05, vout_retrip_v=3.0092, startup_rest_us=3.4806, startup_reenable_us=3.48, startup_us=3.4806, ripple_mv=44.266, supply_ua=38.039, tail_ua=4.3729
+   vout_avg, met on the schematic: 2.995807 V (at least 2.88, at most 3.12) at fast_low_supply
+   vout_avg_typical, met on the schematic: 2.995807 V (at least 2.88, at most 3.12) at fast_low_supply
+   ripple, met on the schematic: 44.266 mV (at most 150) at fast_low_supply
+   ripple_stretch, met on the schematic: 44.266 mV (at most 80) at fast_low_supply
+   startup, met on the schematic: 3.480588 us (at most 15) at fast_low_supply
+   startup_stretch, met on the schematic: 3.480588 us (at most 8) at fast_low_supply
+   supply_current, met on the schematic: 38.0386 uA (at most 50) at fast_low_supply
 
 regulate_fs
 ~~~~~~~~~~~
@@ -400,14 +508,14 @@ regulate_fs
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=4.2185e-06, vout_first_trip_v=3.0457, cross_vout=4.1538e-06, cross_tap=4.154e-06, cross_decision=4.2182e-06, vout_avg_v=3.0254, vout_max=3.0506, vout_min=2.9978, charge_start=1.8107, charge_end=3.1051, tail_avg=4.1931e-06, en_rise_again=2.4001e-05, trip_again=2.7198e-05, vout_retrip_v=3.019, startup_rest_us=3.2179, startup_reenable_us=3.1975, startup_us=3.2179, ripple_mv=52.774, supply_ua=25.888, tail_ua=4.1931, loop_tap_ns=0.265, loop_comparator_ns=64.182, loop_gate_ns=0.257, loop_delay_ns=64.704
-   vout_avg, met on the schematic: 3.025384 V (at least 2.88, at most 3.12) at fs
-   vout_avg_typical, met on the schematic: 3.025384 V (at least 2.88, at most 3.12) at fs
-   ripple, met on the schematic: 52.774 mV (at most 150) at fs
-   ripple_stretch, met on the schematic: 52.774 mV (at most 80) at fs
-   startup, met on the schematic: 3.217919 us (at most 15) at fs
-   startup_stretch, met on the schematic: 3.217919 us (at most 8) at fs
-   supply_current, met on the schematic: 25.88842 uA (at most 50) at fs
+   en_rise=1.0005e-06, trip_first=4.2243e-06, vout_first_trip_v=3.038, vout_avg_v=3.025, vout_max=3.0506, vout_min=2.9977, charge_start=1.8728, charge_end=3.2298, tail_avg=4.1931e-06, en_rise_again=2.4001e-05, trip_again=2.7224e-05, vout_retrip_v=3.0381, startup_rest_us=3.2238, startup_reenable_us=3.2237, startup_us=3.2238, ripple_mv=52.847, supply_ua=27.141, tail_ua=4.1931
+   vout_avg, met on the schematic: 3.02503 V (at least 2.88, at most 3.12) at fs
+   vout_avg_typical, met on the schematic: 3.02503 V (at least 2.88, at most 3.12) at fs
+   ripple, met on the schematic: 52.847 mV (at most 150) at fs
+   ripple_stretch, met on the schematic: 52.847 mV (at most 80) at fs
+   startup, met on the schematic: 3.223819 us (at most 15) at fs
+   startup_stretch, met on the schematic: 3.223819 us (at most 8) at fs
+   supply_current, met on the schematic: 27.14144 uA (at most 50) at fs
 
 regulate_poly_fast_cold
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -416,14 +524,14 @@ regulate_poly_fast_cold
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=3.5703e-06, vout_first_trip_v=3.0438, cross_vout=3.5037e-06, cross_tap=3.5049e-06, cross_decision=3.5699e-06, vout_avg_v=3.0153, vout_max=3.0438, vout_min=2.9838, charge_start=1.7087, charge_end=3.0195, tail_avg=4.4327e-06, en_rise_again=2.4001e-05, trip_again=2.6544e-05, vout_retrip_v=3.0228, startup_rest_us=2.5698, startup_reenable_us=2.5431, startup_us=2.5698, ripple_mv=60.057, supply_ua=26.214, tail_ua=4.4327, loop_tap_ns=1.24, loop_comparator_ns=64.951, loop_gate_ns=0.456, loop_delay_ns=66.647
-   vout_avg, met on the schematic: 3.015334 V (at least 2.88, at most 3.12) at fast temp=-40.0
-   vout_avg_typical, met on the schematic: 3.015334 V (at least 2.88, at most 3.12) at fast temp=-40.0
-   ripple, met on the schematic: 60.057 mV (at most 150) at fast temp=-40.0
-   ripple_stretch, met on the schematic: 60.057 mV (at most 80) at fast temp=-40.0
-   startup, met on the schematic: 2.569764 us (at most 15) at fast temp=-40.0
-   startup_stretch, met on the schematic: 2.569764 us (at most 8) at fast temp=-40.0
-   supply_current, met on the schematic: 26.21426 uA (at most 50) at fast temp=-40.0
+   en_rise=1.0005e-06, trip_first=3.5623e-06, vout_first_trip_v=3.0551, vout_avg_v=3.0162, vout_max=3.0551, vout_min=2.9838, charge_start=1.7662, charge_end=3.0898, tail_avg=4.4327e-06, en_rise_again=2.4001e-05, trip_again=2.6562e-05, vout_retrip_v=3.0553, startup_rest_us=2.5618, startup_reenable_us=2.5618, startup_us=2.5618, ripple_mv=71.246, supply_ua=26.471, tail_ua=4.4327
+   vout_avg, met on the schematic: 3.016191 V (at least 2.88, at most 3.12) at fast temp=-40.0
+   vout_avg_typical, met on the schematic: 3.016191 V (at least 2.88, at most 3.12) at fast temp=-40.0
+   ripple, met on the schematic: 71.246 mV (at most 150) at fast temp=-40.0
+   ripple_stretch, met on the schematic: 71.246 mV (at most 80) at fast temp=-40.0
+   startup, met on the schematic: 2.561813 us (at most 15) at fast temp=-40.0
+   startup_stretch, met on the schematic: 2.561813 us (at most 8) at fast temp=-40.0
+   supply_current, met on the schematic: 26.47146 uA (at most 50) at fast temp=-40.0
 
 regulate_poly_fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -432,14 +540,14 @@ regulate_poly_fast_hot
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=3.0142e-06, vout_first_trip_v=3.042, cross_vout=2.9562e-06, cross_tap=2.9546e-06, cross_decision=3.014e-06, vout_avg_v=3.0208, vout_max=3.0531, vout_min=2.9868, charge_start=1.7117, charge_end=3.8043, tail_avg=7.6685e-06, en_rise_again=2.4001e-05, trip_again=2.6014e-05, vout_retrip_v=3.043, startup_rest_us=2.0137, startup_reenable_us=2.0132, startup_us=2.0137, ripple_mv=66.282, supply_ua=41.851, tail_ua=7.6685, loop_tap_ns=-1.561, loop_comparator_ns=59.359, loop_gate_ns=0.259, loop_delay_ns=58.057
-   vout_avg, met on the schematic: 3.020751 V (at least 2.88, at most 3.12) at fast
-   vout_avg_typical, met on the schematic: 3.020751 V (at least 2.88, at most 3.12) at fast
-   ripple, met on the schematic: 66.282 mV (at most 150) at fast
-   ripple_stretch, met on the schematic: 66.282 mV (at most 80) at fast
-   startup, met on the schematic: 2.0137 us (at most 15) at fast
-   startup_stretch, met on the schematic: 2.0137 us (at most 8) at fast
-   supply_current, met on the schematic: 41.85058 uA (at most 50) at fast
+   en_rise=1.0005e-06, trip_first=3.0181e-06, vout_first_trip_v=3.0343, vout_avg_v=3.02, vout_max=3.053, vout_min=2.9865, charge_start=1.8524, charge_end=4.2109, tail_avg=7.6685e-06, en_rise_again=2.4001e-05, trip_again=2.6018e-05, vout_retrip_v=3.0347, startup_rest_us=2.0176, startup_reenable_us=2.0174, startup_us=2.0176, ripple_mv=66.488, supply_ua=47.169, tail_ua=7.6685
+   vout_avg, met on the schematic: 3.019958 V (at least 2.88, at most 3.12) at fast
+   vout_avg_typical, met on the schematic: 3.019958 V (at least 2.88, at most 3.12) at fast
+   ripple, met on the schematic: 66.488 mV (at most 150) at fast
+   ripple_stretch, met on the schematic: 66.488 mV (at most 80) at fast
+   startup, met on the schematic: 2.017561 us (at most 15) at fast
+   startup_stretch, met on the schematic: 2.017561 us (at most 8) at fast
+   supply_current, met on the schematic: 47.1689 uA (at most 50) at fast
 
 regulate_poly_slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -448,14 +556,14 @@ regulate_poly_slow_cold
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=6.545e-06, vout_first_trip_v=3.0177, cross_vout=6.4609e-06, cross_tap=6.4564e-06, cross_decision=6.5415e-06, vout_avg_v=3.0054, vout_max=3.0306, vout_min=2.9764, charge_start=2.4013, charge_end=3.4605, tail_avg=1.8469e-06, en_rise_again=2.4001e-05, trip_again=2.9491e-05, vout_retrip_v=3.0191, startup_rest_us=5.5444, startup_reenable_us=5.4909, startup_us=5.5444, ripple_mv=54.148, supply_ua=21.185, tail_ua=1.8469, loop_tap_ns=-4.51, loop_comparator_ns=85.06, loop_gate_ns=3.495, loop_delay_ns=84.045
-   vout_avg, met on the schematic: 3.005411 V (at least 2.88, at most 3.12) at slow
-   vout_avg_typical, met on the schematic: 3.005411 V (at least 2.88, at most 3.12) at slow
-   ripple, met on the schematic: 54.148 mV (at most 150) at slow
-   ripple_stretch, met on the schematic: 54.148 mV (at most 80) at slow
-   startup, met on the schematic: 5.544435 us (at most 15) at slow
-   startup_stretch, met on the schematic: 5.544435 us (at most 8) at slow
-   supply_current, met on the schematic: 21.18458 uA (at most 50) at slow
+   en_rise=1.0005e-06, trip_first=6.5207e-06, vout_first_trip_v=3.0309, vout_avg_v=3.0055, vout_max=3.0311, vout_min=2.9763, charge_start=2.5209, charge_end=3.6474, tail_avg=1.8469e-06, en_rise_again=2.4001e-05, trip_again=2.951e-05, vout_retrip_v=3.0336, startup_rest_us=5.5202, startup_reenable_us=5.5091, startup_us=5.5202, ripple_mv=54.802, supply_ua=22.53, tail_ua=1.8469
+   vout_avg, met on the schematic: 3.005484 V (at least 2.88, at most 3.12) at slow
+   vout_avg_typical, met on the schematic: 3.005484 V (at least 2.88, at most 3.12) at slow
+   ripple, met on the schematic: 54.802 mV (at most 150) at slow
+   ripple_stretch, met on the schematic: 54.802 mV (at most 80) at slow
+   startup, met on the schematic: 5.52019 us (at most 15) at slow
+   startup_stretch, met on the schematic: 5.52019 us (at most 8) at slow
+   supply_current, met on the schematic: 22.5299 uA (at most 50) at slow
 
 regulate_sf
 ~~~~~~~~~~~
@@ -464,14 +572,14 @@ regulate_sf
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=4.0156e-06, vout_first_trip_v=3.0329, cross_vout=3.9595e-06, cross_tap=3.9548e-06, cross_decision=4.0147e-06, vout_avg_v=3.0065, vout_max=3.0328, vout_min=2.979, charge_start=1.8785, charge_end=3.0581, tail_avg=3.716e-06, en_rise_again=2.4001e-05, trip_again=2.6997e-05, vout_retrip_v=3.0059, startup_rest_us=3.015, startup_reenable_us=2.9967, startup_us=3.015, ripple_mv=53.819, supply_ua=23.592, tail_ua=3.716, loop_tap_ns=-4.669, loop_comparator_ns=59.893, loop_gate_ns=0.81, loop_delay_ns=56.034
-   vout_avg, met on the schematic: 3.006465 V (at least 2.88, at most 3.12) at sf
-   vout_avg_typical, met on the schematic: 3.006465 V (at least 2.88, at most 3.12) at sf
-   ripple, met on the schematic: 53.819 mV (at most 150) at sf
-   ripple_stretch, met on the schematic: 53.819 mV (at most 80) at sf
-   startup, met on the schematic: 3.015004 us (at most 15) at sf
-   startup_stretch, met on the schematic: 3.015004 us (at most 8) at sf
-   supply_current, met on the schematic: 23.5923 uA (at most 50) at sf
+   en_rise=1.0005e-06, trip_first=4.007e-06, vout_first_trip_v=3.0391, vout_avg_v=3.0072, vout_max=3.0403, vout_min=2.9795, charge_start=1.9476, charge_end=3.1898, tail_avg=3.716e-06, en_rise_again=2.4001e-05, trip_again=2.7006e-05, vout_retrip_v=3.0387, startup_rest_us=3.0064, startup_reenable_us=3.0056, startup_us=3.0064, ripple_mv=60.785, supply_ua=24.846, tail_ua=3.716
+   vout_avg, met on the schematic: 3.007218 V (at least 2.88, at most 3.12) at sf
+   vout_avg_typical, met on the schematic: 3.007218 V (at least 2.88, at most 3.12) at sf
+   ripple, met on the schematic: 60.785 mV (at most 150) at sf
+   ripple_stretch, met on the schematic: 60.785 mV (at most 80) at sf
+   startup, met on the schematic: 3.006437 us (at most 15) at sf
+   startup_stretch, met on the schematic: 3.006437 us (at most 8) at sf
+   supply_current, met on the schematic: 24.84552 uA (at most 50) at sf
 
 regulate_slow_low_rc
 ~~~~~~~~~~~~~~~~~~~~
@@ -480,14 +588,14 @@ regulate_slow_low_rc
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=5.7293e-06, vout_first_trip_v=3.0131, cross_vout=5.66e-06, cross_tap=5.6557e-06, cross_decision=5.7265e-06, vout_avg_v=2.9937, vout_max=3.0208, vout_min=2.9692, charge_start=2.2325, charge_end=3.4765, tail_avg=2.8195e-06, en_rise_again=2.4001e-05, trip_again=2.8669e-05, vout_retrip_v=3.0181, startup_rest_us=4.7288, startup_reenable_us=4.6688, startup_us=4.7288, ripple_mv=51.568, supply_ua=24.88, tail_ua=2.8195, loop_tap_ns=-4.37, loop_comparator_ns=70.868, loop_gate_ns=2.774, loop_delay_ns=69.272
-   vout_avg, met on the schematic: 2.993707 V (at least 2.88, at most 3.12) at slow_low_rc
-   vout_avg_typical, met on the schematic: 2.993707 V (at least 2.88, at most 3.12) at slow_low_rc
-   ripple, met on the schematic: 51.568 mV (at most 150) at slow_low_rc
-   ripple_stretch, met on the schematic: 51.568 mV (at most 80) at slow_low_rc
-   startup, met on the schematic: 4.728767 us (at most 15) at slow_low_rc
-   startup_stretch, met on the schematic: 4.728767 us (at most 8) at slow_low_rc
-   supply_current, met on the schematic: 24.8803 uA (at most 50) at slow_low_rc
+   en_rise=1.0005e-06, trip_first=5.6513e-06, vout_first_trip_v=3.0034, vout_avg_v=2.9927, vout_max=3.0221, vout_min=2.9689, charge_start=2.2842, charge_end=3.6031, tail_avg=2.8195e-06, en_rise_again=2.4001e-05, trip_again=2.8655e-05, vout_retrip_v=3.0071, startup_rest_us=4.6508, startup_reenable_us=4.6541, startup_us=4.6541, ripple_mv=53.217, supply_ua=26.378, tail_ua=2.8195
+   vout_avg, met on the schematic: 2.992714 V (at least 2.88, at most 3.12) at slow_low_rc
+   vout_avg_typical, met on the schematic: 2.992714 V (at least 2.88, at most 3.12) at slow_low_rc
+   ripple, met on the schematic: 53.217 mV (at most 150) at slow_low_rc
+   ripple_stretch, met on the schematic: 53.217 mV (at most 80) at slow_low_rc
+   startup, met on the schematic: 4.65412 us (at most 15) at slow_low_rc
+   startup_stretch, met on the schematic: 4.65412 us (at most 8) at slow_low_rc
+   supply_current, met on the schematic: 26.37806 uA (at most 50) at slow_low_rc
 
 stress_poly_fast_cold
 ~~~~~~~~~~~~~~~~~~~~~
@@ -496,12 +604,14 @@ stress_poly_fast_cold
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=3.3485e-06, vout_avg_v=3.0261, vout_peak_v=3.0482, startup_us=2.3479, pair_max_v=3.6195, junction_forward_v=0.84599, pair_clockgen_v=3.6195, pair_drivers_v=2.0853, pair_stage1_v=0.99087, pair_stage2_v=0.99922, pair_park_v=2.142, pair_divider_v=2.0234, pair_comparator_v=2.1963, junction_clockgen_v=0.22875, junction_drivers_v=0.10529, junction_stage1_v=0.84599, junction_stage2_v=0.82972, junction_park_v=0.12707, junction_divider_v=0.0478, junction_comparator_v=0.15557
-   overstress_peak, met on the schematic: 3.048183 V (at most 3.4) at fast temp=-40.0
-   overstress_pair, missed on the schematic: 3.619538 V (at most 2.1) at fast temp=-40.0
-   overstress_junction, missed on the schematic: 0.8459916 V (at most 0.3) at fast temp=-40.0
-   stress_startup, met on the schematic: 2.347915 us (at most 15) at fast temp=-40.0
-   stress_vout_avg, met on the schematic: 3.026081 V (at least 2.88, at most 3.12) at fast temp=-40.0
+   en_rise=1.0005e-06, trip_first=3.3303e-06, vout_avg_v=3.0245, vout_peak_v=3.048, en_fall=2.1001e-05, en_rise_again=8.1001e-05, trip_again=8.333e-05, startup_first=0.84387, startup_again=0.84165, regulation_first=0.4821, regulation_again=0.47374, switches_parked_v=0.12106, startup_us=2.3298, pair_max_v=2.0534, junction_forward_v=0.84387, junction_switches_v=0.84387, junction_other_v=0.072871, switches_startup_v=0.84387, switches_regulation_v=0.4821, pair_clockgen_v=2.0534, pair_drivers_v=2.0528, pair_stage1_v=1.056, pair_stage2_v=1.0498, pair_park_v=1.9971, pair_divider_v=1.9913, pair_comparator_v=2.0069, pair_monitor_v=2.0108, junction_clockgen_v=0.066992, junction_drivers_v=0.072848, junction_stage1_v=0.84387 and 5 more
+   overstress_peak, met on the schematic: 3.048 V (at most 3.4) at fast temp=-40.0
+   overstress_pair, met on the schematic: 2.053431 V (at most 2.1) at fast temp=-40.0
+   overstress_junction, missed on the schematic: 0.8438738 V (at most 0.3) at fast temp=-40.0
+   stress_startup, met on the schematic: 2.329759 us (at most 15) at fast temp=-40.0
+   stress_vout_avg, met on the schematic: 3.024524 V (at least 2.88, at most 3.12) at fast temp=-40.0
+   stress_junction_other, met on the schematic: 0.0728709 V (at most 0.3) at fast temp=-40.0
+   stress_junction_parked, met on the schematic: 0.1210615 V (at most 0.3) at fast temp=-40.0
 
 stress_poly_fast_hot
 ~~~~~~~~~~~~~~~~~~~~
@@ -510,17 +620,17 @@ stress_poly_fast_hot
 
 .. code-block:: text
 
-   en_rise=1.0005e-06, trip_first=2.8387e-06, vout_avg_v=3.0238, vout_peak_v=3.053, startup_us=1.8382, pair_max_v=4.2003, junction_forward_v=0.6485, pair_clockgen_v=4.2003, pair_drivers_v=2.1768, pair_stage1_v=0.90662, pair_stage2_v=0.89548, pair_park_v=2.1436, pair_divider_v=2.0181, pair_comparator_v=2.2275, junction_clockgen_v=0.3923, junction_drivers_v=0.1272, junction_stage1_v=0.61254, junction_stage2_v=0.6485, junction_park_v=0.12031, junction_divider_v=0.060018, junction_comparator_v=0.15976
-   overstress_peak, met on the schematic: 3.05303 V (at most 3.4) at fast temp=105.0
-   overstress_pair, missed on the schematic: 4.200321 V (at most 2.1) at fast temp=105.0
-   overstress_junction, missed on the schematic: 0.6484965 V (at most 0.3) at fast temp=105.0
-   stress_startup, met on the schematic: 1.838179 us (at most 15) at fast temp=105.0
-   stress_vout_avg, met on the schematic: 3.023837 V (at least 2.88, at most 3.12) at fast temp=105.0
+   en_rise=1.0005e-06, trip_first=2.856e-06, vout_avg_v=3.024, vout_peak_v=3.0617, en_fall=2.1001e-05, en_rise_again=8.1001e-05, trip_again=8.2856e-05, startup_first=0.64029, startup_again=0.64029, regulation_first=0.41003, regulation_again=0.4081, switches_parked_v=0.098149, startup_us=1.8555, pair_max_v=2.0526, junction_forward_v=0.64029, junction_switches_v=0.64029, junction_other_v=0.11528, switches_startup_v=0.64029, switches_regulation_v=0.41003, pair_clockgen_v=2.0413, pair_drivers_v=2.0526, pair_stage1_v=0.92805, pair_stage2_v=0.88748, pair_park_v=1.9869, pair_divider_v=1.99, pair_comparator_v=2.0047, pair_monitor_v=2.0173, junction_clockgen_v=0.061326, junction_drivers_v=0.072596, junction_stage1_v=0.59879 and 5 more
+   overstress_peak, met on the schematic: 3.061652 V (at most 3.4) at fast temp=105.0
+   overstress_pair, met on the schematic: 2.052596 V (at most 2.1) at fast temp=105.0
+   overstress_junction, missed on the schematic: 0.640294 V (at most 0.3) at fast temp=105.0
+   stress_startup, met on the schematic: 1.855465 us (at most 15) at fast temp=105.0
+   stress_vout_avg, met on the schematic: 3.023991 V (at least 2.88, at most 3.12) at fast temp=105.0
+   stress_junction_other, met on the schematic: 0.1152789 V (at most 0.3) at fast temp=105.0
+   stress_junction_parked, met on the schematic: 0.09814868 V (at most 0.3) at fast temp=105.0
 
 Misses
 ------
 
-* stress_poly_fast_cold: overstress_pair, missed on the schematic: 3.619538 V (at most 2.1) at fast temp=-40.0
-* stress_poly_fast_cold: overstress_junction, missed on the schematic: 0.8459916 V (at most 0.3) at fast temp=-40.0
-* stress_poly_fast_hot: overstress_pair, missed on the schematic: 4.200321 V (at most 2.1) at fast temp=105.0
-* stress_poly_fast_hot: overstress_junction, missed on the schematic: 0.6484965 V (at most 0.3) at fast temp=105.0
+* stress_poly_fast_cold: overstress_junction, missed on the schematic: 0.8438738 V (at most 0.3) at fast temp=-40.0
+* stress_poly_fast_hot: overstress_junction, missed on the schematic: 0.640294 V (at most 0.3) at fast temp=105.0

@@ -209,9 +209,9 @@ stopped clock, but not against a late reference.
      - The clock monitor parks the rail, so vout sits at vdd, not at 3.0 V, and
        the load switches lose their gate drive until clk runs again and the rail
        has started afresh.
-     - benches/clockloss.sp, clk held low for 20 us in regulation at 4 uA. The
-       rows clockloss_junction, clockloss_restart and clockloss_regulated in the
-       tables below.
+     - benches/clockloss.sp, clk held low for 20 us in regulation at 4 uA,
+       running again, then held high for 20 us. The rows clockloss_junction,
+       clockloss_restart and clockloss_regulated in the tables below.
    * - vref lies within its range before the comparator is ready
      - trip rises at ready on a rail still at vdd, the test-mode count reads a
        start-up that never happened, and vout falls until it forward-biases

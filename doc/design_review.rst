@@ -110,7 +110,7 @@ Findings
      - clk stopped while en is high: the pump stops with the park open, and vout falls at 4 uA on 24 pF past v1 and vdd onto the well junctions and the park switch's source junction.
      - serious
      - kavra_clockmon passes en to the divider and comparator only while clk toggles, so a stopped clock clears ready and the park holds the rail at vdd as on a disable (doc/failures/clock-loss-junctions.rst). Before it, the clock-loss testbench reached 0.86 V (tt) and 1.01 V (slow) on the park source junction, 5.2 to 6.2 us after the stop.
-     - clockloss, clk held low for 20 us: ready cleared 0.34 us (tt), 0.56 us (slow) and 0.19 us (fast) after the stop, junctions at most 0.040 V, restart 3.07, 5.08 and 2.22 us, average output 3.012, 3.006 and 3.021 V afterwards. Rows clockloss_junction, clockloss_restart and clockloss_regulated.
+     - clockloss, clk held low for 20 us: ready cleared 0.34 us (tt), 0.56 us (slow) and 0.19 us (fast) after the stop, junctions at most 0.040 V, restart 3.07, 5.08 and 2.22 us, average output 3.012, 3.006 and 3.021 V afterwards. Rows clockloss_junction, clockloss_restart and clockloss_regulated. The junctions were then the well junctions and the park switch's source junction only; E1 and E6 give the figures on every junction outside the stage switches and with clk stopped high as well.
    * - D6
      - vref below the parked tap (about vdd/5) when ready rises: trip goes high on a rail that then falls onto the junctions, and the test-mode count reads a start-up that never happened.
      - serious
@@ -120,7 +120,7 @@ Findings
      - When ready falls, the park's xnr turns off before xpr turns on, and holdb, with no load of its own, is pulled below ground through the gate charge. Its n+ drain was forward-biased by 0.509 V (-40 C) and 0.324 V (105 C) in stress at fast with gear, and by 0.539 V on the park alone at 10 ps steps, on every disable and every park after a clock loss. The junction row's larger figure on the stage drains hid it.
      - serious
      - 43 fF MIM capacitors to vss on hold and holdb (doc/failures/park-level-shifter-kick.rst). The divider's foot, which floats in the same way when en_run falls (0.231 V at tt in clockloss), carries 43 fF as well (doc/failures/divider-foot-kick.rst). New rows: stress_junction_other holds every junction outside the stage switches' own sources and drains to 0.3 V at fast and both temperatures from the stress run, and park_junction holds the park testbench. clockloss reads every junction through the same probes.
-     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.075 V (-40 C) and 0.111 V (105 C). clockloss_junction: 0.091 V (tt) and 0.121 V (slow) once the divider's foot was held, against 0.231 and 0.172 V before. Met.
+     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.075 V (-40 C) and 0.111 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.089 V (tt), 0.111 V (slow) and 0.119 V (fast) in ``make test`` of commit a36e2fe, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met.
    * - E2
      - The plate drivers reached 2.081 V (-40 C) and 2.099 V (105 C) against the 2.1 V pair limit in stress with gear. When pla1 rises, a1 climbs 0.62 V while plb1 is still high, b1 rises 0.11 V with it, and plb1 follows through its 1 pF to 0.10 V above vdd, across the plate inverter's NMOS.
      - serious
@@ -145,7 +145,7 @@ Findings
      - doc/crossings.rst and doc/mismatch.rst were made before the clock monitor, clockloss had not run at the crossings or with the poly resistors at their real values, and clk stopping high was not benched.
      - minor
      - clockloss stops clk low for 20 us and then high for 20 us, and runs at the crossings and with the poly resistors at their real values at -40 C and 105 C. Both records made again on this circuit.
-     - RECORDS_FIGURES
+     - ``make crossings`` of commit 752a0b0 and ``make mismatch`` of commit a36e2fe, both run on 2026-12-25. Crossings: no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. clockloss at the seven crossings and with the poly resistors at their real values at -40 C and 105 C: every junction outside the stage switches at most 0.116 V, restart at most 5.52 us, average output 2.991 to 3.032 V. Mismatch: every regulate sample met the limits, one sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, and the offset sigma was 2.67 mV (slow) and 2.81 mV (fast).
 
 Points checked and found sound
 ------------------------------

@@ -108,11 +108,21 @@ SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
    * - Corner
      - Open-loop output at 5 uA (limit at least 3.12 V)
    * - typical (tt, 1.8 V, 27 C)
-     - 3.884 V
+     - 3.823 V
    * - slow (ss, 1.62 V, -40 C)
-     - 3.702 V
+     - 3.612 V
    * - fast (ff, 1.98 V, 105 C)
-     - 4.002 V
+     - 3.957 V
+
+These figures are from ``make test`` of commit a36e2fe. Before the driver's
+hold PMOS, the park's pump-node switches and the clock generator's 11 fF loads
+the same bench gave 3.884, 3.702 and 4.002 V. ``signoff sim
+signoff/kavra_core.toml core --corner slow`` on the commits between (run on
+2026-12-25) splits the 90 mV lost at slow: the hold PMOS and the park's 43 fF
+capacitors 11 mV (3.691 V), the pump-node switches less than 1 mV, and the
+clock generator's loads 79 mV, since they widen the plate overlap by about
+0.2 ns at slow (doc/failures/clockgen-overshoot.rst). The typical and fast
+corners were not split.
 
 The core bench (benches/core.sp) drives the core through kavra_clockgen (as
 its schematic) with run held high, so every clk edge reaches the plates. The

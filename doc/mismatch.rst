@@ -18,172 +18,172 @@ offset_fast
      - offset_mv
      - trip_mv
    * - 1
-     - 3.783
-     - 2998
-   * - 2
-     - 2.123
-     - 3014
-   * - 3
-     - 4.023
-     - 3016
-   * - 4
-     - 3.232
-     - 2998
-   * - 5
-     - 5.423
-     - 3030
-   * - 6
-     - -2.149
+     - -0.6842
      - 2980
-   * - 7
-     - -2.949
-     - 2990
-   * - 8
-     - -4.56
-     - 2975
-   * - 9
-     - -1.28
-     - 3005
-   * - 10
-     - 3.662
-     - 3010
-   * - 11
-     - 1.969
-     - 3022
-   * - 12
-     - 5.158
-     - 3028
-   * - 13
-     - 0.7978
-     - 2992
-   * - 14
-     - -2.47
-     - 2996
-   * - 15
-     - -2.455
-     - 2984
-   * - 16
-     - 1.741
-     - 3008
-   * - 17
-     - 2.464
-     - 3011
-   * - 18
-     - -3.446
-     - 2993
-   * - 19
-     - -3.29
-     - 2990
-   * - 20
-     - 2.798
-     - 3026
-   * - 21
-     - -1.7
+   * - 2
+     - -1.162
      - 3000
-   * - 22
-     - 2.041
-     - 2988
-   * - 23
-     - 5.55
-     - 3024
-   * - 24
-     - -3.174
-     - 2993
-   * - 25
-     - -0.035
-     - 3001
-   * - 26
-     - 7.453
-     - 3046
-   * - 27
-     - 3.215
-     - 3018
-   * - 28
-     - 0.9016
-     - 2996
-   * - 29
-     - -0.8791
-     - 2993
-   * - 30
-     - -3.99
-     - 2967
-   * - 31
-     - -2.036
-     - 2983
-   * - 32
-     - -0.3078
-     - 2986
-   * - 33
-     - -1.325
-     - 2978
-   * - 34
-     - 3.106
-     - 3014
-   * - 35
-     - 1.189
+   * - 3
+     - 0.2672
+     - 3011
+   * - 4
+     - -3.508
      - 2994
-   * - 36
-     - -4.262
-     - 2989
-   * - 37
-     - -1.038
-     - 2977
-   * - 38
-     - -3.071
-     - 2984
-   * - 39
-     - 2.379
-     - 3023
-   * - 40
-     - -2.522
-     - 2993
-   * - 41
-     - 1.122
-     - 3004
-   * - 42
-     - 3.927
-     - 3019
-   * - 43
-     - 2.134
-     - 3001
-   * - 44
-     - 2.81
-     - 3009
-   * - 45
-     - 2.778
-     - 3009
-   * - 46
-     - 1.334
-     - 2992
-   * - 47
-     - -2.914
+   * - 5
+     - -0.283
+     - 2981
+   * - 6
+     - 1.958
+     - 3018
+   * - 7
+     - -1.276
+     - 2980
+   * - 8
+     - 7.648
+     - 3048
+   * - 9
+     - 4.64
+     - 3010
+   * - 10
+     - 0.0741
+     - 3000
+   * - 11
+     - -5.042
+     - 2983
+   * - 12
+     - -5.273
      - 2969
-   * - 48
-     - 0.0784
-     - 2998
-   * - 49
-     - -1.879
-     - 2984
-   * - 50
-     - -2.491
+   * - 13
+     - -1.718
+     - 2990
+   * - 14
+     - 2.591
+     - 3003
+   * - 15
+     - 2.305
+     - 3018
+   * - 16
+     - -2.043
      - 2982
+   * - 17
+     - -1.684
+     - 2994
+   * - 18
+     - 0.4472
+     - 3000
+   * - 19
+     - -0.1523
+     - 2989
+   * - 20
+     - 1.831
+     - 2989
+   * - 21
+     - -3.065
+     - 2980
+   * - 22
+     - 5.387
+     - 3029
+   * - 23
+     - -0.9225
+     - 3001
+   * - 24
+     - 0.2654
+     - 2991
+   * - 25
+     - 4.094
+     - 3020
+   * - 26
+     - 0.5076
+     - 2994
+   * - 27
+     - -0.4774
+     - 2980
+   * - 28
+     - 3.268
+     - 3023
+   * - 29
+     - 2.063
+     - 3013
+   * - 30
+     - 2.345
+     - 3016
+   * - 31
+     - 1.953
+     - 3010
+   * - 32
+     - 3.419
+     - 3019
+   * - 33
+     - 0.1001
+     - 2988
+   * - 34
+     - -3.685
+     - 2977
+   * - 35
+     - -1.635
+     - 2971
+   * - 36
+     - 1.055
+     - 3007
+   * - 37
+     - 1.209
+     - 3004
+   * - 38
+     - -0.4555
+     - 2979
+   * - 39
+     - -1.509
+     - 2991
+   * - 40
+     - 3.886
+     - 3021
+   * - 41
+     - 0.043
+     - 3009
+   * - 42
+     - 1.452
+     - 3008
+   * - 43
+     - -1.426
+     - 2981
+   * - 44
+     - 1.256
+     - 3000
+   * - 45
+     - -2.51
+     - 2999
+   * - 46
+     - 0.5468
+     - 3020
+   * - 47
+     - 5.647
+     - 3014
+   * - 48
+     - 2.369
+     - 3011
+   * - 49
+     - -0.5206
+     - 2991
+   * - 50
+     - 6.941
+     - 3026
    * - least
-     - -4.56
-     - 2967
+     - -5.273
+     - 2969
    * - greatest
-     - 7.453
-     - 3046
+     - 7.648
+     - 3048
    * - mean
-     - 0.4594
+     - 0.6107
      - 3000
    * - sigma
-     - 3.004
-     - 17.1
+     - 2.811
+     - 17.18
 
 signoff's rows over the samples:
 
-* comparator_offset, met on the schematic: 3.004343 mV (at most 5) at fast, sigma of 50 samples
-* trip_spread, met on the schematic: 17.10025 mV (at most 25) at fast, sigma of 50 samples
+* comparator_offset, met on the schematic: 2.810817 mV (at most 5) at fast, sigma of 50 samples
+* trip_spread, met on the schematic: 17.17611 mV (at most 25) at fast, sigma of 50 samples
 
 
 offset_slow
@@ -198,172 +198,172 @@ offset_slow
      - offset_mv
      - trip_mv
    * - 1
-     - 3.97
-     - 2999
+     - -0.9831
+     - 2978
    * - 2
-     - 2.021
-     - 3013
+     - -1.256
+     - 3000
    * - 3
-     - 2.628
-     - 3009
+     - 0.1391
+     - 3011
    * - 4
-     - 2.707
+     - -3.232
      - 2995
    * - 5
-     - 6.035
-     - 3033
+     - -1.093
+     - 2977
    * - 6
-     - -1.826
-     - 2981
-   * - 7
-     - -2.764
-     - 2990
-   * - 8
-     - -4.476
-     - 2975
-   * - 9
-     - -0.7573
-     - 3007
-   * - 10
-     - 3.391
-     - 3008
-   * - 11
-     - 0.7455
-     - 3016
-   * - 12
-     - 3.719
-     - 3021
-   * - 13
-     - 0.5316
-     - 2991
-   * - 14
-     - -2.158
-     - 2998
-   * - 15
-     - -1.88
-     - 2987
-   * - 16
-     - 1.526
-     - 3006
-   * - 17
-     - 2.615
-     - 3012
-   * - 18
-     - -3.904
-     - 2991
-   * - 19
-     - -2.866
-     - 2992
-   * - 20
-     - 3.007
-     - 3027
-   * - 21
-     - -2.804
-     - 2994
-   * - 22
-     - 2.53
-     - 2990
-   * - 23
-     - 6.038
-     - 3026
-   * - 24
-     - -2.912
-     - 2994
-   * - 25
-     - 0.2079
-     - 3002
-   * - 26
-     - 8.098
-     - 3049
-   * - 27
-     - 2.39
-     - 3014
-   * - 28
-     - 1.352
-     - 2998
-   * - 29
-     - -1.291
-     - 2991
-   * - 30
-     - -4.051
-     - 2967
-   * - 31
-     - -1.596
-     - 2985
-   * - 32
-     - -0.3885
-     - 2986
-   * - 33
-     - -0.7577
-     - 2981
-   * - 34
-     - 2.057
-     - 3009
-   * - 35
-     - 1.699
-     - 2997
-   * - 36
-     - -3.803
-     - 2991
-   * - 37
-     - -0.5162
-     - 2979
-   * - 38
-     - -3.489
-     - 2982
-   * - 39
-     - 2.79
-     - 3025
-   * - 40
-     - -2.083
-     - 2995
-   * - 41
-     - 1.186
-     - 3005
-   * - 42
-     - 3.778
+     - 2.05
      - 3018
-   * - 43
-     - 1.912
-     - 3000
-   * - 44
-     - 3.145
-     - 3010
-   * - 45
-     - 2.837
-     - 3009
-   * - 46
-     - 1.007
+   * - 7
+     - -0.5633
+     - 2983
+   * - 8
+     - 5.739
+     - 3039
+   * - 9
+     - 4.984
+     - 3012
+   * - 10
+     - 0.5271
+     - 3002
+   * - 11
+     - -4.262
+     - 2986
+   * - 12
+     - -6.266
+     - 2964
+   * - 13
+     - -1.418
+     - 2992
+   * - 14
+     - 3.35
+     - 3007
+   * - 15
+     - 2.826
+     - 3020
+   * - 16
+     - -1.108
+     - 2986
+   * - 17
+     - -1.579
+     - 2994
+   * - 18
+     - 0.3779
+     - 2999
+   * - 19
+     - 0.417
      - 2991
-   * - 47
-     - -2.236
-     - 2972
-   * - 48
-     - 0.893
-     - 3001
-   * - 49
-     - -1.549
+   * - 20
+     - 1.857
+     - 2989
+   * - 21
+     - -3.409
+     - 2978
+   * - 22
+     - 3.928
+     - 3021
+   * - 23
+     - -1.264
+     - 2999
+   * - 24
+     - -0.8988
      - 2985
-   * - 50
-     - -2.504
+   * - 25
+     - 4.285
+     - 3021
+   * - 26
+     - 0.8104
+     - 2995
+   * - 27
+     - -1.664
+     - 2974
+   * - 28
+     - 3.251
+     - 3022
+   * - 29
+     - 1.504
+     - 3011
+   * - 30
+     - 2.222
+     - 3015
+   * - 31
+     - 2.47
+     - 3012
+   * - 32
+     - 3.724
+     - 3021
+   * - 33
+     - 0.7078
+     - 2991
+   * - 34
+     - -2.636
      - 2982
+   * - 35
+     - -1.843
+     - 2970
+   * - 36
+     - 1.652
+     - 3009
+   * - 37
+     - 1.814
+     - 3007
+   * - 38
+     - -0.1749
+     - 2980
+   * - 39
+     - -1.048
+     - 2993
+   * - 40
+     - 3.957
+     - 3021
+   * - 41
+     - 0.9549
+     - 3013
+   * - 42
+     - 1.359
+     - 3007
+   * - 43
+     - -1.021
+     - 2983
+   * - 44
+     - 1.196
+     - 3000
+   * - 45
+     - -2.556
+     - 2999
+   * - 46
+     - 1.543
+     - 3025
+   * - 47
+     - 5.011
+     - 3011
+   * - 48
+     - 2.521
+     - 3011
+   * - 49
+     - 0.1073
+     - 2994
+   * - 50
+     - 6.397
+     - 3023
    * - least
-     - -4.476
-     - 2967
+     - -6.266
+     - 2964
    * - greatest
-     - 8.098
-     - 3049
+     - 6.397
+     - 3039
    * - mean
-     - 0.4841
+     - 0.6681
      - 3000
    * - sigma
-     - 2.924
-     - 16.57
+     - 2.672
+     - 16.81
 
 signoff's rows over the samples:
 
-* comparator_offset, met on the schematic: 2.924235 mV (at most 5) at slow, sigma of 50 samples
-* trip_spread, met on the schematic: 16.56732 mV (at most 25) at slow, sigma of 50 samples
+* comparator_offset, met on the schematic: 2.671698 mV (at most 5) at slow, sigma of 50 samples
+* trip_spread, met on the schematic: 16.8051 mV (at most 25) at slow, sigma of 50 samples
 
 
 regulate_fast
@@ -381,165 +381,165 @@ regulate_fast
      - supply_ua
      - vout_first_trip_v
    * - 1
-     - 3.028
-     - 66.36
-     - 2.224
-     - 41.75
-     - 3.044
-   * - 2
-     - 3.007
-     - 68.52
-     - 2.162
-     - 40.3
-     - 3.046
-   * - 3
-     - 3.056
-     - 73.5
-     - 2.209
-     - 40.58
-     - 3.095
-   * - 4
-     - 3.065
-     - 65.26
-     - 2.264
-     - 41.76
-     - 3.093
-   * - 5
      - 3.01
-     - 70.14
-     - 2.06
-     - 40.32
-     - 3.051
-   * - 6
-     - 2.978
-     - 67.77
-     - 2.121
-     - 39.22
-     - 3.001
-   * - 7
-     - 3.007
-     - 69.85
-     - 2.102
-     - 41.49
-     - 3.026
-   * - 8
-     - 3.003
-     - 80.45
-     - 2.105
-     - 39.49
-     - 3.051
-   * - 9
-     - 3.023
-     - 65.48
-     - 2.27
-     - 40.34
-     - 3.045
-   * - 10
-     - 3.029
-     - 66.33
-     - 2.227
-     - 40.44
-     - 3.045
-   * - 11
-     - 3.015
-     - 66.62
+     - 58.88
      - 2.165
-     - 40.38
-     - 3.047
-   * - 12
-     - 3.032
-     - 65.89
-     - 2.166
-     - 43
-     - 3.052
-   * - 13
+     - 44.44
+     - 3.039
+   * - 2
+     - 3.031
+     - 66.2
+     - 2.081
+     - 44.88
+     - 3.041
+   * - 3
+     - 3.05
+     - 71.39
+     - 2.211
+     - 43.7
+     - 3.087
+   * - 4
+     - 2.991
+     - 67.37
+     - 2.133
+     - 46.06
+     - 2.992
+   * - 5
+     - 3.038
+     - 66.31
+     - 2.235
+     - 45.41
+     - 3.039
+   * - 6
+     - 3.024
+     - 66.34
+     - 2.174
+     - 46.09
+     - 3.036
+   * - 7
+     - 2.999
+     - 80.48
+     - 2.251
+     - 44.44
+     - 2.998
+   * - 8
+     - 3.023
+     - 66.41
+     - 2.122
+     - 46.52
+     - 3.04
+   * - 9
      - 3.043
-     - 65.15
-     - 2.129
-     - 42.57
-     - 3.047
-   * - 14
-     - 3.061
-     - 64.52
-     - 2.264
-     - 39.67
-     - 3.091
-   * - 15
-     - 3.06
-     - 69.03
-     - 2.359
-     - 41.82
-     - 3.095
-   * - 16
-     - 3.037
-     - 65.71
-     - 2.221
-     - 43.8
-     - 3.045
-   * - 17
-     - 3.027
-     - 66.35
-     - 2.226
-     - 40.18
-     - 3.043
-   * - 18
-     - 3.017
-     - 61.99
-     - 2.166
-     - 40.61
-     - 3.048
-   * - 19
+     - 77.18
+     - 2.258
+     - 45.15
+     - 3.086
+   * - 10
      - 3.02
-     - 62.47
-     - 2.214
-     - 40.27
-     - 3.051
+     - 66.8
+     - 2.215
+     - 46.8
+     - 3.044
+   * - 11
+     - 3.065
+     - 65.5
+     - 2.26
+     - 56.42
+     - 3.082
+   * - 12
+     - 2.997
+     - 62.66
+     - 2.139
+     - 48.18
+     - 2.994
+   * - 13
+     - 3.012
+     - 60.66
+     - 2.263
+     - 48.75
+     - 3.042
+   * - 14
+     - 2.999
+     - 80.55
+     - 2.105
+     - 44
+     - 3.047
+   * - 15
+     - 3.038
+     - 65.66
+     - 2.29
+     - 46.12
+     - 3.035
+   * - 16
+     - 3.022
+     - 66.59
+     - 2.269
+     - 47.44
+     - 3.042
+   * - 17
+     - 3.028
+     - 66.24
+     - 2.177
+     - 45.03
+     - 3.042
+   * - 18
+     - 3.02
+     - 66.8
+     - 2.326
+     - 44.57
+     - 3.036
+   * - 19
+     - 3.035
+     - 65.83
+     - 2.33
+     - 44.87
+     - 3.041
    * - 20
-     - 3.006
-     - 68.57
-     - 2.163
-     - 38.41
-     - 3.045
+     - 3.004
+     - 67.45
+     - 2.265
+     - 42.97
+     - 3.041
    * - least
-     - 2.978
-     - 61.99
-     - 2.06
-     - 38.41
-     - 3.001
+     - 2.991
+     - 58.88
+     - 2.081
+     - 42.97
+     - 2.992
    * - greatest
      - 3.065
-     - 80.45
-     - 2.359
-     - 43.8
-     - 3.095
+     - 80.55
+     - 2.33
+     - 56.42
+     - 3.087
    * - mean
-     - 3.026
-     - 67.5
-     - 2.191
-     - 40.82
-     - 3.053
+     - 3.022
+     - 67.76
+     - 2.213
+     - 46.09
+     - 3.04
    * - sigma
-     - 0.02259
-     - 4.042
-     - 0.07084
-     - 1.323
-     - 0.02363
+     - 0.01935
+     - 5.667
+     - 0.07297
+     - 2.844
+     - 0.0256
 
 signoff's rows over the samples:
 
-* vout_avg, met on the schematic: 3.022497 V (at least 2.88, at most 3.12) at fast
-* vout_avg_typical, met on the schematic: 3.022497 V (at least 2.88, at most 3.12) at fast
-* ripple, met on the schematic: 66.374 mV (at most 150) at fast
-* ripple_stretch, met on the schematic: 66.374 mV (at most 80) at fast
-* startup, met on the schematic: 2.219036 us (at most 15) at fast
-* startup_stretch, met on the schematic: 2.219036 us (at most 8) at fast
-* supply_current, met on the schematic: 40.6795 uA (at most 50) at fast
+* vout_avg, met on the schematic: 3.021608 V (at least 2.88, at most 3.12) at fast
+* vout_avg_typical, met on the schematic: 3.021608 V (at least 2.88, at most 3.12) at fast
+* ripple, met on the schematic: 66.91 mV (at most 150) at fast
+* ripple_stretch, met on the schematic: 66.91 mV (at most 80) at fast
+* startup, met on the schematic: 2.223853 us (at most 15) at fast
+* startup_stretch, met on the schematic: 2.223853 us (at most 8) at fast
+* supply_current, met on the schematic: 44.92106 uA (at most 50) at fast
 
 
 regulate_slow
 -------------
 
-``signoff sim signoff/kavra.toml regulate --corner slow --samples 20``, exit 1.
+``signoff sim signoff/kavra.toml regulate --corner slow --samples 20``, exit 0.
 
 .. list-table::
    :header-rows: 1
@@ -551,159 +551,159 @@ regulate_slow
      - supply_ua
      - vout_first_trip_v
    * - 1
-     - 3.011
-     - 49.22
-     - 5.155
-     - 22.31
-     - 3.021
+     - 2.99
+     - 49.06
+     - 4.915
+     - 23.31
+     - 3.009
    * - 2
-     - 2.994
-     - 53.81
-     - 4.973
-     - 22.1
-     - 3.008
-   * - 3
-     - 3.037
-     - 54.04
-     - 5.177
-     - 22.02
-     - 3.052
-   * - 4
-     - 3.044
-     - 53.31
-     - 5.289
-     - 22.37
-     - 3.049
-   * - 5
-     - 2.991
-     - 54.27
-     - 4.741
-     - 22.18
-     - 2.996
-   * - 6
-     - 2.963
-     - 47.71
-     - 4.883
-     - 22.17
-     - 2.972
-   * - 7
-     - 2.984
-     - 48.69
-     - 4.795
-     - 22.48
-     - 2.985
-   * - 8
-     - 2.986
-     - 53.87
-     - 4.837
-     - 22.03
-     - 2.994
-   * - 9
-     - 3.004
-     - 50.6
-     - 5.229
-     - 21.97
-     - 3.016
-   * - 10
-     - 3.02
-     - 46.85
-     - 5.165
-     - 21.5
-     - 3.038
-   * - 11
-     - 3
-     - 48.73
-     - 4.985
-     - 21.75
-     - 3.007
-   * - 12
-     - 3.002
-     - 54.41
-     - 5.087
-     - 22.34
-     - 3.011
-   * - 13
-     - 3.021
-     - 52.81
-     - 5.02
-     - 22.43
-     - 3.037
-   * - 14
-     - 3.039
-     - 50.76
-     - 5.317
-     - 21.78
-     - 3.06
-   * - 15
-     - 3.033
-     - 47.06
-     - 5.583
-     - 22.05
-     - 3.047
-   * - 16
-     - 3.001
-     - 47.1
-     - 5.069
-     - 22.46
-     - 3.022
-   * - 17
-     - 3.013
-     - 46.58
-     - 5.125
-     - 21.8
-     - 3.027
-   * - 18
-     - 3.005
-     - 48.71
-     - 4.982
-     - 22.32
-     - 3.012
-   * - 19
-     - 2.999
-     - 47.71
-     - 5.213
-     - 21.88
-     - 3.021
-   * - 20
-     - 2.992
-     - 53.73
-     - 4.928
-     - 22.05
-     - 3.005
-   * - least
-     - 2.963
-     - 46.58
-     - 4.741
-     - 21.5
-     - 2.972
-   * - greatest
-     - 3.044
-     - 54.41
-     - 5.583
-     - 22.48
-     - 3.06
-   * - mean
-     - 3.007
-     - 50.5
-     - 5.078
-     - 22.1
      - 3.019
+     - 53.13
+     - 4.776
+     - 24.06
+     - 3.031
+   * - 3
+     - 3.031
+     - 51.49
+     - 5.126
+     - 23.15
+     - 3.046
+   * - 4
+     - 2.966
+     - 54.62
+     - 4.848
+     - 23.92
+     - 2.969
+   * - 5
+     - 3.014
+     - 47.07
+     - 5.131
+     - 23.36
+     - 3.028
+   * - 6
+     - 2.999
+     - 48.01
+     - 4.964
+     - 23.39
+     - 3.021
+   * - 7
+     - 2.983
+     - 50.02
+     - 5.229
+     - 23.68
+     - 2.992
+   * - 8
+     - 3.006
+     - 51.24
+     - 4.84
+     - 23.8
+     - 3.008
+   * - 9
+     - 3.026
+     - 53.42
+     - 5.141
+     - 23.57
+     - 3.029
+   * - 10
+     - 2.993
+     - 54.1
+     - 5.165
+     - 23.77
+     - 3.013
+   * - 11
+     - 3.013
+     - 47.13
+     - 5.089
+     - 23.46
+     - 3.026
+   * - 12
+     - 2.974
+     - 53.97
+     - 4.925
+     - 23.75
+     - 2.989
+   * - 13
+     - 2.986
+     - 54.03
+     - 5.219
+     - 23.57
+     - 3.007
+   * - 14
+     - 2.981
+     - 49.26
+     - 4.83
+     - 24.04
+     - 2.994
+   * - 15
+     - 3.011
+     - 52.12
+     - 5.235
+     - 23.43
+     - 3.023
+   * - 16
+     - 2.998
+     - 51.59
+     - 5.282
+     - 24.01
+     - 3.008
+   * - 17
+     - 3.014
+     - 51.44
+     - 5.077
+     - 23.41
+     - 3.024
+   * - 18
+     - 3.007
+     - 49.43
+     - 5.308
+     - 23.5
+     - 3.021
+   * - 19
+     - 3.013
+     - 47.49
+     - 5.477
+     - 23.36
+     - 3.027
+   * - 20
+     - 2.994
+     - 47.59
+     - 5.158
+     - 23.52
+     - 2.992
+   * - least
+     - 2.966
+     - 47.07
+     - 4.776
+     - 23.15
+     - 2.969
+   * - greatest
+     - 3.031
+     - 54.62
+     - 5.477
+     - 24.06
+     - 3.046
+   * - mean
+     - 3.001
+     - 50.81
+     - 5.087
+     - 23.6
+     - 3.013
    * - sigma
-     - 0.02079
-     - 2.965
-     - 0.2009
-     - 0.2695
-     - 0.02339
+     - 0.0174
+     - 2.575
+     - 0.1875
+     - 0.264
+     - 0.01859
 
 signoff's rows over the samples:
 
-* vout_avg, met on the schematic: 3.004498 V (at least 2.88, at most 3.12) at slow
-* vout_avg_typical, met on the schematic: 3.004498 V (at least 2.88, at most 3.12) at slow
-* ripple, met on the schematic: 53.832 mV (at most 150) at slow
-* ripple_stretch, met on the schematic: 53.832 mV (at most 80) at slow
-* startup, met on the schematic: 5.079419 us (at most 15) at slow
-* startup_stretch, met on the schematic: 5.079419 us (at most 8) at slow
-* supply_current, met on the schematic: 22.09032 uA (at most 50) at slow
+* vout_avg, met on the schematic: 3.007016 V (at least 2.88, at most 3.12) at slow
+* vout_avg_typical, met on the schematic: 3.007016 V (at least 2.88, at most 3.12) at slow
+* ripple, met on the schematic: 50.161 mV (at most 150) at slow
+* ripple_stretch, met on the schematic: 50.161 mV (at most 80) at slow
+* startup, met on the schematic: 5.038511 us (at most 15) at slow
+* startup_stretch, met on the schematic: 5.038511 us (at most 8) at slow
+* supply_current, met on the schematic: 23.76124 uA (at most 50) at slow
 
 Misses
 ------

@@ -20,48 +20,57 @@ kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so
 
 ## Results
 
-The figures below come from one `make test` on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
+The figures below come from one `make test` of commit a36e2fe on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
-| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.012 V | 3.004 V | 3.022 V | regulate | met |
-| Ripple, peak to peak, same window | at most 150 mV | 51.5 mV | 54.9 mV | 66.3 mV | regulate | met |
-| Ripple, stretch | at most 80 mV | 51.5 mV | 54.9 mV | 66.3 mV | regulate | met |
-| Start-up, enable to first trip, 4 uA | at most 15 us | 3.08 us | 5.09 us | 2.22 us | regulate | met |
-| Start-up, stretch | at most 8 us | 3.08 us | 5.09 us | 2.22 us | regulate | met |
-| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 25.3 uA | | | regulate | met |
-| Output peak, no load, from enable | at most 3.4 V | | | 3.047 V (-40 C), 3.073 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 3.618 V (-40 C), 4.323 V (105 C) | stress | **not met**, pending |
-| Junction forward bias | at most 0.3 V | | | 0.856 V (-40 C), 0.633 V (105 C) | stress | **not met**, pending |
-| Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.18 us (-40 C), 2.06 us (105 C) | stress | met |
-| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.023 V (-40 C), 3.026 V (105 C) | stress | met |
-| Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V | | | 2.086 V (-40 C), 2.082 V (105 C) | clockgen | met |
-| Junction forward bias, clock generator and plate drivers (own row) | at most 0.3 V | | | 0.106 V (-40 C), 0.089 V (105 C) | clockgen | met |
+| Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.012 V | 3.007 V | 3.022 V | regulate | met |
+| Ripple, peak to peak, same window | at most 150 mV | 51.4 mV | 50.2 mV | 66.9 mV | regulate | met |
+| Ripple, stretch | at most 80 mV | 51.4 mV | 50.2 mV | 66.9 mV | regulate | met |
+| Start-up, enable to first trip, 4 uA | at most 15 us | 3.08 us | 5.04 us | 2.22 us | regulate | met |
+| Start-up, stretch | at most 8 us | 3.08 us | 5.04 us | 2.22 us | regulate | met |
+| Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 26.1 uA | | | regulate | met |
+| Output peak, no load, from enable | at most 3.4 V | | | 3.047 V (-40 C), 3.066 V (105 C) | stress | met |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 2.054 V (-40 C), 2.052 V (105 C) | stress | met, 46 mV margin |
+| Junction forward bias | at most 0.3 V | | | 0.844 V (-40 C), 0.639 V (105 C) | stress | **not met**, pending |
+| Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.17 us (-40 C), 2.06 us (105 C) | stress | met |
+| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.023 V (-40 C), 3.025 V (105 C) | stress | met |
+| Junction forward bias outside the stage switches' own sources and drains, same run (own row) | at most 0.3 V | | | 0.075 V (-40 C), 0.111 V (105 C) | stress | met |
+| Junction forward bias of the stage switches while parked, same run (own row) | at most 0.3 V | | | 0.132 V (-40 C), 0.099 V (105 C) | stress | met |
+| Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V | | | 2.065 V (-40 C), 2.058 V (105 C) | clockgen | met, 35 mV margin |
+| Junction forward bias, clock generator and plate drivers (own row) | at most 0.3 V | | | 0.085 V (-40 C), 0.078 V (105 C) | clockgen | met |
 | Clock edges missing or extra, phases or plates both low (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | clockgen | met |
-| Comparator offset sigma at the OTA input | at most 5 mV | 2.90 mV | | | offset, 50 samples | met |
-| Trip point sigma at the output | at most 25 mV | 16.5 mV | | | offset, 50 samples | met |
-| Test-mode count against the start-up | within 2 cycles | 0.20 | 0.21 | 0.81 | testmode | met |
-| Model start-up against transistors | within 10 % | 0.31 % | 2.91 % | 1.24 % | model | met |
+| Junction forward bias of the park, released and parked twice (own row) | at most 0.3 V | | | 0.067 V (-40 C), 0.069 V (105 C) | park | met |
+| Comparator offset sigma at the OTA input | at most 5 mV | 2.66 mV | | | offset, 50 samples | met |
+| Trip point sigma at the output | at most 25 mV | 16.8 mV | | | offset, 50 samples | met |
+| Test-mode count against the start-up | within 2 cycles | 0.22 | 0.59 | 0.76 | testmode | met |
+| Model start-up against transistors | within 10 % | 0.33 % | 1.17 % | 1.45 % | model | met |
 | Sequencer bench around the rail model, failures | 0 | 0 | | | sequencer | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | reset | met |
 | Routed sequencer: setup slack, hold slack, routing violations (ss and ff at -40 C, 5 % derate) | at least 0 ns, at least 0 ns, 0 | 76.76 ns, 0.087 ns, 0 | | | flow | met |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
-| Junction forward bias with clk stopped for 20 us (own row) | at most 0.3 V | 0.032 V | 0.040 V | 0.029 V | clockloss | met |
-| Start-up after clk runs again (own row) | at most 15 us | 3.07 us | 5.08 us | 2.22 us | clockloss | met |
-| Average output after clk runs again (own row) | 2.88 to 3.12 V | 3.012 V | 3.006 V | 3.021 V | clockloss | met |
-| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.884 V | 3.702 V | 4.002 V | core (kavra_core.toml) | met |
+| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.089 V | 0.111 V | 0.119 V | clockloss | met |
+| Start-up after clk runs again, the longer of the two restarts (own row) | at most 15 us | 3.07 us | 5.03 us | 2.22 us | clockloss | met |
+| Average output after clk runs again, the one farther from 3.0 V (own row) | 2.88 to 3.12 V | 3.013 V | 3.008 V | 3.022 V | clockloss | met |
+| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.823 V | 3.612 V | 3.957 V | core (kavra_core.toml) | met |
 
 The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
-The pair row fails in the clock generator alone. stress runs 92 us with steps of up to 1 ns, at which the trapezoidal rule rings on the clock generator's fast inner nodes, while the clockgen testbench at 10 ps steps holds the same circuit to 2.09 V. With the gear method stress gives 2.08 V and 2.10 V, the plate drivers worst, which leaves no margin, so the row stays open (doc/failures/stress-step-ringing.rst). The junction row fails on the drain junctions of the stage switches in the first edges after the park releases. With a pfet_01v8 latch whose n-well is the stage output the forward bias cannot fall below (\|Vtp\| − lift)/2, 0.36 to 0.45 V at ff and -40 C at start-up. Three attempts and that bound are recorded in doc/failures/pump-junction-attempts.rst.
+stress runs 92 us on the gear method at steps of up to 0.5 ns. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` ran stress and clockloss at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
 
-The output at the first trip lies 25 mV (tt), 12 mV (slow) and 45 mV (fast) above 3.00 V, within the 50 mV that the design review asks for, since the tap's speed-up capacitor was matched to the comparator's input load (D4 of doc/design_review.rst).
+The pair row is met with 46 mV of margin in the whole circuit: 2.054 V at -40 C and 2.052 V at 105 C on the plate drivers, with the clock generator at 2.047 and 2.041 V in the same run, and 2.065 and 2.058 V on its own 10 ps testbench (35 mV of margin). A hold PMOS on each driver's high plate keeps the plate from being lifted above vdd through its pump capacitor when the other plate rises (doc/failures/driver-plate-lift.rst), and 11 fF loads slow the clock generator's kicked inner nodes (doc/failures/clockgen-overshoot.rst).
 
-Runs too long for CI are recorded in doc/, failures too. `make crossings` ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs, and the poly resistors at their real values at -40 C and 105 C) and found no row missed but the two open overstress rows (doc/crossings.rst). `make mismatch` ran regulate with 20 samples and offset with 50 at slow and fast (doc/mismatch.rst). Every regulate sample met the limits: average output 2.963 to 3.044 V (slow) and 2.978 to 3.065 V (fast), ripple 46.6 to 54.4 mV and 62.0 to 80.5 mV, start-up 4.74 to 5.58 us and 2.06 to 2.36 us. The offset sigma was 2.92 mV (slow) and 3.00 mV (fast). Both records were made before the clock monitor was added and were not run again with it.
+The junction row fails on the drain junctions of the stage switches at start-up, in the first edges after the park releases. stress prints the stage switches' figure by phase: at -40 C and 105 C, start-up 0.844 and 0.639 V, regulation 0.486 and 0.410 V, and parked 0.132 and 0.099 V, the last held by its own row since the park joins each pump node to its stage output while parked. Every other junction of the whole circuit has its own row, met at 0.111 V at most. Four attempts are recorded in doc/failures/pump-junction-attempts.rst with the bound worked at the stage devices' operating point: at ff and -40 C a start-up within 15 us needs a drain junction of at least about 0.36 V whatever the plate drive. The fourth attempt, a soft start of the plate drive, gave 0.522 V at start-up and was not kept, because regulate aborted at tt and slow.
+
+The output at the first trip lies 26 mV (tt), 10 mV (slow) and 38 mV (fast) above 3.00 V in the regulate runs of that `make test` (vout_first_trip_v), within the 50 mV that the design review asks for, since the tap's speed-up capacitor was matched to the comparator's input load (D4 of doc/design_review.rst).
+
+The offset sigma moved from 2.90 mV to 2.66 mV and the trip sigma from 16.5 to 16.8 mV with the 43 fF capacitor on the divider's foot. It is the only change to the divider, the comparator and the offset testbench between the two runs, and its kit card draws a Gaussian mismatch term, so the 50 samples are a different draw. The offset testbench at tt with 50 samples on the commit before that capacitor (602727c^) gives 2.90 and 16.5 mV again (`signoff sim signoff/kavra.toml offset --corner tt --samples 50`, run on 2026-12-25).
+
+Runs too long for CI are recorded in doc/, failures too. `make crossings` (commit 752a0b0, run on 2026-12-25; doc/crossings.rst) ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs), and regulate, reenable, clockloss and stress with the poly resistors at their real values at -40 C and 105 C. It found no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. Over the crossings the average output lay between 2.993 and 3.032 V, the ripple at most 71.2 mV, the start-up at most 5.52 us, the core's open-loop output at least 3.330 V (ff at 1.62 V), the clock generator's terminal pair at most 2.065 V and its junctions at most 0.135 V, and the stress run's pair figure 2.053 V. clockloss, with clk stopped low and then high, kept every junction outside the stage switches at most 0.116 V, restarted within 5.52 us and regulated at 2.991 to 3.032 V. `make mismatch` (commit a36e2fe, run on 2026-12-25; doc/mismatch.rst) ran regulate with 20 samples and offset with 50 at slow and fast. Every regulate sample met the limits: average output 2.966 to 3.031 V (slow) and 2.991 to 3.065 V (fast), ripple 47.1 to 54.6 mV and 58.9 to 80.6 mV, start-up 4.78 to 5.48 us and 2.08 to 2.33 us. One sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, which gates nothing. The offset sigma was 2.67 mV (slow) and 2.81 mV (fast), and the trip sigma 16.8 and 17.2 mV.
 
 The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
 
-signoff's fault check planted six faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length (offset row), the divider's speed-up capacitor tied to vss (ripple row, moving the model's loop delay from 41.5 to 156.6 ns at fast), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench).
+signoff's fault check planted six faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length (offset row, 8.25 mV), the divider's speed-up capacitor tied to vss (ripple row, 206.6 mV at fast), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 140 failures).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
@@ -108,20 +117,20 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
 | regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 184 s |
-| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable, on the gear method, every junction and terminal pair by block and the stage switches' junctions by phase | STRESS_CPU |
+| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable, on the gear method, every junction and terminal pair by block and the stage switches' junctions by phase | 396 s at fast, -40 C |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
 | clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min a temperature (not measured again) |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
 | core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
-| clockloss | benches/clockloss.sp | whole circuit at 4 uA on the gear method, clk held low for 20 us in regulation, running again, then held high for 20 us and running again, the clock monitor's park and restart, every junction through the stress probes | CLOCKLOSS_CPU |
-| park | benches/park.sp | the park alone on the core's loads at 10 ps steps, released and parked twice by ready from an inverter | PARK_CPU |
+| clockloss | benches/clockloss.sp | whole circuit at 4 uA on the gear method, clk held low for 20 us in regulation, running again, then held high for 20 us and running again, the clock monitor's park and restart, every junction through the stress probes | 326 s at fast, -40 C |
+| park | benches/park.sp | the park alone on the core's loads at 10 ps steps, released and parked twice by ready from an inverter | 232 s at fast, -40 C |
 | model | benches/model.py | block simulations of the pump core, divider and comparator give the rail model's parameters, then the model's start-up is compared with the whole circuit's from rest at 4 uA | 2 to 3 min |
 | reset | benches/reset.sh, benches/reset_tb.sv | the sequencer in Icarus, reset from unknown inputs and from 40 seeded random ones, counting outputs still unknown | under 1 s |
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` on a clean clone with an empty HOME took 18.6 min of wall time on 8 cores, with the stage and driver extracted, the model, clockloss, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted. Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit a36e2fe on a clean clone with an empty HOME took 39.8 min (2385 s) of wall time on 8 cores, sharing them for most of that time with the runs of `make convergence`, `make crossings` and `make mismatch`, with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
