@@ -27,8 +27,9 @@ iload vout 0 {iload}
 
 * gear, because the junction figures are maxima on small nodes
 .options method=gear
-* steps of up to 0.5 ns: at 2 ns the divider's and comparator's kicks when en_run
-* falls read 48 and 31 mv low at fast -40 c (doc/convergence.rst)
+* steps of up to 0.5 ns, as stress. the row's figure, the clock monitor's fresh_high above
+* vdd at the first clk edge after clk runs again, reads 0.102 v here and 0.122 v at 31 ps
+* steps at fast -40 c (doc/failures/stress-step-ringing.rst)
 
 .control
 set num_threads=1

@@ -250,6 +250,12 @@ says why in its configuration, and its other corners read "not judged". Rows
 that are not met or not built are listed after the tables with their reasons
 from signoff/pending.
 
+stress and clockloss run on the gear method at steps of up to 0.5 ns. At a
+quarter of that step stress moved by at most 5.2 mV at fast and -40 C
+(doc/convergence.rst). The clockloss_junction figures are not converged in
+full: at 31 ps steps the same run at fast and -40 C read 0.122 V, on the clock
+monitor, against 0.102 V at 0.5 ns (doc/failures/stress-step-ringing.rst).
+
 .. include:: datasheet-tables.rst
 
 Curves

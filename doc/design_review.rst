@@ -120,7 +120,7 @@ Findings
      - When ready falls, the park's xnr turns off before xpr turns on, and holdb, with no load of its own, is pulled below ground through the gate charge. Its n+ drain was forward-biased by 0.509 V (-40 C) and 0.324 V (105 C) in stress at fast with gear, and by 0.539 V on the park alone at 10 ps steps, on every disable and every park after a clock loss. The junction row's larger figure on the stage drains hid it.
      - serious
      - 43 fF MIM capacitors to vss on hold and holdb (doc/failures/park-level-shifter-kick.rst). The divider's foot, which floats in the same way when en_run falls (0.231 V at tt in clockloss), carries 43 fF as well (doc/failures/divider-foot-kick.rst). New rows: stress_junction_other holds every junction outside the stage switches' own sources and drains to 0.3 V at fast and both temperatures from the stress run, and park_junction holds the park testbench. clockloss reads every junction through the same probes.
-     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.075 V (-40 C) and 0.111 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.089 V (tt), 0.111 V (slow) and 0.119 V (fast) in ``make test`` of commit a36e2fe, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met.
+     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.075 V (-40 C) and 0.111 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.089 V (tt), 0.117 V (slow) and 0.119 V (fast) in ``make test`` of commit 39e05bc, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met.
    * - E2
      - The plate drivers reached 2.081 V (-40 C) and 2.099 V (105 C) against the 2.1 V pair limit in stress with gear. When pla1 rises, a1 climbs 0.62 V while plb1 is still high, b1 rises 0.11 V with it, and plb1 follows through its 1 pF to 0.10 V above vdd, across the plate inverter's NMOS.
      - serious
@@ -129,8 +129,8 @@ Findings
    * - E3
      - stress integrated 92 us with the trapezoidal rule at steps of up to 1 ns, which rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's 0.51 V kick as 0.12 V.
      - serious
-     - stress and clockloss use the gear method (doc/failures/stress-step-ringing.rst). ``make convergence`` runs both at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
-     - CONVERGENCE_FIGURES
+     - stress and clockloss use the gear method at steps of up to 0.5 ns (doc/failures/stress-step-ringing.rst). At 1 ns one step took a whole phase toggle of the clock generator, and clockloss at 2 ns and at 0.5 ns read the divider's and comparator's kicks 48 and 31 mV apart, so clockloss takes the same step as stress. ``make convergence`` runs both at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
+     - ``make convergence`` of commit 752a0b0 (2026-12-25), fast, -40 C. stress at 0.5 and 0.125 ns: pair 2.054 and 2.051 V, junction 0.844 and 0.842 V, peak 3.047 V at both, every other junction 0.075 and 0.074 V, start-up 2.172 and 2.174 us, CPU 396 and 961 s. The stage switches while parked (0.132 and 0.126 V) and stage 2's junctions moved by 5.2 and 5.0 mV, both lower at the quarter step. clockloss at 0.5 and 0.125 ns: row figure 0.1016 and 0.1018 V, restart 2.412 and 2.413 us, CPU 326 and 824 s. clockloss was not converged in full: a copy at 31 ps steps read the row's figure, the clock monitor's fresh_high above vdd after clk runs again, at 0.122 V, 20 mV over the 0.5 ns run, and the divider's and comparator's kicks at 37 and 81 mV against 89 and 99 mV (doc/failures/stress-step-ringing.rst). The row stays met, 0.18 V under its limit, and its printed figure is stated as reading low.
    * - E4
      - The junction row was written up as out of reach from (\|Vtp\| − lift)/2, which assumes conduction only above \|Vtp\|. The stranded pump nodes rested 0.38 V (b1 − v1) and 0.45 V (b2 − vout) forward while parked, and the drains sat 0.43 to 0.47 V forward in regulation.
      - serious

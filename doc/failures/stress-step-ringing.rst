@@ -73,14 +73,58 @@ NAND's two NMOS devices turned off was lost. stress now runs at steps of up to
 0.5 ns. ``make convergence`` runs stress and clockloss at fast and -40 C at
 their own step and at a quarter of it, with CPU times (doc/convergence.rst).
 
-clockloss first ran at steps of up to 2 ns. Its quarter-step run at 0.5 ns
-(``make convergence`` of commit a36e2fe, 2026-12-25) gave the row's figure
-within 0.3 mV (0.1014 and 0.1016 V, on the clock monitor), but the divider's
-and the comparator's own junction figures, from their kicks when en_run falls,
-read 41 and 68 mV at 2 ns against 89 and 99 mV at 0.5 ns. At slow, where the
-comparator's 0.105 V lies close to the row's 0.111 V, the row's figure could
-not stand on the 2 ns run. clockloss now runs at steps of up to 0.5 ns too,
-which cost 371 s of CPU against 272 s.
+clockloss first ran at steps of up to 2 ns. ``make convergence`` compared it
+with a run at 0.5 ns, then the 0.5 ns step with 0.125 ns, and a copy of the
+testbench ran at 0.03125 ns (31 ps). All four are at fast and -40 C, on
+2026-12-25 (commits a36e2fe and 752a0b0, the same circuit). The largest
+junction figure of each block that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ns
+     - 0.5 ns
+     - 0.125 ns
+     - 31 ps
+   * - divider (its foot below vss)
+     - 41 mV
+     - 89 mV
+     - 44 mV
+     - 37 mV
+   * - comparator
+     - 68 mV
+     - 99 mV
+     - 77 mV
+     - 81 mV
+   * - clock monitor, the row's figure (fresh_high above vdd)
+     - 101.4 mV
+     - 101.6 mV
+     - 101.8 mV
+     - 122.1 mV
+   * - restart after clk runs again
+     - 2.410 us
+     - 2.412 us
+     - 2.413 us
+     - 2.413 us
+   * - CPU
+     - 272 s
+     - 326 s
+     - 824 s
+     - 2968 s
+
+The kicks are not converged at any of these steps, and a quarter-step check
+alone does not show it: from 0.5 to 0.125 ns the row's figure moved 0.2 mV,
+and from 0.125 ns to 31 ps it moved 20 mV. The monitor's figure is
+fresh_high, whose only pull-up is the 0.42/1 um PMOS, 0.12 V above vdd at the
+first clk edge after clk runs from its low stop (1.45 ns after 32 us, in a copy
+that printed each monitor node's largest forward bias and its time). The
+divider's and the comparator's figures come from the edge when en_run falls at
+a stop. clockloss runs at steps of up to 0.5 ns, where the divider and the
+comparator read at or above the 31 ps run. Its printed row figure read 20 mV
+low on the clock monitor at fast and -40 C. The 31 ps figure of 0.122 V lies 0.18 V
+under the 0.3 V limit, so the row is met. No step between 31 ps and 0.5 ns
+was tried, and no run at 31 ps was made at the other corners.
 
 Runs
 ----
@@ -91,3 +135,9 @@ Runs
 signoff/kavra.toml, for the trapezoidal figures. For the 1 ns and 0.25 ns gear
 runs on the slowed clock generator, the same command on copies of
 benches/stress.sp that print every pair and junction of the clock generator.
+
+For the clockloss figures at 31 ps, ``signoff sim signoff/kavra.toml clockloss
+--corner fast --at temp=-40`` on a copy with ``tran 0.03125n 80u`` in
+benches/clockloss.sp and the clockloss time-out raised, and on copies that
+printed the largest forward bias and its time for each junction of the
+divider, the comparator and the clock monitor (the last up to 50 us).

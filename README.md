@@ -20,7 +20,7 @@ kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so
 
 ## Results
 
-The figures below come from one `make test` of commit a36e2fe on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
+The figures below come from one `make test` of commit 39e05bc on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -49,14 +49,14 @@ The figures below come from one `make test` of commit a36e2fe on a clean clone w
 | Sequencer outputs unknown after reset | 0 | 0 | | | reset | met |
 | Routed sequencer: setup slack, hold slack, routing violations (ss and ff at -40 C, 5 % derate) | at least 0 ns, at least 0 ns, 0 | 76.76 ns, 0.087 ns, 0 | | | flow | met |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
-| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.089 V | 0.111 V | 0.119 V | clockloss | met |
-| Start-up after clk runs again, the longer of the two restarts (own row) | at most 15 us | 3.07 us | 5.03 us | 2.22 us | clockloss | met |
-| Average output after clk runs again, the one farther from 3.0 V (own row) | 2.88 to 3.12 V | 3.013 V | 3.008 V | 3.022 V | clockloss | met |
+| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.089 V | 0.117 V | 0.119 V | clockloss | met |
+| Start-up after clk runs again, the longer of the two restarts (own row) | at most 15 us | 3.08 us | 5.11 us | 2.22 us | clockloss | met |
+| Average output after clk runs again, the one farther from 3.0 V (own row) | 2.88 to 3.12 V | 3.012 V | 3.002 V | 3.021 V | clockloss | met |
 | Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.823 V | 3.612 V | 3.957 V | core (kavra_core.toml) | met |
 
 The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
-stress runs 92 us on the gear method at steps of up to 0.5 ns. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` ran stress and clockloss at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
+stress runs 92 us on the gear method at steps of up to 0.5 ns. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` ran stress and clockloss at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst). At a quarter of the step stress moved by at most 5.2 mV and clockloss's row figure by 0.2 mV. clockloss is not converged in full: at 31 ps steps the row's figure, the clock monitor's fresh_high above vdd at the first clk edge after clk runs again, read 0.122 V against the 0.102 V of the 0.5 ns run at fast and -40 C, so the clockloss junction figures in the table may read about 20 mV low; they lie 0.18 V under the limit (doc/failures/stress-step-ringing.rst).
 
 The pair row is met with 46 mV of margin in the whole circuit: 2.054 V at -40 C and 2.052 V at 105 C on the plate drivers, with the clock generator at 2.047 and 2.041 V in the same run, and 2.065 and 2.058 V on its own 10 ps testbench (35 mV of margin). A hold PMOS on each driver's high plate keeps the plate from being lifted above vdd through its pump capacitor when the other plate rises (doc/failures/driver-plate-lift.rst), and 11 fF loads slow the clock generator's kicked inner nodes (doc/failures/clockgen-overshoot.rst).
 
@@ -130,7 +130,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` of commit a36e2fe on a clean clone with an empty HOME took 39.8 min (2385 s) of wall time on 8 cores, sharing them for most of that time with the runs of `make convergence`, `make crossings` and `make mismatch`, with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit 39e05bc on a clean clone with an empty HOME took 22.6 min (1357 s) of wall time on 8 cores, while one single-thread ngspice run of another job shared the machine, with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
