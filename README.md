@@ -20,7 +20,7 @@ kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so
 
 ## Results
 
-The figures below come from one `make test` of commit 39e05bc on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
+The figures below come from one `make test` of commit 39e05bc on a clean clone with an empty HOME, and `make test` of commit 7bfbb1c, which changed only comments and documents, gave the same tables (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` of commit 39e05bc on a clean clone with an empty HOME took 22.6 min (1357 s) of wall time on 8 cores, while one single-thread ngspice run of another job shared the machine, with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit 7bfbb1c on a clean clone with an empty HOME took 17.9 min (1073 s) of wall time on 8 cores with nothing else running (22.6 min for commit 39e05bc, with one single-thread ngspice run of another job beside it), with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
