@@ -10,6 +10,147 @@ fast --at temp=-40``. Drawn cells are simulated as extracted, the rest as
 schematic. CPU is the user and system time of signoff and the ngspice run
 that it started.
 
+clockloss
+---------
+
+.. list-table:: clockloss, fast, -40 C
+   :header-rows: 1
+
+   * - Figure
+     - 0.5 ns
+     - 0.125 ns
+     - difference
+   * - junction_clockgen_v
+     - 0.062585
+     - 0.062979
+     - +0.0003938
+   * - junction_comparator_v
+     - 0.098711
+     - 0.07737
+     - -0.02134
+   * - junction_divider_v
+     - 0.089317
+     - 0.04437
+     - -0.04495
+   * - junction_drivers_v
+     - 0.0019431
+     - 0.001939
+     - -4.159e-06
+   * - junction_monitor_v
+     - 0.10161
+     - 0.10181
+     - +0.0001981
+   * - junction_other_v
+     - 0.10161
+     - 0.10181
+     - +0.0001981
+   * - junction_park_v
+     - 0.15276
+     - 0.15501
+     - +0.002251
+   * - junction_stage1_v
+     - 0.15276
+     - 0.15501
+     - +0.002251
+   * - junction_stage2_v
+     - 0.13478
+     - 0.13487
+     - +9.331e-05
+   * - junction_switches_v
+     - 0.15276
+     - 0.15501
+     - +0.002251
+   * - ready_clear_high_us
+     - 0.21016
+     - 0.21099
+     - +0.00083
+   * - ready_clear_low_us
+     - 0.21007
+     - 0.21023
+     - +0.00016
+   * - ready_fall_high
+     - 4.826e-05
+     - 4.8261e-05
+     - +8.3e-10
+   * - ready_fall_low
+     - 1.221e-05
+     - 1.221e-05
+     - +1.6e-10
+   * - restart_high_us
+     - 2.4115
+     - 2.4126
+     - +0.00104
+   * - restart_low_us
+     - 2.4115
+     - 2.4124
+     - +0.00093
+   * - restart_us
+     - 2.4115
+     - 2.4126
+     - +0.00104
+   * - startup_us
+     - 2.4115
+     - 2.4125
+     - +0.000958
+   * - trip_again_high
+     - 7.0462e-05
+     - 7.0463e-05
+     - +1.04e-09
+   * - trip_again_low
+     - 3.4411e-05
+     - 3.4412e-05
+     - +9.3e-10
+   * - trip_first
+     - 3.4115e-06
+     - 3.4125e-06
+     - +9.58e-10
+   * - vout_after_high_v
+     - 3.0141
+     - 3.0137
+     - -0.00042
+   * - vout_after_low_v
+     - 3.0143
+     - 3.0139
+     - -0.00038
+   * - vout_after_v
+     - 3.0143
+     - 3.0139
+     - -0.00038
+   * - vout_before_v
+     - 3.0145
+     - 3.0148
+     - +0.000259
+   * - vout_parked_high_v
+     - 1.9605
+     - 1.9605
+     - +0
+   * - vout_parked_low_v
+     - 1.9605
+     - 1.9605
+     - +0
+   * - CPU
+     - 326 s
+     - 824 s
+     - 
+   * - signoff exit
+     - 0
+     - 0
+     - 
+
+Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_comparator_v (-21.3 mV), junction_divider_v (-44.9 mV).
+
+0.5 ns: row clockloss_junction, met on the schematic: 0.101607 V (at most 0.3) at fast temp=-40.0
+
+0.5 ns: row clockloss_restart, met on the schematic: 2.41152 us (at most 15) at fast temp=-40.0
+
+0.5 ns: row clockloss_regulated, met on the schematic: 3.01426 V (at least 2.88, at most 3.12) at fast temp=-40.0
+
+0.125 ns: row clockloss_junction, met on the schematic: 0.1018051 V (at most 0.3) at fast temp=-40.0
+
+0.125 ns: row clockloss_restart, met on the schematic: 2.41256 us (at most 15) at fast temp=-40.0
+
+0.125 ns: row clockloss_regulated, met on the schematic: 3.01388 V (at least 2.88, at most 3.12) at fast temp=-40.0
+
 stress
 ------
 
@@ -174,147 +315,6 @@ Voltages that moved by more than 5 mV at the quarter step, so that their figure 
 0.125 ns: row stress_junction_other, met on the schematic: 0.07410958 V (at most 0.3) at fast temp=-40.0
 
 0.125 ns: row stress_junction_parked, met on the schematic: 0.1263451 V (at most 0.3) at fast temp=-40.0
-
-clockloss
----------
-
-.. list-table:: clockloss, fast, -40 C
-   :header-rows: 1
-
-   * - Figure
-     - 0.5 ns
-     - 0.125 ns
-     - difference
-   * - junction_clockgen_v
-     - 0.062585
-     - 0.062979
-     - +0.0003938
-   * - junction_comparator_v
-     - 0.098711
-     - 0.07737
-     - -0.02134
-   * - junction_divider_v
-     - 0.089317
-     - 0.04437
-     - -0.04495
-   * - junction_drivers_v
-     - 0.0019431
-     - 0.001939
-     - -4.159e-06
-   * - junction_monitor_v
-     - 0.10161
-     - 0.10181
-     - +0.0001981
-   * - junction_other_v
-     - 0.10161
-     - 0.10181
-     - +0.0001981
-   * - junction_park_v
-     - 0.15276
-     - 0.15501
-     - +0.002251
-   * - junction_stage1_v
-     - 0.15276
-     - 0.15501
-     - +0.002251
-   * - junction_stage2_v
-     - 0.13478
-     - 0.13487
-     - +9.331e-05
-   * - junction_switches_v
-     - 0.15276
-     - 0.15501
-     - +0.002251
-   * - ready_clear_high_us
-     - 0.21016
-     - 0.21099
-     - +0.00083
-   * - ready_clear_low_us
-     - 0.21007
-     - 0.21023
-     - +0.00016
-   * - ready_fall_high
-     - 4.826e-05
-     - 4.8261e-05
-     - +8.3e-10
-   * - ready_fall_low
-     - 1.221e-05
-     - 1.221e-05
-     - +1.6e-10
-   * - restart_high_us
-     - 2.4115
-     - 2.4126
-     - +0.00104
-   * - restart_low_us
-     - 2.4115
-     - 2.4124
-     - +0.00093
-   * - restart_us
-     - 2.4115
-     - 2.4126
-     - +0.00104
-   * - startup_us
-     - 2.4115
-     - 2.4125
-     - +0.000958
-   * - trip_again_high
-     - 7.0462e-05
-     - 7.0463e-05
-     - +1.04e-09
-   * - trip_again_low
-     - 3.4411e-05
-     - 3.4412e-05
-     - +9.3e-10
-   * - trip_first
-     - 3.4115e-06
-     - 3.4125e-06
-     - +9.58e-10
-   * - vout_after_high_v
-     - 3.0141
-     - 3.0137
-     - -0.00042
-   * - vout_after_low_v
-     - 3.0143
-     - 3.0139
-     - -0.00038
-   * - vout_after_v
-     - 3.0143
-     - 3.0139
-     - -0.00038
-   * - vout_before_v
-     - 3.0145
-     - 3.0148
-     - +0.000259
-   * - vout_parked_high_v
-     - 1.9605
-     - 1.9605
-     - +0
-   * - vout_parked_low_v
-     - 1.9605
-     - 1.9605
-     - +0
-   * - CPU
-     - 326 s
-     - 824 s
-     - 
-   * - signoff exit
-     - 0
-     - 0
-     - 
-
-Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_comparator_v (-21.3 mV), junction_divider_v (-44.9 mV).
-
-0.5 ns: row clockloss_junction, met on the schematic: 0.101607 V (at most 0.3) at fast temp=-40.0
-
-0.5 ns: row clockloss_restart, met on the schematic: 2.41152 us (at most 15) at fast temp=-40.0
-
-0.5 ns: row clockloss_regulated, met on the schematic: 3.01426 V (at least 2.88, at most 3.12) at fast temp=-40.0
-
-0.125 ns: row clockloss_junction, met on the schematic: 0.1018051 V (at most 0.3) at fast temp=-40.0
-
-0.125 ns: row clockloss_restart, met on the schematic: 2.41256 us (at most 15) at fast temp=-40.0
-
-0.125 ns: row clockloss_regulated, met on the schematic: 3.01388 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
 Misses
 ------

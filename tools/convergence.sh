@@ -7,30 +7,28 @@ out=build/convergence
 rm -rf "$out"
 mkdir -p "$out/logs"
 
-# copy with every bench's tran step and maximum step cut to a quarter
+# the long benches that judge maxima
+benches="stress clockloss"
+
+# copy with each bench's tran step, which is also its largest step, cut to a quarter
 copy=$out/quarter
 mkdir -p "$copy/build"
 rsync -a --exclude build --exclude .git ./ "$copy/"
 cp -r build/rtl build/gds "$copy/build/" 2>/dev/null
-sed -i 's/^tran 0.5n 92u$/tran 0.125n 92u/' "$copy/benches/stress.sp"
-sed -i 's/^tran 0.5n 80u$/tran 0.125n 80u/' "$copy/benches/clockloss.sp"
-grep -q '^tran 0.125n 92u$' "$copy/benches/stress.sp" || { echo "convergence: stress.sp has no 'tran 0.5n 92u' line"; exit 1; }
-grep -q '^tran 0.125n 80u$' "$copy/benches/clockloss.sp" || { echo "convergence: clockloss.sp has no 'tran 0.5n 80u' line"; exit 1; }
-
-# four times the steps need more than the 45 and 30 minutes that ci allows a stress and a clockloss run
-for bench in stress clockloss; do
+runs=""
+for bench in $benches; do
+  line=$(grep -E '^tran [0-9.]+n [0-9.]+u$' "benches/$bench.sp")
+  [ "$(printf '%s\n' "$line" | grep -c .)" = 1 ] || { echo "convergence: $bench.sp has no single 'tran STEPn STOPu' line"; exit 1; }
+  read -r _ step stop <<< "$line"
+  quarter=$(awk -v s="${step%n}" 'BEGIN { printf "%gn", s / 4 }')
+  sed -i "s/^tran $step $stop\$/tran $quarter $stop/" "$copy/benches/$bench.sp"
+  grep -q "^tran $quarter $stop\$" "$copy/benches/$bench.sp" || { echo "convergence: $bench.sp kept its step in the copy"; exit 1; }
+  # four times the steps need more than the time-out that ci allows
   sed -i "/^name = \"$bench\"\$/,/^minutes = / s/^minutes = .*/minutes = 240/" "$copy/signoff/kavra.toml"
   grep -A2 "^name = \"$bench\"\$" "$copy/signoff/kavra.toml" | grep -q '^minutes = 240$' || { echo "convergence: no $bench time-out to raise"; exit 1; }
+  # label, folder, bench, step
+  runs+="${bench}_full . $bench $step"$'\n'"${bench}_quarter $copy $bench $quarter"$'\n'
 done
-
-# label, folder, bench, step
-runs=$(cat <<'LIST'
-stress_full . stress 0.5n
-stress_quarter build/convergence/quarter stress 0.125n
-clockloss_full . clockloss 0.5n
-clockloss_quarter build/convergence/quarter clockloss 0.125n
-LIST
-)
 
 # cpu seconds of signoff and everything it started, from the kernel's child accounting
 run_one() {
@@ -49,6 +47,6 @@ print(f"exit {code}")
 }
 export -f run_one
 
-echo "$runs" | xargs -P 4 -L 1 bash -c 'run_one "$@"' _
+printf "%s" "$runs" | xargs -P 4 -L 1 bash -c 'run_one "$@"' _
 python3 tools/convergence_report.py "$out" > doc/convergence.rst
 echo "convergence: record written to doc/convergence.rst"

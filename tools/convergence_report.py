@@ -6,7 +6,7 @@ import sys
 
 from record import heading, list_table, misses_section, paragraph, usage
 
-BENCHES = [("stress", "0.5 ns", "0.125 ns"), ("clockloss", "0.5 ns", "0.125 ns")]
+STEP = re.compile(r", step ([0-9.]+)n$")
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 CPU = re.compile(r"^cpu_s = (\d+)$")
 TOLERANCE_V = 0.005
@@ -29,16 +29,20 @@ def figures(folder, bench):
 
 
 def summary(log):
-    cpu = code = None
+    cpu = code = step = None
     rows = []
+    if not log.is_file():
+        return cpu, code, rows, step
     for line in log.read_text(errors="replace").splitlines():
-        if CPU.match(line):
+        if step is None and STEP.search(line):
+            step = f"{STEP.search(line).group(1)} ns"
+        elif CPU.match(line):
             cpu = int(CPU.match(line).group(1))
         elif EXIT.match(line):
             code = int(EXIT.match(line).group(1))
         elif line.startswith("row "):
             rows.append(line)
-    return cpu, code, rows
+    return cpu, code, rows, step
 
 
 def main(out):
@@ -54,12 +58,19 @@ def main(out):
         "fast --at temp=-40``. Drawn cells are simulated as extracted, the rest as",
         "schematic. CPU is the user and system time of signoff and the ngspice run",
         "that it started.")
-    for bench, full_step, quarter_step in BENCHES:
+    benches = sorted({log.stem.rsplit("_", 1)[0] for log in (out / "logs").glob("*.log")})
+    if not benches:
+        misses.append("no run left a log")
+    for bench in benches:
         heading(bench)
         full = figures(out / "runs" / f"{bench}_full", bench)
         quarter = figures(out / "runs" / f"{bench}_quarter", bench)
-        full_cpu, full_code, full_rows = summary(out / "logs" / f"{bench}_full.log")
-        quarter_cpu, quarter_code, quarter_rows = summary(out / "logs" / f"{bench}_quarter.log")
+        full_cpu, full_code, full_rows, full_step = summary(out / "logs" / f"{bench}_full.log")
+        quarter_cpu, quarter_code, quarter_rows, quarter_step = summary(out / "logs" / f"{bench}_quarter.log")
+        if full_step is None or quarter_step is None:
+            misses.append(f"{bench}: a run's log is missing or names no step")
+            paragraph(f"The {bench} runs cannot be compared without both steps.")
+            continue
         if full is None or quarter is None:
             misses.append(f"{bench}: a run left no single run.log")
             paragraph(f"The {bench} runs left no figures to compare.")
