@@ -70,7 +70,7 @@ Runs too long for CI are recorded in doc/, failures too. `make crossings` (commi
 
 The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
 
-signoff's fault check planted six faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length (offset row, 8.25 mV), the divider's speed-up capacitor tied to vss (ripple row, 206.6 mV at fast), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 140 failures).
+signoff's fault check planted six faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length (offset row, 8.25 mV), the divider's speed-up capacitor tied to vss (ripple row, 206.6 mV at fast; it also moves the model's loop delay at fast, from 41.5 to 156.6 ns in the model bench on an earlier circuit, doc/model.rst), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 140 failures).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
