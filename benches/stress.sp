@@ -24,7 +24,9 @@ cgates vout 0 2p
 * gear, because the trapezoidal rule rings past the rails on small inner nodes at these steps.
 * 0.5 ns, because at 1 ns one step took a whole late phase toggle at once, and the nand's
 * series node read 0.47 v below vss
-.options method=gear
+* trtol=1, as in clockloss, where the default step control passed fast edges in steps that
+* no largest step shortened
+.options method=gear trtol=1
 
 .control
 set num_threads=1
