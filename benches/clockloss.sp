@@ -26,9 +26,9 @@ iload vout 0 {iload}
 .save v(vout) v(en) v(trip) v(vdd) v(xkavra.xcore.v1) v(xkavra.ready)
 
 * gear, because the junction figures are maxima on small nodes
-* trtol=1, because with the default of 7 the step control let the clk edge after a restart
-* pass in steps near 0.1 ns whatever the largest step, and the clock monitor's fresh_high read
-* 0.102 v above vdd against 0.122 v at 31 ps steps (doc/failures/stress-step-ringing.rst)
+* trtol=1, because with the default of 7 the clock monitor's fresh_high read 0.102 v above
+* vdd after a restart at largest steps of both 0.5 and 0.125 ns, and 0.122 v at 31 ps
+* (doc/failures/stress-step-ringing.rst)
 .options method=gear trtol=1
 
 .control

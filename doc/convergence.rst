@@ -21,105 +21,105 @@ clockloss
      - 0.125 ns
      - difference
    * - junction_clockgen_v
-     - 0.062585
-     - 0.062979
-     - +0.0003938
+     - 0.07554
+     - 0.075296
+     - -0.0002443
    * - junction_comparator_v
-     - 0.098711
-     - 0.07737
-     - -0.02134
+     - 0.06794
+     - 0.075886
+     - +0.007947
    * - junction_divider_v
-     - 0.089317
-     - 0.04437
-     - -0.04495
+     - 0.036274
+     - 0.0359
+     - -0.000374
    * - junction_drivers_v
-     - 0.0019431
-     - 0.001939
-     - -4.159e-06
+     - 0.0019399
+     - 0.0019389
+     - -1.011e-06
    * - junction_monitor_v
-     - 0.10161
-     - 0.10181
-     - +0.0001981
+     - 0.12269
+     - 0.12325
+     - +0.0005563
    * - junction_other_v
-     - 0.10161
-     - 0.10181
-     - +0.0001981
+     - 0.12269
+     - 0.12325
+     - +0.0005563
    * - junction_park_v
-     - 0.15276
-     - 0.15501
-     - +0.002251
+     - 0.15453
+     - 0.15505
+     - +0.0005134
    * - junction_stage1_v
-     - 0.15276
-     - 0.15501
-     - +0.002251
+     - 0.15453
+     - 0.15505
+     - +0.0005134
    * - junction_stage2_v
-     - 0.13478
+     - 0.13489
      - 0.13487
-     - +9.331e-05
+     - -2.311e-05
    * - junction_switches_v
-     - 0.15276
-     - 0.15501
-     - +0.002251
+     - 0.15453
+     - 0.15505
+     - +0.0005134
    * - ready_clear_high_us
-     - 0.21016
-     - 0.21099
-     - +0.00083
+     - 0.2108
+     - 0.21079
+     - -1e-05
    * - ready_clear_low_us
-     - 0.21007
-     - 0.21023
-     - +0.00016
+     - 0.21022
+     - 0.21024
+     - +2e-05
    * - ready_fall_high
-     - 4.826e-05
      - 4.8261e-05
-     - +8.3e-10
+     - 4.8261e-05
+     - -1e-11
    * - ready_fall_low
      - 1.221e-05
      - 1.221e-05
-     - +1.6e-10
+     - +2e-11
    * - restart_high_us
-     - 2.4115
+     - 2.4123
      - 2.4126
-     - +0.00104
+     - +0.00024
    * - restart_low_us
-     - 2.4115
+     - 2.4122
      - 2.4124
-     - +0.00093
+     - +0.00024
    * - restart_us
-     - 2.4115
+     - 2.4123
      - 2.4126
-     - +0.00104
+     - +0.00024
    * - startup_us
-     - 2.4115
+     - 2.4123
      - 2.4125
-     - +0.000958
+     - +0.000236
    * - trip_again_high
      - 7.0462e-05
      - 7.0463e-05
-     - +1.04e-09
+     - +2.4e-10
    * - trip_again_low
-     - 3.4411e-05
      - 3.4412e-05
-     - +9.3e-10
+     - 3.4412e-05
+     - +2.4e-10
    * - trip_first
-     - 3.4115e-06
+     - 3.4123e-06
      - 3.4125e-06
-     - +9.58e-10
+     - +2.36e-10
    * - vout_after_high_v
-     - 3.0141
-     - 3.0137
-     - -0.00042
+     - 3.0139
+     - 3.0136
+     - -0.0003
    * - vout_after_low_v
-     - 3.0143
+     - 3.0138
      - 3.0139
-     - -0.00038
+     - +4.2e-05
    * - vout_after_v
-     - 3.0143
      - 3.0139
-     - -0.00038
+     - 3.0139
+     - -6.2e-05
    * - vout_before_v
-     - 3.0145
+     - 3.015
      - 3.0148
-     - +0.000259
+     - -0.000289
    * - vout_parked_high_v
      - 1.9605
      - 1.9605
@@ -129,27 +129,27 @@ clockloss
      - 1.9605
      - +0
    * - CPU
-     - 326 s
-     - 824 s
+     - 438 s
+     - 930 s
      - 
    * - signoff exit
      - 0
      - 0
      - 
 
-Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_comparator_v (-21.3 mV), junction_divider_v (-44.9 mV).
+Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_comparator_v (+7.9 mV).
 
-0.5 ns: row clockloss_junction, met on the schematic: 0.101607 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row clockloss_junction, met on the schematic: 0.1226939 V (at most 0.3) at fast temp=-40.0
 
-0.5 ns: row clockloss_restart, met on the schematic: 2.41152 us (at most 15) at fast temp=-40.0
+0.5 ns: row clockloss_restart, met on the schematic: 2.41232 us (at most 15) at fast temp=-40.0
 
-0.5 ns: row clockloss_regulated, met on the schematic: 3.01426 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.5 ns: row clockloss_regulated, met on the schematic: 3.013937 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
-0.125 ns: row clockloss_junction, met on the schematic: 0.1018051 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row clockloss_junction, met on the schematic: 0.1232503 V (at most 0.3) at fast temp=-40.0
 
 0.125 ns: row clockloss_restart, met on the schematic: 2.41256 us (at most 15) at fast temp=-40.0
 
-0.125 ns: row clockloss_regulated, met on the schematic: 3.01388 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.125 ns: row clockloss_regulated, met on the schematic: 3.013875 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
 stress
 ------
@@ -174,147 +174,147 @@ stress
      - 8.1001e-05
      - +0
    * - junction_clockgen_v
-     - 0.066708
-     - 0.064084
-     - -0.002624
+     - 0.07713
+     - 0.077143
+     - +1.262e-05
    * - junction_comparator_v
-     - 0.033772
-     - 0.029488
-     - -0.004285
+     - 0.036937
+     - 0.037127
+     - +0.0001906
    * - junction_divider_v
-     - 0.03471
-     - 0.031325
-     - -0.003385
+     - 0.036314
+     - 0.036537
+     - +0.0002233
    * - junction_drivers_v
-     - 0.074394
-     - 0.071272
-     - -0.003122
+     - 0.077543
+     - 0.077972
+     - +0.0004298
    * - junction_forward_v
-     - 0.84372
-     - 0.84171
-     - -0.002005
+     - 0.84761
+     - 0.84781
+     - +0.0002012
    * - junction_monitor_v
-     - 0.032119
-     - 0.032558
-     - +0.0004391
+     - 0.032528
+     - 0.032829
+     - +0.0003009
    * - junction_other_v
-     - 0.075308
-     - 0.07411
-     - -0.001199
+     - 0.078518
+     - 0.078282
+     - -0.0002353
    * - junction_park_v
-     - 0.84372
-     - 0.84171
-     - -0.002005
+     - 0.84761
+     - 0.84781
+     - +0.0002012
    * - junction_stage1_v
-     - 0.84372
-     - 0.84171
-     - -0.002005
+     - 0.84761
+     - 0.84781
+     - +0.0002012
    * - junction_stage2_v
-     - 0.78678
-     - 0.78175
-     - -0.005023
+     - 0.78847
+     - 0.78888
+     - +0.0004136
    * - junction_switches_v
-     - 0.84372
-     - 0.84171
-     - -0.002005
+     - 0.84761
+     - 0.84781
+     - +0.0002012
    * - pair_clockgen_v
-     - 2.0467
-     - 2.0498
-     - +0.003139
+     - 2.0571
+     - 2.0571
+     - +1.262e-05
    * - pair_comparator_v
-     - 2.0036
-     - 2.0073
-     - +0.003698
+     - 2.0102
+     - 2.0104
+     - +0.0001794
    * - pair_divider_v
-     - 1.9915
-     - 1.9925
-     - +0.001
+     - 1.9956
+     - 1.996
+     - +0.0004261
    * - pair_drivers_v
-     - 2.0544
-     - 2.0513
-     - -0.003122
+     - 2.0575
+     - 2.058
+     - +0.0004298
    * - pair_max_v
-     - 2.0544
-     - 2.0513
-     - -0.003122
+     - 2.0575
+     - 2.058
+     - +0.0004298
    * - pair_monitor_v
-     - 2.0121
-     - 2.0126
-     - +0.0004391
+     - 2.0125
+     - 2.0128
+     - +0.0003009
    * - pair_park_v
-     - 2.0082
-     - 2.0053
-     - -0.002937
+     - 1.998
+     - 1.998
+     - -2.682e-05
    * - pair_stage1_v
-     - 1.0537
-     - 1.0558
-     - +0.002036
+     - 1.0556
+     - 1.0559
+     - +0.0003364
    * - pair_stage2_v
-     - 1.0495
-     - 1.0491
-     - -0.0003903
+     - 1.0526
+     - 1.0526
+     - -6.114e-05
    * - startup_us
-     - 2.1724
+     - 2.1733
      - 2.1735
-     - +0.001113
+     - +0.000259
    * - switches_parked_v
-     - 0.13154
+     - 0.12641
      - 0.12635
-     - -0.005193
+     - -5.98e-05
    * - switches_regulation_v
-     - 0.48578
-     - 0.48866
-     - +0.002882
+     - 0.48964
+     - 0.48947
+     - -0.00017
    * - switches_startup_v
-     - 0.84372
-     - 0.84171
-     - -0.002005
+     - 0.84761
+     - 0.84781
+     - +0.0002011
    * - trip_again
-     - 8.3173e-05
      - 8.3174e-05
-     - +1.09e-09
+     - 8.3174e-05
+     - +2.5e-10
    * - trip_first
-     - 3.1729e-06
+     - 3.1738e-06
      - 3.174e-06
-     - +1.113e-09
+     - +2.59e-10
    * - CPU
-     - 396 s
-     - 961 s
+     - 599 s
+     - 1132 s
      - 
    * - signoff exit
      - 1
      - 1
      - 
 
-Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_stage2_v (-5.0 mV), switches_parked_v (-5.2 mV).
+Every voltage agrees within 5 mV at the quarter step.
 
-0.5 ns: row overstress_peak, met on the schematic: 3.047112 V (at most 3.4) at fast temp=-40.0
+0.5 ns: row overstress_peak, met on the schematic: 3.047375 V (at most 3.4) at fast temp=-40.0
 
-0.5 ns: row overstress_pair, met on the schematic: 2.054394 V (at most 2.1) at fast temp=-40.0
+0.5 ns: row overstress_pair, met on the schematic: 2.057543 V (at most 2.1) at fast temp=-40.0
 
-0.5 ns: row overstress_junction, missed on the schematic: 0.8437177 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row overstress_junction, missed on the schematic: 0.8476088 V (at most 0.3) at fast temp=-40.0
 
-0.5 ns: row stress_startup, met on the schematic: 2.172416 us (at most 15) at fast temp=-40.0
+0.5 ns: row stress_startup, met on the schematic: 2.173258 us (at most 15) at fast temp=-40.0
 
-0.5 ns: row stress_vout_avg, met on the schematic: 3.02331 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.5 ns: row stress_vout_avg, met on the schematic: 3.023899 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
-0.5 ns: row stress_junction_other, met on the schematic: 0.0753082 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row stress_junction_other, met on the schematic: 0.07851753 V (at most 0.3) at fast temp=-40.0
 
-0.5 ns: row stress_junction_parked, met on the schematic: 0.1315381 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row stress_junction_parked, met on the schematic: 0.1264069 V (at most 0.3) at fast temp=-40.0
 
-0.125 ns: row overstress_peak, met on the schematic: 3.047311 V (at most 3.4) at fast temp=-40.0
+0.125 ns: row overstress_peak, met on the schematic: 3.047309 V (at most 3.4) at fast temp=-40.0
 
-0.125 ns: row overstress_pair, met on the schematic: 2.051272 V (at most 2.1) at fast temp=-40.0
+0.125 ns: row overstress_pair, met on the schematic: 2.057972 V (at most 2.1) at fast temp=-40.0
 
-0.125 ns: row overstress_junction, missed on the schematic: 0.8417123 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row overstress_junction, missed on the schematic: 0.8478099 V (at most 0.3) at fast temp=-40.0
 
-0.125 ns: row stress_startup, met on the schematic: 2.173529 us (at most 15) at fast temp=-40.0
+0.125 ns: row stress_startup, met on the schematic: 2.173517 us (at most 15) at fast temp=-40.0
 
-0.125 ns: row stress_vout_avg, met on the schematic: 3.023478 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.125 ns: row stress_vout_avg, met on the schematic: 3.023486 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
-0.125 ns: row stress_junction_other, met on the schematic: 0.07410958 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row stress_junction_other, met on the schematic: 0.0782822 V (at most 0.3) at fast temp=-40.0
 
-0.125 ns: row stress_junction_parked, met on the schematic: 0.1263451 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row stress_junction_parked, met on the schematic: 0.1263471 V (at most 0.3) at fast temp=-40.0
 
 Misses
 ------

@@ -250,11 +250,11 @@ says why in its configuration, and its other corners read "not judged". Rows
 that are not met or not built are listed after the tables with their reasons
 from signoff/pending.
 
-stress and clockloss run on the gear method at steps of up to 0.5 ns. At a
-quarter of that step stress moved by at most 5.2 mV at fast and -40 C
-(doc/convergence.rst). The clockloss_junction figures are not converged in
-full: at 31 ps steps the same run at fast and -40 C read 0.122 V, on the clock
-monitor, against 0.102 V at 0.5 ns (doc/failures/stress-step-ringing.rst).
+stress and clockloss run on the gear method at steps of up to 0.5 ns with
+trtol=1. At a quarter of that step every voltage of stress and the
+clockloss_junction figure moved by at most 0.6 mV at fast and -40 C
+(doc/convergence.rst), and a clockloss run at 31 ps steps gave the row's figure
+within 0.6 mV (doc/failures/stress-step-ringing.rst).
 
 .. include:: datasheet-tables.rst
 

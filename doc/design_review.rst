@@ -120,22 +120,22 @@ Findings
      - When ready falls, the park's xnr turns off before xpr turns on, and holdb, with no load of its own, is pulled below ground through the gate charge. Its n+ drain was forward-biased by 0.509 V (-40 C) and 0.324 V (105 C) in stress at fast with gear, and by 0.539 V on the park alone at 10 ps steps, on every disable and every park after a clock loss. The junction row's larger figure on the stage drains hid it.
      - serious
      - 43 fF MIM capacitors to vss on hold and holdb (doc/failures/park-level-shifter-kick.rst). The divider's foot, which floats in the same way when en_run falls (0.231 V at tt in clockloss), carries 43 fF as well (doc/failures/divider-foot-kick.rst). New rows: stress_junction_other holds every junction outside the stage switches' own sources and drains to 0.3 V at fast and both temperatures from the stress run, and park_junction holds the park testbench. clockloss reads every junction through the same probes.
-     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.075 V (-40 C) and 0.111 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.089 V (tt), 0.117 V (slow) and 0.119 V (fast) in ``make test`` of commit 39e05bc, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met.
+     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.079 V (-40 C) and 0.115 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.111 V (tt), 0.114 V (slow) and 0.128 V (fast) in ``make test`` of commit f071c03, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met.
    * - E2
      - The plate drivers reached 2.081 V (-40 C) and 2.099 V (105 C) against the 2.1 V pair limit in stress with gear. When pla1 rises, a1 climbs 0.62 V while plb1 is still high, b1 rises 0.11 V with it, and plb1 follows through its 1 pF to 0.10 V above vdd, across the plate inverter's NMOS.
      - serious
      - A hold PMOS (8.8/0.15 um) on the high plate of each driver, gated by a NAND of in and out, so it turns on only once the plate is past mid-swing (doc/failures/driver-plate-lift.rst). A wider plate PMOS was tried first and raised the lift to 0.18 V. The drawn driver carries the NAND and the hold PMOS.
-     - stress pair_drivers_v with the hold PMOS: 2.048 V (-40 C) and 2.051 V (105 C). The clock generator, then the worst block at 2.081 V, had its kicked nodes loaded with 11 fF MIM capacitors (doc/failures/clockgen-overshoot.rst): 2.065 V and 2.058 V on its own testbench. stress at fast, 0.5 ns steps: 2.054 V (-40 C) and 2.052 V (105 C), the drivers worst and the clock generator at 2.047 and 2.041 V, so at least 46 mV of margin in the whole circuit and 35 mV on the clockgen testbench. overstress_pair is met and off signoff/pending.
+     - stress pair_drivers_v with the hold PMOS: 2.048 V (-40 C) and 2.051 V (105 C). The clock generator, then the worst block at 2.081 V, had its kicked nodes loaded with 11 fF MIM capacitors (doc/failures/clockgen-overshoot.rst): 2.065 V and 2.058 V on its own testbench. stress at fast, 0.5 ns steps with trtol=1 (``make test`` of commit f071c03): 2.058 V (-40 C) and 2.057 V (105 C), the drivers worst and the clock generator at 2.057 and 2.046 V, so at least 42 mV of margin in the whole circuit and 35 mV on the clockgen testbench. overstress_pair is met and off signoff/pending.
    * - E3
      - stress integrated 92 us with the trapezoidal rule at steps of up to 1 ns, which rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's 0.51 V kick as 0.12 V.
      - serious
-     - stress and clockloss use the gear method at steps of up to 0.5 ns (doc/failures/stress-step-ringing.rst). At 1 ns one step took a whole phase toggle of the clock generator, and clockloss at 2 ns and at 0.5 ns read the divider's and comparator's kicks 48 and 31 mV apart, so clockloss takes the same step as stress. ``make convergence`` runs both at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
-     - ``make convergence`` of commit 752a0b0 (2026-12-25), fast, -40 C. stress at 0.5 and 0.125 ns: pair 2.054 and 2.051 V, junction 0.844 and 0.842 V, peak 3.047 V at both, every other junction 0.075 and 0.074 V, start-up 2.172 and 2.174 us, CPU 396 and 961 s. The stage switches while parked (0.132 and 0.126 V) and stage 2's junctions moved by 5.2 and 5.0 mV, both lower at the quarter step. clockloss at 0.5 and 0.125 ns: row figure 0.1016 and 0.1018 V, restart 2.412 and 2.413 us, CPU 326 and 824 s. clockloss was not converged in full: a copy at 31 ps steps read the row's figure, the clock monitor's fresh_high above vdd after clk runs again, at 0.122 V, 20 mV over the 0.5 ns run, and the divider's and comparator's kicks at 37 and 81 mV against 89 and 99 mV (doc/failures/stress-step-ringing.rst). The row stays met, 0.18 V under its limit, and its printed figure is stated as reading low.
+     - stress and clockloss use the gear method at steps of up to 0.5 ns with trtol=1 (doc/failures/stress-step-ringing.rst). At 1 ns one step took a whole phase toggle of the clock generator. At the default trtol of 7, clockloss read the clock monitor's kick 0.102 V at largest steps of 0.5 and 0.125 ns alike and 0.122 V at 31 ps, so the step control, and not the largest step, had to be tightened. ``make convergence`` runs both at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
+     - ``make convergence`` of commit f071c03 (2026-12-25), fast, -40 C. stress at 0.5 and 0.125 ns: every voltage within 0.5 mV, pair 2.058 V at both, junction 0.848 V at both, start-up 2.173 and 2.174 us, CPU 599 and 1132 s. clockloss at 0.5 and 0.125 ns: row figure 0.123 V at both (0.6 mV apart) against 0.122 V at 31 ps, restart 2.412 and 2.413 us, CPU 438 and 930 s. The comparator's own figure in clockloss moves 7.9 mV at the quarter step (0.068 and 0.076 V), 47 mV under the row's figure.
    * - E4
      - The junction row was written up as out of reach from (\|Vtp\| − lift)/2, which assumes conduction only above \|Vtp\|. The stranded pump nodes rested 0.38 V (b1 − v1) and 0.45 V (b2 − vout) forward while parked, and the drains sat 0.43 to 0.47 V forward in regulation.
      - serious
      - The stage's pump nodes are ports, and four pfet_g5v0d10v5 switches in the park join each to its stage output while parked. Attempt 4, a soft start of the plate drive from a PMOS header whose gate ramps on 10 MOhm, lowered the start-up figure to 0.52 V (-40 C) and 0.42 V (105 C) and was not kept, because regulate aborted at tt and slow and the drivers' junctions rose to 0.39 V. The bound was redone at the operating point from DC sweeps of the stage devices against the charge that the start-up must carry (doc/failures/pump-junction-attempts.rst). stress prints the stage switches' figure by phase.
-     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.844 and 0.639 V, regulation 0.486 and 0.410 V, parked 0.132 and 0.099 V (row stress_junction_parked, met), against 0.466 and 0.254 V parked before the switches. At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
+     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.848 and 0.641 V, regulation 0.490 and 0.413 V, parked 0.126 and 0.099 V (row stress_junction_parked, met), against 0.466 and 0.254 V parked before the switches (``make test`` of commit f071c03). At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
    * - E5
      - The pair row's pending reason said that the figure lay all in the clock generator, from the trapezoidal run.
      - minor
@@ -145,7 +145,7 @@ Findings
      - doc/crossings.rst and doc/mismatch.rst were made before the clock monitor, clockloss had not run at the crossings or with the poly resistors at their real values, and clk stopping high was not benched.
      - minor
      - clockloss stops clk low for 20 us and then high for 20 us, and runs at the crossings and with the poly resistors at their real values at -40 C and 105 C. Both records made again on this circuit.
-     - ``make crossings`` of commit 752a0b0 and ``make mismatch`` of commit a36e2fe, both run on 2026-12-25. Crossings: no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. clockloss at the seven crossings and with the poly resistors at their real values at -40 C and 105 C: every junction outside the stage switches at most 0.116 V, restart at most 5.52 us, average output 2.991 to 3.032 V. Mismatch: every regulate sample met the limits, one sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, and the offset sigma was 2.67 mV (slow) and 2.81 mV (fast).
+     - ``make crossings`` of commit 752a0b0 and ``make mismatch`` of commit a36e2fe, both run on 2026-12-25, before stress and clockloss took trtol=1. Crossings: no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. clockloss at the seven crossings and with the poly resistors at their real values at -40 C and 105 C: every junction outside the stage switches at most 0.116 V, restart at most 5.52 us, average output 2.991 to 3.032 V. Mismatch: every regulate sample met the limits, one sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, and the offset sigma was 2.67 mV (slow) and 2.81 mV (fast).
 
 Points checked and found sound
 ------------------------------

@@ -114,7 +114,7 @@ SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
    * - fast (ff, 1.98 V, 105 C)
      - 3.957 V
 
-These figures are from ``make test`` of commit 39e05bc on a clean clone. Before the driver's
+These figures are from ``make test`` of commit f071c03 on a clean clone. Before the driver's
 hold PMOS, the park's pump-node switches and the clock generator's 11 fF loads
 the same bench gave 3.884, 3.702 and 4.002 V. ``signoff sim
 signoff/kavra_core.toml core --corner slow`` on the commits between (run on

@@ -113,18 +113,59 @@ junction figure of each block that moved:
      - 824 s
      - 2968 s
 
-The kicks are not converged at any of these steps, and a quarter-step check
-alone does not show it: from 0.5 to 0.125 ns the row's figure moved 0.2 mV,
-and from 0.125 ns to 31 ps it moved 20 mV. The monitor's figure is
-fresh_high, whose only pull-up is the 0.42/1 um PMOS, 0.12 V above vdd at the
-first clk edge after clk runs from its low stop (1.45 ns after 32 us, in a copy
-that printed each monitor node's largest forward bias and its time). The
-divider's and the comparator's figures come from the edge when en_run falls at
-a stop. clockloss runs at steps of up to 0.5 ns, where the divider and the
-comparator read at or above the 31 ps run. Its printed row figure read 20 mV
-low on the clock monitor at fast and -40 C. The 31 ps figure of 0.122 V lies 0.18 V
-under the 0.3 V limit, so the row is met. No step between 31 ps and 0.5 ns
-was tried, and no run at 31 ps was made at the other corners.
+From 0.5 to 0.125 ns the row's figure moved 0.2 mV, and from 0.125 ns to
+31 ps it moved 20 mV, so the quarter-step check was blind to it. The largest
+step was not what limited the steps there: with ngspice's default trtol of 7
+the step control passed that edge in the same steps at 0.5 and 0.125 ns. The
+monitor's figure is fresh_high, whose only pull-up is the 0.42/1 um PMOS,
+0.12 V above vdd at the first clk edge after clk runs from its low stop
+(1.45 ns after 32 us, in a copy that printed each monitor node's largest
+forward bias and its time). The divider's and the comparator's figures come
+from the edge when en_run falls at a stop.
+
+Fix: stress and clockloss set ``trtol=1``, which holds the estimated truncation error seven
+times tighter, so steps shorten where the circuit moves fast and leaves the long
+settled stretches alone. clockloss on copies at fast and -40 C, on the
+circuit of commit 752a0b0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.5 ns, trtol 1
+     - 0.125 ns, trtol 1
+     - 31 ps, trtol 7
+   * - clock monitor, the row's figure
+     - 122.7 mV
+     - 123.3 mV
+     - 122.1 mV
+   * - divider
+     - 36.3 mV
+     - 35.9 mV
+     - 36.9 mV
+   * - comparator
+     - 67.9 mV
+     - 75.9 mV
+     - 81.4 mV
+   * - clock generator
+     - 75.5 mV
+     - 75.3 mV
+     - 65.5 mV
+   * - restart after clk runs again
+     - 2.412 us
+     - 2.413 us
+     - 2.413 us
+   * - CPU
+     - 347 s
+     - 892 s
+     - 2968 s
+
+With trtol=1 the row's figure at 0.5 ns agrees with the quarter step within
+0.6 mV and with the 31 ps run within 0.6 mV, for 6 % more CPU. The
+comparator's own figure still moves 8 mV at the quarter step and stays 47 mV
+under the row's. ``make convergence`` records both benches with trtol=1
+(doc/convergence.rst). The 0.122 V lies 0.18 V under the 0.3 V limit, so the
+row stays met.
 
 Runs
 ----
@@ -140,4 +181,6 @@ For the clockloss figures at 31 ps, ``signoff sim signoff/kavra.toml clockloss
 --corner fast --at temp=-40`` on a copy with ``tran 0.03125n 80u`` in
 benches/clockloss.sp and the clockloss time-out raised, and on copies that
 printed the largest forward bias and its time for each junction of the
-divider, the comparator and the clock monitor (the last up to 50 us).
+divider, the comparator and the clock monitor (the last up to 50 us). For the
+trtol=1 figures, the same printing copy with ``.options method=gear trtol=1``
+and ``tran 0.5n 80u`` or ``tran 0.125n 80u``.

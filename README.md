@@ -20,7 +20,7 @@ kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so
 
 ## Results
 
-The figures below come from one `make test` of commit 39e05bc on a clean clone with an empty HOME, and `make test` of commit 7bfbb1c, which changed only comments and documents, gave the same tables (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
+The figures below come from one `make test` of commit f071c03 on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml, which ended SIGNOFF PASS). The stage and the plate driver are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The clock generator, clock monitor, park, divider and comparator are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -31,12 +31,12 @@ The figures below come from one `make test` of commit 39e05bc on a clean clone w
 | Start-up, stretch | at most 8 us | 3.08 us | 5.04 us | 2.22 us | regulate | met |
 | Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 26.1 uA | | | regulate | met |
 | Output peak, no load, from enable | at most 3.4 V | | | 3.047 V (-40 C), 3.066 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 2.054 V (-40 C), 2.052 V (105 C) | stress | met, 46 mV margin |
-| Junction forward bias | at most 0.3 V | | | 0.844 V (-40 C), 0.639 V (105 C) | stress | **not met**, pending |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V | | | 2.058 V (-40 C), 2.057 V (105 C) | stress | met, 42 mV margin |
+| Junction forward bias | at most 0.3 V | | | 0.848 V (-40 C), 0.641 V (105 C) | stress | **not met**, pending |
 | Start-up in the overstress run, no load (own row) | at most 15 us | | | 2.17 us (-40 C), 2.06 us (105 C) | stress | met |
-| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.023 V (-40 C), 3.025 V (105 C) | stress | met |
-| Junction forward bias outside the stage switches' own sources and drains, same run (own row) | at most 0.3 V | | | 0.075 V (-40 C), 0.111 V (105 C) | stress | met |
-| Junction forward bias of the stage switches while parked, same run (own row) | at most 0.3 V | | | 0.132 V (-40 C), 0.099 V (105 C) | stress | met |
+| Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V | | | 3.024 V (-40 C), 3.025 V (105 C) | stress | met |
+| Junction forward bias outside the stage switches' own sources and drains, same run (own row) | at most 0.3 V | | | 0.079 V (-40 C), 0.115 V (105 C) | stress | met |
+| Junction forward bias of the stage switches while parked, same run (own row) | at most 0.3 V | | | 0.126 V (-40 C), 0.099 V (105 C) | stress | met |
 | Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V | | | 2.065 V (-40 C), 2.058 V (105 C) | clockgen | met, 35 mV margin |
 | Junction forward bias, clock generator and plate drivers (own row) | at most 0.3 V | | | 0.085 V (-40 C), 0.078 V (105 C) | clockgen | met |
 | Clock edges missing or extra, phases or plates both low (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | clockgen | met |
@@ -49,24 +49,24 @@ The figures below come from one `make test` of commit 39e05bc on a clean clone w
 | Sequencer outputs unknown after reset | 0 | 0 | | | reset | met |
 | Routed sequencer: setup slack, hold slack, routing violations (ss and ff at -40 C, 5 % derate) | at least 0 ns, at least 0 ns, 0 | 76.76 ns, 0.087 ns, 0 | | | flow | met |
 | Decision after enable from a decayed rail (own row) | 0 wrong | 0 | 0 | 0 | reenable | met |
-| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.089 V | 0.117 V | 0.119 V | clockloss | met |
-| Start-up after clk runs again, the longer of the two restarts (own row) | at most 15 us | 3.08 us | 5.11 us | 2.22 us | clockloss | met |
-| Average output after clk runs again, the one farther from 3.0 V (own row) | 2.88 to 3.12 V | 3.012 V | 3.002 V | 3.021 V | clockloss | met |
+| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.111 V | 0.114 V | 0.128 V | clockloss | met |
+| Start-up after clk runs again, the longer of the two restarts (own row) | at most 15 us | 3.08 us | 5.10 us | 2.22 us | clockloss | met |
+| Average output after clk runs again, the one farther from 3.0 V (own row) | 2.88 to 3.12 V | 3.012 V | 3.005 V | 3.021 V | clockloss | met |
 | Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.823 V | 3.612 V | 3.957 V | core (kavra_core.toml) | met |
 
 The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
-stress runs 92 us on the gear method at steps of up to 0.5 ns. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` ran stress and clockloss at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst). At a quarter of the step stress moved by at most 5.2 mV and clockloss's row figure by 0.2 mV. clockloss is not converged in full: at 31 ps steps the row's figure, the clock monitor's fresh_high above vdd at the first clk edge after clk runs again, read 0.122 V against the 0.102 V of the 0.5 ns run at fast and -40 C, so the clockloss junction figures in the table may read about 20 mV low; they lie 0.18 V under the limit (doc/failures/stress-step-ringing.rst).
+stress runs 92 us on the gear method at steps of up to 0.5 ns with trtol=1. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` (commit f071c03, run on 2026-12-25; doc/convergence.rst) ran stress and clockloss at fast and -40 C at their own step and at a quarter of it. Every voltage of stress agreed within 0.5 mV, and clockloss's row figure within 0.6 mV. trtol=1 came in after clockloss at its default of 7 read the clock monitor's kick 0.102 V at both steps and 0.122 V at 31 ps steps: the largest step did not set the steps across that edge, so the quarter-step check could not see it. With trtol=1 the 0.5 ns run reads 0.123 V. The comparator's own figure in clockloss still moves 8 mV at the quarter step, 47 mV under the row's.
 
-The pair row is met with 46 mV of margin in the whole circuit: 2.054 V at -40 C and 2.052 V at 105 C on the plate drivers, with the clock generator at 2.047 and 2.041 V in the same run, and 2.065 and 2.058 V on its own 10 ps testbench (35 mV of margin). A hold PMOS on each driver's high plate keeps the plate from being lifted above vdd through its pump capacitor when the other plate rises (doc/failures/driver-plate-lift.rst), and 11 fF loads slow the clock generator's kicked inner nodes (doc/failures/clockgen-overshoot.rst).
+The pair row is met with 42 mV of margin in the whole circuit: 2.058 V at -40 C and 2.057 V at 105 C on the plate drivers, with the clock generator at 2.057 and 2.046 V in the same run, and 2.065 and 2.058 V on its own 10 ps testbench (35 mV of margin). A hold PMOS on each driver's high plate keeps the plate from being lifted above vdd through its pump capacitor when the other plate rises (doc/failures/driver-plate-lift.rst), and 11 fF loads slow the clock generator's kicked inner nodes (doc/failures/clockgen-overshoot.rst).
 
-The junction row fails on the drain junctions of the stage switches at start-up, in the first edges after the park releases. stress prints the stage switches' figure by phase: at -40 C and 105 C, start-up 0.844 and 0.639 V, regulation 0.486 and 0.410 V, and parked 0.132 and 0.099 V, the last held by its own row since the park joins each pump node to its stage output while parked. Every other junction of the whole circuit has its own row, met at 0.111 V at most. Four attempts are recorded in doc/failures/pump-junction-attempts.rst with the bound worked at the stage devices' operating point: at ff and -40 C a start-up within 15 us needs a drain junction of at least about 0.36 V whatever the plate drive. The fourth attempt, a soft start of the plate drive, gave 0.522 V at start-up and was not kept, because regulate aborted at tt and slow.
+The junction row fails on the drain junctions of the stage switches at start-up, in the first edges after the park releases. stress prints the stage switches' figure by phase: at -40 C and 105 C, start-up 0.848 and 0.641 V, regulation 0.490 and 0.413 V, and parked 0.126 and 0.099 V, the last held by its own row since the park joins each pump node to its stage output while parked. Every other junction of the whole circuit has its own row, met at 0.115 V at most. Four attempts are recorded in doc/failures/pump-junction-attempts.rst with the bound worked at the stage devices' operating point: at ff and -40 C a start-up within 15 us needs a drain junction of at least about 0.36 V whatever the plate drive. The fourth attempt, a soft start of the plate drive, gave 0.522 V at start-up and was not kept, because regulate aborted at tt and slow.
 
 The output at the first trip lies 26 mV (tt), 10 mV (slow) and 38 mV (fast) above 3.00 V in the regulate runs of that `make test` (vout_first_trip_v), within the 50 mV that the design review asks for, since the tap's speed-up capacitor was matched to the comparator's input load (D4 of doc/design_review.rst).
 
 The offset sigma moved from 2.90 mV to 2.66 mV and the trip sigma from 16.5 to 16.8 mV with the 43 fF capacitor on the divider's foot. It is the only change to the divider, the comparator and the offset testbench between the two runs, and its kit card draws a Gaussian mismatch term, so the 50 samples are a different draw. The offset testbench at tt with 50 samples on the commit before that capacitor (602727c^) gives 2.90 and 16.5 mV again (`signoff sim signoff/kavra.toml offset --corner tt --samples 50`, run on 2026-12-25).
 
-Runs too long for CI are recorded in doc/, failures too. `make crossings` (commit 752a0b0, run on 2026-12-25; doc/crossings.rst) ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs), and regulate, reenable, clockloss and stress with the poly resistors at their real values at -40 C and 105 C. It found no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. Over the crossings the average output lay between 2.993 and 3.032 V, the ripple at most 71.2 mV, the start-up at most 5.52 us, the core's open-loop output at least 3.330 V (ff at 1.62 V), the clock generator's terminal pair at most 2.065 V and its junctions at most 0.135 V, and the stress run's pair figure 2.053 V. clockloss, with clk stopped low and then high, kept every junction outside the stage switches at most 0.116 V, restarted within 5.52 us and regulated at 2.991 to 3.032 V. `make mismatch` (commit a36e2fe, run on 2026-12-25; doc/mismatch.rst) ran regulate with 20 samples and offset with 50 at slow and fast. Every regulate sample met the limits: average output 2.966 to 3.031 V (slow) and 2.991 to 3.065 V (fast), ripple 47.1 to 54.6 mV and 58.9 to 80.6 mV, start-up 4.78 to 5.48 us and 2.08 to 2.33 us. One sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, which gates nothing. The offset sigma was 2.67 mV (slow) and 2.81 mV (fast), and the trip sigma 16.8 and 17.2 mV.
+Runs too long for CI are recorded in doc/, failures too. `make crossings` (commit 752a0b0, run on 2026-12-25, before stress and clockloss took trtol=1; doc/crossings.rst) ran each block's testbench at the crossings of the ranges (ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, ss with low and ff with high resistance and capacitance, sf and fs), and regulate, reenable, clockloss and stress with the poly resistors at their real values at -40 C and 105 C. It found no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. Over the crossings the average output lay between 2.993 and 3.032 V, the ripple at most 71.2 mV, the start-up at most 5.52 us, the core's open-loop output at least 3.330 V (ff at 1.62 V), the clock generator's terminal pair at most 2.065 V and its junctions at most 0.135 V, and the stress run's pair figure 2.053 V. clockloss, with clk stopped low and then high, kept every junction outside the stage switches at most 0.116 V, restarted within 5.52 us and regulated at 2.991 to 3.032 V. `make mismatch` (commit a36e2fe, run on 2026-12-25; doc/mismatch.rst) ran regulate with 20 samples and offset with 50 at slow and fast. Every regulate sample met the limits: average output 2.966 to 3.031 V (slow) and 2.991 to 3.065 V (fast), ripple 47.1 to 54.6 mV and 58.9 to 80.6 mV, start-up 4.78 to 5.48 us and 2.08 to 2.33 us. One sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, which gates nothing. The offset sigma was 2.67 mV (slow) and 2.81 mV (fast), and the trip sigma 16.8 and 17.2 mV.
 
 The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
 
@@ -117,20 +117,20 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
 | regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 184 s |
-| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable, on the gear method, every junction and terminal pair by block and the stage switches' junctions by phase | 396 s at fast, -40 C |
+| stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable, on the gear method, every junction and terminal pair by block and the stage switches' junctions by phase | 599 s at fast, -40 C |
 | offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
 | clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 4 min a temperature (not measured again) |
 | testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
 | core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
-| clockloss | benches/clockloss.sp | whole circuit at 4 uA on the gear method, clk held low for 20 us in regulation, running again, then held high for 20 us and running again, the clock monitor's park and restart, every junction through the stress probes | 326 s at fast, -40 C |
+| clockloss | benches/clockloss.sp | whole circuit at 4 uA on the gear method, clk held low for 20 us in regulation, running again, then held high for 20 us and running again, the clock monitor's park and restart, every junction through the stress probes | 438 s at fast, -40 C |
 | park | benches/park.sp | the park alone on the core's loads at 10 ps steps, released and parked twice by ready from an inverter | 232 s at fast, -40 C |
 | model | benches/model.py | block simulations of the pump core, divider and comparator give the rail model's parameters, then the model's start-up is compared with the whole circuit's from rest at 4 uA | 2 to 3 min |
 | reset | benches/reset.sh, benches/reset_tb.sv | the sequencer in Icarus, reset from unknown inputs and from 40 seeded random ones, counting outputs still unknown | under 1 s |
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` of commit 7bfbb1c on a clean clone with an empty HOME took 17.9 min (1073 s) of wall time on 8 cores with nothing else running (22.6 min for commit 39e05bc, with one single-thread ngspice run of another job beside it), with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit f071c03 on a clean clone with an empty HOME took 24.9 min (1493 s) of wall time on 8 cores while `make convergence` ran beside it (17.9 min for commit 7bfbb1c with nothing else running), with the stage and driver extracted, the model, clockloss, park, sequencer, reset and flow testbenches, and six planted faults (the CPU total was not measured). The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, with the stage and driver extracted; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
