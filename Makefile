@@ -21,10 +21,11 @@ tools:
 rtl: tools
 	@$(MAKE) --no-print-directory -C rtl
 
-# the drawn pump core, one gds a cell
+# the drawn pump core and regulator, one gds a cell
 layout: tools
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON) has no klayout module"; exit 1; }
 	$(PYTHON) layout/pump.py build/gds
+	$(PYTHON) layout/regulator.py build/gds
 
 # the whole circuit at the typical corner
 regulate: setup rtl layout

@@ -27,8 +27,7 @@ bcharge 0 charge i={i(vsense)*u(time-1n)}
 ccharge charge 0 100p
 
 .save v(vout) v(en) v(trip) v(vdd) v(charge)
-.save @m.xkavra.xcomparator.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xkavra.xcomparator.xtail2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xkavra.xcomparator.xtail3.msky130_fd_pr__pfet_01v8[id] @m.xkavra.xcomparator.xtail4.msky130_fd_pr__pfet_01v8[id]
+.save v(xkavra.xcomparator.tail)
 
 .control
 set num_threads=1
@@ -51,11 +50,10 @@ meas tran charge_start find v(charge) at=$&trip_first
 meas tran charge_end find v(charge) at=$&window_end
 let supply_ua = (charge_end - charge_start)*100e-12/5e-6*1e6
 
-* comparator tail current over the window
-let tail = @m.xkavra.xcomparator.xtail1.msky130_fd_pr__pfet_01v8[id] + @m.xkavra.xcomparator.xtail2.msky130_fd_pr__pfet_01v8[id]
-let tail = tail + @m.xkavra.xcomparator.xtail3.msky130_fd_pr__pfet_01v8[id] + @m.xkavra.xcomparator.xtail4.msky130_fd_pr__pfet_01v8[id]
-meas tran tail_avg avg tail from=$&trip_first to=$&window_end
-let tail_ua = abs(tail_avg)*1e6
+* voltage across the comparator's tail over the window
+* read from the tail node, because the extracted comparator's devices are renumbered
+let tail_drop = v(vdd) - v(xkavra.xcomparator.tail)
+meas tran tail_headroom_v avg tail_drop from=$&trip_first to=$&window_end
 
 * re-enable with the load still connected
 meas tran en_rise_again when v(en)=$&half rise=2
@@ -67,7 +65,7 @@ let startup_us = startup_rest_us
 if startup_reenable_us > startup_us
   let startup_us = startup_reenable_us
 end
-print startup_rest_us startup_reenable_us startup_us vout_avg_v ripple_mv supply_ua tail_ua
+print startup_rest_us startup_reenable_us startup_us vout_avg_v ripple_mv supply_ua tail_headroom_v
 wrdata regulate.txt v(vout) v(trip) v(en)
 .endc
 .end

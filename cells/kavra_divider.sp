@@ -10,13 +10,14 @@ xr2 upper2 upper1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
 xr1 upper1 tap vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
 xr0 tap foot vss sky130_fd_pr__res_xhigh_po w=0.69 l=317
 
-* speed-up cap across the upper four, about 45 ff
-* a quarter of the tap's own load, which the comparator's input pair makes about 180 ff.
-* a 30 ff cap left the tap 50 ns behind vout/5 on the start-up ramp at tt and fast.
+* speed-up cap across the upper four, about 51 ff
+* a quarter of the tap's own load: about 180 ff from the comparator's input pair, and about
+* 14 ff of drawn wiring in the two extracted cells, mostly the pair's tap gates to its tail.
+* a 30 ff cap left the tap 50 ns behind vout/5 on the start-up ramp at tt and fast, and the
+* 45 ff cap that matched the schematic let the first trip reach 3.058 v at tt once both cells
+* were extracted.
 * bottom plate on vout, where its parasitic does no harm
-xspeedup tap vout sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-* bottom-plate parasitic, estimate
-cspeedup vout vss 5f
+xspeedup tap vout sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * foot, on while enabled
 * 4 um keeps its 200 ohm at 0.02 % of the bottom unit, out of the trip

@@ -29,7 +29,7 @@ Findings
      - An ordinary PMOS input pair at a 0.6 V common mode needs 1.75 V of supply at ss and -40 C, so the tail collapses.
      - serious
      - pfet_01v8_lvt input pair of 14/2.9 um (40.6 um²), tail from four 4/1 um units.
-     - regulate at slow prints the tail current over the regulation window: 2.15 uA, and the loop regulates at 3.001 V. Comparator block testbench at ss, 1.62 V, -40 C: 0.285 V across the tail, loop delay 40 to 58 ns on a 5 mV tap step. The tail sits at half its typical 4 uA because its bias follows vdd less the PMOS threshold.
+     - regulate at slow printed the tail current over the regulation window: 2.15 uA, and the loop regulated at 3.001 V. Since the comparator is extracted its devices are renumbered, so regulate prints the voltage across the tail instead (tail_headroom_v): 0.301 V at slow, and the loop regulates at 2.997 V (``signoff sim signoff/kavra.toml regulate --corner slow``, drawn divider and comparator, run on 2026-12-25). Comparator block testbench at ss, 1.62 V, -40 C: 0.285 V across the tail, loop delay 40 to 58 ns on a 5 mV tap step. The tail sits at half its typical 4 uA because its bias follows vdd less the PMOS threshold.
    * - R4
      - At enable the tap starts at vdd and the comparator is released at once, so trip pulses within 0.2 us and start-up reads 0.1 us.
      - serious
@@ -105,7 +105,7 @@ Findings
      - On the start-up ramp at fast, vout passed 3.00 V about 100 ns before trip rose, against the plan's 50 ns, and the first overshoot made most of the 112 mV of ripple.
      - minor
      - A copy of the regulate testbench split the loop delay on the start-up ramp into tap lag, comparator and gate, from vout crossing 3.00 V to trip rising. At fast it was 104 ns: the tap lagged vout/5 by 51 ns, because the comparator's input pair loads the tap with about 180 fF against the 120 fF that the 30 fF speed-up cap compensates, the comparator took 53 ns and the gate 1 ns. The speed-up cap is now about 45 fF (4.6 um MIM).
-     - The same copy at fast: tap lag 1.6 ns, comparator 65 ns, gate 0.4 ns. The split is not kept in regulate, because a sample whose comparator trips below 3.00 V has no such crossing (slow sample 6 of the mismatch run). vout at the first trip 3.045 V (fast), 3.024 V (tt) and 3.010 V (slow), within 50 mV of the nominal trip, against 3.093, 3.068 and 3.039 V. Ripple 66, 51 and 54 mV. The tap lag read within about 50 ns at tt and slow, because vout crosses 3.00 V in steps of one pump edge. The comparator's delay, which grows as the overdrive ramps from zero, was not cut.
+     - The same copy at fast: tap lag 1.6 ns, comparator 65 ns, gate 0.4 ns. The split is not kept in regulate, because a sample whose comparator trips below 3.00 V has no such crossing (slow sample 6 of the mismatch run). vout at the first trip 3.045 V (fast), 3.024 V (tt) and 3.010 V (slow), within 50 mV of the nominal trip, against 3.093, 3.068 and 3.039 V. Ripple 66, 51 and 54 mV. The tap lag read within about 50 ns at tt and slow, because vout crosses 3.00 V in steps of one pump edge. The comparator's delay, which grows as the overdrive ramps from zero, was not cut. With the divider and comparator drawn, the tap's extracted wiring (about 14 fF) let the first trip reach 3.058 V at tt with the 45 fF capacitor; it is now 51 fF (4.9 um), and the first trip lies at 3.020 V (tt), 3.007 V (slow) and 3.040 V (fast) on the extracted cells (doc/layout.rst, Regulator).
    * - D5
      - clk stopped while en is high: the pump stops with the park open, and vout falls at 4 uA on 24 pF past v1 and vdd onto the well junctions and the park switch's source junction.
      - serious

@@ -1,16 +1,23 @@
-Pump core layout
-================
+Layout
+======
 
-The two pump stages and their plate drivers are drawn by layout/pump.py, a
-klayout.db script that writes build/gds/kavra_stage.gds and
-build/gds/kavra_driver.gds (``make layout``). Both cells are listed with their
-layout in signoff/kavra_core.toml (kind analog) and in signoff/kavra.toml, so
-every simulation of the whole circuit uses their extracted netlists. The level
-above them (kavra_core, with the reservoir, bleed, park and well diodes) and the
-top cell are not drawn.
+Four cells are drawn: the two pump stages and their plate drivers by
+layout/pump.py, and the divider and comparator of the regulator by
+layout/regulator.py. Both are klayout.db scripts that write one GDS a cell to
+build/gds/ (``make layout``); no GDS is committed. The pump cells are listed
+with their layout in signoff/kavra_core.toml, the regulator cells in
+signoff/kavra_regulator.toml (both kind analog), and all four in
+signoff/kavra.toml, so every simulation of the whole circuit uses their
+extracted netlists. The clock generator, clock monitor, park, the level above
+the stages (kavra_core, with the reservoir, bleed and well diodes) and the top
+cell are not drawn; the wire loads between blocks stay estimates in their
+schematics.
+
+Pump core
+---------
 
 Stage
------
+~~~~~
 
 The switches sit in one deep n-well of 20.1 x 14.3 um inside an n-well ring of
 2.0 um, which overlaps the deep n-well by 1.5 um and extends 0.5 um beyond it.
@@ -64,7 +71,7 @@ The drawn stage is shown in doc/layout-stage.png, written by
 ``python3 layout/plot.py build/gds/kavra_stage.gds doc/layout-stage.png``.
 
 Driver
-------
+~~~~~~
 
 Each driver is two inverters side by side between a vss rail with its substrate
 taps and a vdd rail with its n-well taps, each gate contacted to its left
@@ -79,7 +86,7 @@ in doc/layout-driver.png, written by ``python3 layout/plot.py
 build/gds/kavra_driver.gds doc/layout-driver.png``.
 
 Results
--------
+~~~~~~~
 
 The figures come from ``signoff run signoff/kavra_core.toml``, which ended in
 SIGNOFF PASS, with the stage and driver simulated from the extracted layout.
@@ -157,10 +164,142 @@ drain forward bias that the junction row of the specification counts and that
 stays open.
 
 Well junctions
---------------
+~~~~~~~~~~~~~~
 
 The well diodes in kavra_core take their areas from the drawn stage: the
 isolated p-well (88.14 um2, 38.2 um of sidewall) to the deep n-well, and the
 deep n-well (287.43 um2) to the substrate with the ring's outer edge (72.8 um)
 as its sidewall. Magic extracts no well junction, so these plain diode cards
 stay in the schematic of kavra_core.
+
+Regulator
+---------
+
+Divider
+~~~~~~~
+
+The five 1 MOhm res_xhigh_po units of kavra_divider are drawn as 20 equal
+segments (0.69 um wide, 79.25 um long, four a unit) in one array of vertical
+strips at a 1.17 um pitch, with a dummy strip at each end tied to the vss ring.
+From left to right the active strips carry the units 1 0 1 1 1 2 0 2 2 2 3 3 3
+0 3 4 4 4 0 4, where 0 is the bottom unit (xr0, tap to foot): its four
+segments sit in two pairs mirrored about the middle of the array, so their
+centroid is that of the sixteen upper segments, and a linear gradient of sheet
+resistance leaves the tap ratio alone. Neighbouring segments of a unit are
+joined in first metal at their heads; the jumps over another unit's strips run
+in second metal over the head rows. The upper chain leaves vout at the bottom
+row, so all of its jumps over xr0 land on the top row.
+
+Under the array lie the speed-up capacitor (4.9 um MIM) with its bottom plate
+on vout, the foot capacitor (4.5 um MIM) with its bottom plate on vss, the foot
+switch with its substrate tap, and the hold switch in its own n-well at the left
+edge. tap, vdd and vss leave at the left edge and en and vout at the bottom, on
+metal labels. The cell is 27.05 by 94.08 um (2544.7 um2). The drawn divider is
+shown in doc/layout-divider.png, written by ``python3 layout/plot.py
+build/gds/kavra_divider.gds doc/layout-divider.png``.
+
+Comparator
+~~~~~~~~~~
+
+The input pair (pfet_01v8_lvt, 14/2.9 um each) is one row of ten 3.5/2.9 um
+fingers, d A A B B B B A A d, with A the tap device and B the vref device, so
+both centroids fall on the row's centre, and a dummy at each end gives the end
+fingers the same poly neighbours as the inner ones. A unit is two fingers round
+its drain, so every outer strip of the row is tail. The pair sits in its own
+n-well, tapped to tail all round, under the low-threshold implant. The tail
+bands of second metal span the whole row, so both inputs see the same metal
+over their fingers.
+
+The NMOS mirror (3/3 um each, four 0.75 um fingers a device) lies below the
+pair in the same order with dummies on vss, and the pair is drawn at the
+mirror's finger pitch, so each pair drain drops straight in third metal onto
+the mirror drain under it, every drain with the same via stack at the same
+height. The decision inverter sits between the mirror's ring and the pair's
+ring, under the right-hand stage drop, in a frame of vss substrate taps that
+stands between it and the pair's ring, tap wire and fingers. The tail row
+holds the four 4/1 um tail units and the bias unit, two fingers a unit, in the
+order T T B T T with dummies on vdd, so the bias unit at the centre sees the
+gradient average of the four units round it.
+
+The logic (enable buffers, ready delay Schmitt trigger, output buffers and the
+trip and run gates) is one row of columns above the tail row, behind the tail
+row's vdd ring and a vss guard band, with the output buffers to the right of the
+pair and the ready group over the tail row, away from the tap and vref wires. A
+channel of second-metal tracks joins the blocks and brings the ports to the
+edges. The bias resistor (4 segments of 59.5 um) and the ready delay resistor
+(10 segments of 54.8 um) are horizontal res_xhigh_po segments above the
+channel, under the 20 by 20 um ready capacitor. The cell is 67.96 by 59.97 um
+(4075.6 um2). The drawn comparator is shown in doc/layout-comparator.png,
+written by ``python3 layout/plot.py build/gds/kavra_comparator.gds
+doc/layout-comparator.png``.
+
+The first draw of the comparator put 23.4 fF of wiring on the first stage's
+output and made the decision 2.5 times slower
+(doc/failures/comparator-stage-wiring.rst); the pitch of the pair and the place
+of the decision inverter above are its fix.
+
+Results
+~~~~~~~
+
+From ``signoff run signoff/kavra_regulator.toml --only drc,lvs,pex`` on the
+cells of this section (run on 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic full rules
+     - no error in either cell
+   * - LVS
+     - both cells match their schematics
+   * - Divider area
+     - 2544.7 um2
+   * - Comparator area
+     - 4075.6 um2
+   * - Planted fault (one divider segment joined to the wrong unit)
+     - caught by LVS
+
+Wiring capacitance from Magic's extraction of the same run, summed a net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Largest parts
+   * - tap, in the divider
+     - 5.8 fF
+     - 2.7 fF to vss, 2.6 fF to vout
+   * - tap, in the comparator
+     - 11.4 fF
+     - 9.1 fF to tail (the tap gates over the pair's n-well)
+   * - vref
+     - 12.1 fF
+     - 10.4 fF to tail
+   * - stage (first stage output)
+     - 4.0 fF
+     - 1.8 fF to vss
+   * - mirror
+     - 12.6 fF
+     - 10.4 fF to vss
+   * - tail
+     - 63.6 fF
+     - 31.4 fF to vss
+   * - ready_rc (ready delay node)
+     - 59.0 fF
+     - 45.3 fF to vss
+
+The tap's wiring of about 14 fF beyond the schematic moved the match of the
+speed-up capacitor, which was 45 fF (4.6 um) against the comparator's input
+load. With both cells extracted and that capacitor, ``signoff sim
+signoff/kavra.toml regulate --corner tt`` gave vout 3.058 V at the first trip,
+over the 50 mV that the design review asks for, and a ripple of 75.1 mV, made
+by that first overshoot; slow and fast gave 3.027 and 3.037 V. A copy of each
+run deck with a plain capacitor added across the upper units gave 3.020 V (tt),
+3.007 V (slow) and 3.041 V (fast) with 6 fF, and 3.022, 3.009 V (tt, slow)
+with 12 fF, so the capacitor is now 4.9 um (51 fF) in the schematic and the
+layout alike. The drawn 4.9 um capacitor then gave 3.020 V (tt), 3.007 V (slow)
+and 3.040 V (fast) at the first trip, with 51.3, 48.3 and 66.5 mV of ripple
+(``signoff sim signoff/kavra.toml regulate --corner tt``, slow and fast, run on
+2026-12-25).
