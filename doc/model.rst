@@ -37,7 +37,7 @@ The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds 
 
 ``make params`` runs the bench at the three corners and copies the parameters to model/params/, from which the real-number model reads them.
 
-.. list-table:: Parameters from ``make params`` (model bench, extracted stage and driver, other cells schematic)
+.. list-table:: Parameters from ``make params`` (model bench, extracted stage, driver, divider and comparator, other cells schematic, run on 2026-12-25)
    :header-rows: 1
 
    * - Parameter
@@ -45,33 +45,33 @@ The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds 
      - slow
      - fast
    * - t_ready, enable to run (us)
-     - 1.583
-     - 2.296
-     - 1.161
+     - 1.751
+     - 2.618
+     - 1.276
    * - v_trip, static trip of the output (V)
-     - 2.9990
-     - 2.9996
-     - 2.9971
+     - 2.9981
+     - 3.0004
+     - 2.9965
    * - t_delay, loop delay on the start-up ramp (ns)
-     - 38.8
-     - 27.8
-     - 41.5
+     - 40.3
+     - 24.5
+     - 41.1
    * - C_v1 (pF)
-     - 4.71
+     - 4.78
      - 3.77
      - 4.64
    * - C_out (pF)
-     - 24.46
-     - 26.26
-     - 21.00
+     - 24.47
+     - 26.31
+     - 21.04
    * - R_div (MOhm)
      - 4.99
-     - 5.74
-     - 4.25
+     - 5.73
+     - 4.24
    * - q2 at lifts of 0, 0.6 and 1.0 V (pC)
-     - 1.340, 1.102, 0.374
-     - 1.122, 0.791, 0.331
-     - 1.487, 1.104, 0.321
+     - 1.339, 1.104, 0.279
+     - 1.123, 0.763, 0.236
+     - 1.476, 1.101, 0.233
 
 Model against the transistors
 -----------------------------
@@ -86,21 +86,21 @@ The bench prints startup_error_pct, the difference between the model's start-up 
      - Transistors (us)
      - Error (%)
    * - tt
-     - 3.089
-     - 3.079
-     - 0.31
+     - 3.290
+     - 3.286
+     - 0.14
    * - slow
-     - 4.928
-     - 5.080
-     - 2.99
+     - 5.375
+     - 5.392
+     - 0.33
    * - fast
-     - 2.192
-     - 2.219
-     - 1.24
+     - 2.291
+     - 2.322
+     - 1.35
 
-The largest error is at slow, where the model trips 0.15 us early. The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
+The largest error is at fast, where the model trips 31 ns early. The parameters were last written before that at commit aeeecd7, before the clock generator's loads, the driver's hold PMOS, the park's switches, the divider's foot capacitor and the drawn divider and comparator; the same bench then gave 3.089 against 3.079 us (tt), 4.928 against 5.080 us (slow) and 2.192 against 2.219 us (fast). t_ready grew by 10 to 14 %, and the start-up with it. The ready delay node of the drawn comparator carries 59 fF of wiring beside its 0.81 pF capacitor, about 7 % of its load; the rest of the change was not split. The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
 
-The planted fault divider_speedup_to_ground ties the divider's speed-up capacitor from the tap to vss. At fast it moves t_delay from 41.5 to 156.6 ns, and the model's start-up from 2.19 to 2.31 us against 2.35 us on the transistors. The regulate testbench then shows 214 mV of ripple at fast, and the ripple row fails.
+The planted fault divider_speedup_to_ground ties the divider's speed-up capacitor from the tap to vss. On the circuit of commit aeeecd7, at fast it moved t_delay from 41.5 to 156.6 ns, and the model's start-up from 2.19 to 2.31 us against 2.35 us on the transistors, and the regulate testbench showed 214 mV of ripple at fast, so the ripple row failed; that run was not repeated on the drawn divider.
 
 Long runs
 ---------

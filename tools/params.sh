@@ -3,6 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+mkdir -p build/params
 status=0
 for corner in tt slow fast; do
   out=build/params/$corner
