@@ -64,3 +64,28 @@ def test_missing_column_fails(folder, tmp_path):
     values.write_text(values.read_text().replace(",netlist", ",source", 1))
     with pytest.raises(datasheet.DatasheetError, match="has no column netlist"):
         run(folder, tmp_path / "doc")
+
+
+def configure_offset(folder, netlist):
+    """Marks the offset row configured, as signoff does once no cell of the bench is a schematic."""
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("2.898542509843771,mV,schematic", "2.898542509843771,mV,configured"))
+    run_folder = folder / "spec" / "offset" / "tt_sample_1"
+    run_folder.mkdir(parents=True)
+    (run_folder / "cells.spice").write_text(netlist)
+
+
+def test_configured_offset_from_extracted_cells(folder, tmp_path):
+    configure_offset(folder, "* kavra_divider, extracted by Magic\n.subckt kavra_divider vout tap en vdd vss\n.ends\n"
+                             "* kavra_comparator, extracted by Magic\n.subckt kavra_comparator tap vref\n.ends\n")
+    out = tmp_path / "doc"
+    assert run(folder, out) == 0
+    text = (out / datasheet.TABLES).read_text()
+    assert "     - 2.899 mV (sigma of 50 samples)\n     - not judged\n     - not judged\n     - extracted layout" in text
+
+
+def test_configured_offset_with_schematic_cell_fails(folder, tmp_path):
+    configure_offset(folder, "* kavra_divider, extracted by Magic\n.subckt kavra_divider vout tap en vdd vss\n.ends\n"
+                             "* kavra_comparator\n.subckt kavra_comparator tap vref\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="kavra_comparator, which is not an extracted layout"):
+        run(folder, tmp_path / "doc")

@@ -34,6 +34,10 @@ SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured":
 
 # benches that simulate no transistors, whose netlist signoff calls configured
 LOGIC_SOURCES = {"sequencer": "RTL and the rail model", "reset": "RTL", "flow": "routed sequencer"}
+# signoff also calls a transistor bench's netlist configured when no cell of it is a schematic, as for
+# offset once the divider and comparator are drawn; its cells.spice then says how each cell was made
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$")
+SUBCIRCUIT = re.compile(r"^\.subckt (\w+)", re.IGNORECASE)
 WHERE = re.compile(r"^(\w+)(?: temp=(-?[0-9.]+))?(?:, ([\w/]+) of (\d+) samples)?$")
 SAMPLE = re.compile(r"^(.*)_sample_\d+$")
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -296,9 +300,10 @@ def row_entry(row, corners, values, pending):
         status += ", on signoff/pending"
     bench = row["figure"].split(".")[0]
     if any(record["netlist"] == "configured" for record in records):
-        if bench not in LOGIC_SOURCES:
-            raise DatasheetError(f"row {row['name']}: no source known for a configured netlist of bench {bench}")
-        source = LOGIC_SOURCES[bench]
+        if bench in LOGIC_SOURCES:
+            source = LOGIC_SOURCES[bench]
+        else:
+            source = configured_source(row, bench, records)
     else:
         netlists = sorted({SOURCES[record["netlist"]] for record in records})
         source = " and ".join(netlists) if netlists else "none"
@@ -307,6 +312,29 @@ def row_entry(row, corners, values, pending):
     return dict(name=row["name"], about=row.get("about", ""), limit=limit_text(row), cells=cells,
                 source=source, bench=bench, status=status, reason=reason,
                 folders=sorted({record["folder"] for record in records}))
+
+
+def configured_source(row, bench, records):
+    """extracted layout when every subcircuit in the bench's cells.spice is Magic's extraction."""
+    netlists = sorted({path for record in records
+                       for path in (Path(record["folder"]) / "spec" / bench).glob("*/cells.spice")})
+    if not netlists:
+        raise DatasheetError(f"row {row['name']}: a configured netlist of bench {bench} and no cells.spice "
+                             "to tell its source")
+    for path in netlists:
+        extracted, previous = set(), ""
+        for line in path.read_text().splitlines():
+            subcircuit = SUBCIRCUIT.match(line)
+            if subcircuit:
+                match = EXTRACTED.match(previous)
+                if not match or match.group(1) != subcircuit.group(1):
+                    raise DatasheetError(f"row {row['name']}: {path} holds {subcircuit.group(1)}, "
+                                         "which is not an extracted layout")
+                extracted.add(subcircuit.group(1))
+            previous = line.strip()
+        if not extracted:
+            raise DatasheetError(f"row {row['name']}: {path} holds no subcircuit")
+    return "extracted layout"
 
 
 def escape(text):
