@@ -389,18 +389,23 @@ def draw_driver(layout):
     return cell
 
 
-def main():
+def write_cells(draws):
+    """Draws each cell into a layout of its own and writes it as NAME.gds to the folder given on the command line."""
     parser = argparse.ArgumentParser()
     parser.add_argument("folder")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_stage, draw_driver):
+    for draw in draws:
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
         layout.write(str(folder / f"{cell.cell.name}.gds"))
     return 0
+
+
+def main():
+    return write_cells((draw_stage, draw_driver))
 
 
 if __name__ == "__main__":

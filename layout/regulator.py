@@ -3,11 +3,7 @@
 Usage: python3 layout/regulator.py OUTPUT_FOLDER
 """
 
-import argparse
 import sys
-from pathlib import Path
-
-import klayout.db as db
 
 import pump
 from pump import Cell, STRIP, snap
@@ -702,17 +698,7 @@ def draw_divider(layout):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder")
-    arguments = parser.parse_args()
-    folder = Path(arguments.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_divider, draw_comparator):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        layout.write(str(folder / f"{cell.cell.name}.gds"))
-    return 0
+    return pump.write_cells((draw_divider, draw_comparator))
 
 
 if __name__ == "__main__":
