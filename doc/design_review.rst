@@ -33,7 +33,7 @@ Findings
    * - R4
      - At enable the tap starts at vdd and the comparator is released at once, so trip pulses within 0.2 us and start-up reads 0.1 us.
      - serious
-     - Ready delay from res_xhigh_po and MIM with a Schmitt threshold (1.58 us at tt, 2.28 us at slow, 1.16 us at fast) that holds trip and run low after en, and clears at once when en falls.
+     - Ready delay from res_xhigh_po and MIM with a Schmitt threshold (1.58 us at tt, 2.28 us at slow, 1.16 us at fast on the schematic; 1.75, 2.62 and 1.28 us in the model bench with the comparator extracted) that holds trip and run low after en, and clears at once when en falls.
      - regulate prints vout at the first trip: 3.024 V at tt, 3.010 V at slow and 3.045 V at fast, within 50 mV of the 3.00 V trip since the tap compensation of D4 (3.068, 3.039 and 3.093 V on the first circuit). No false early trip occurs.
    * - R5
      - After disable v1 had no discharge path and vout fell below it after 75 us, forward-biasing stage 2's p-well to deep n-well junction by 0.5 V.
@@ -114,13 +114,13 @@ Findings
    * - D6
      - vref below the parked tap (about vdd/5) when ready rises: trip goes high on a rail that then falls onto the junctions, and the test-mode count reads a start-up that never happened.
      - serious
-     - Stated as an operating constraint: vref must be within its range before the comparator is ready, 1.16 us after en at fast. testmode now sets window_min to 18 cycles, below the fastest start-up and above the ready delay at tt and fast, so a trip at ready reads as a fail there. A ready that waits for the comparator to see the rail below the trip was not built, because it would hold off ready on a rail re-enabled above the trip, which the reenable row expects to trip.
-     - vrefstart outside CI (`make constraints`, doc/constraints.rst), vref ramped from 0 over 10 us: trip rose at ready, 1.58 us (tt) and 2.30 us (slow) after en, on a rail still at vdd, which then fell to 1.37 V and forward-biased stage 2's p-well junction by 0.44 V (tt) and 0.27 V (slow). The real start-up came at 8.87 and 9.08 us. At fast the simulation stopped with a time step too small 0.73 us after ready, while the rail was falling. The datasheet and the README's port table state the constraint.
+     - Stated as an operating constraint: vref must be within its range before the comparator is ready, 1.16 us after en at fast on the schematic and 1.28 us with the comparator extracted. testmode now sets window_min to 18 cycles, below the fastest start-up and above the ready delay at tt and fast, so a trip at ready reads as a fail there; with the comparator extracted the ready delay at tt is 1.75 us, 17.5 cycles, half a cycle under that window. A ready that waits for the comparator to see the rail below the trip was not built, because it would hold off ready on a rail re-enabled above the trip, which the reenable row expects to trip.
+     - vrefstart outside CI (`make constraints`, doc/constraints.rst), vref ramped from 0 over 10 us: trip rose at ready, 1.58 us (tt) and 2.30 us (slow) after en, on a rail still at vdd, which then fell to 1.37 V and forward-biased stage 2's p-well junction by 0.44 V (tt) and 0.27 V (slow). The real start-up came at 8.87 and 9.08 us. At fast the simulation stopped with a time step too small 0.73 us after ready, while the rail was falling. Run again by ``make constraints`` on commit 7a61f84 with the divider and comparator extracted: trip at ready 1.75 us (tt) and 2.62 us (slow) after en, stage 2's p-well junction 0.46 V (tt) and 0.22 V (slow) forward, real start-up at 9.03 and 9.11 us; at fast the simulation again stopped with a time step too small while the rail was falling. The datasheet and the README's port table state the constraint.
    * - E1
      - When ready falls, the park's xnr turns off before xpr turns on, and holdb, with no load of its own, is pulled below ground through the gate charge. Its n+ drain was forward-biased by 0.509 V (-40 C) and 0.324 V (105 C) in stress at fast with gear, and by 0.539 V on the park alone at 10 ps steps, on every disable and every park after a clock loss. The junction row's larger figure on the stage drains hid it.
      - serious
      - 43 fF MIM capacitors to vss on hold and holdb (doc/failures/park-level-shifter-kick.rst). The divider's foot, which floats in the same way when en_run falls (0.231 V at tt in clockloss), carries 43 fF as well (doc/failures/divider-foot-kick.rst). New rows: stress_junction_other holds every junction outside the stage switches' own sources and drains to 0.3 V at fast and both temperatures from the stress run, and park_junction holds the park testbench. clockloss reads every junction through the same probes.
-     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.079 V (-40 C) and 0.115 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.111 V (tt), 0.114 V (slow) and 0.128 V (fast) in ``make test`` of commit f071c03, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met.
+     - park testbench: 0.067 V (fast, -40 C), 0.069 V (fast, 105 C), 0.089 V (slow), release 20.6 ns at slow. stress_junction_other at fast: 0.079 V (-40 C) and 0.115 V (105 C). clockloss_junction, clk stopped low and then high, every junction outside the stage switches' own sources and drains: 0.111 V (tt), 0.114 V (slow) and 0.128 V (fast) in ``make test`` of commit f071c03, against 0.231 V (tt) and 0.172 V (slow) on the divider's foot before it was held. Met. With the divider and comparator extracted (``make test`` of commit 7a61f84): stress_junction_other 0.208 V (-40 C) and 0.189 V (105 C), clockloss_junction 0.170, 0.186 and 0.188 V, each the comparator's block figure. In a copy of the stress deck at fast and -40 C that printed every comparator probe the node was bias_foot, which hangs on the bias resistor while en is low and carries 0.79 and 0.89 fF of drawn coupling to en and en_buf. Met.
    * - E2
      - The plate drivers reached 2.081 V (-40 C) and 2.099 V (105 C) against the 2.1 V pair limit in stress with gear. When pla1 rises, a1 climbs 0.62 V while plb1 is still high, b1 rises 0.11 V with it, and plb1 follows through its 1 pF to 0.10 V above vdd, across the plate inverter's NMOS.
      - serious
@@ -135,7 +135,7 @@ Findings
      - The junction row was written up as out of reach from (\|Vtp\| − lift)/2, which assumes conduction only above \|Vtp\|. The stranded pump nodes rested 0.38 V (b1 − v1) and 0.45 V (b2 − vout) forward while parked, and the drains sat 0.43 to 0.47 V forward in regulation.
      - serious
      - The stage's pump nodes are ports, and four pfet_g5v0d10v5 switches in the park join each to its stage output while parked. Attempt 4, a soft start of the plate drive from a PMOS header whose gate ramps on 10 MOhm, lowered the start-up figure to 0.52 V (-40 C) and 0.42 V (105 C) and was not kept, because regulate aborted at tt and slow and the drivers' junctions rose to 0.39 V. The bound was redone at the operating point from DC sweeps of the stage devices against the charge that the start-up must carry (doc/failures/pump-junction-attempts.rst). stress prints the stage switches' figure by phase.
-     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.848 and 0.641 V, regulation 0.490 and 0.413 V, parked 0.126 and 0.099 V (row stress_junction_parked, met), against 0.466 and 0.254 V parked before the switches (``make test`` of commit f071c03). At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
+     - stress at fast, stage switches by phase at -40 C and 105 C: start-up 0.848 and 0.641 V, regulation 0.490 and 0.413 V, parked 0.126 and 0.099 V (row stress_junction_parked, met), against 0.466 and 0.254 V parked before the switches (``make test`` of commit f071c03). With the divider and comparator extracted (commit 7a61f84): start-up 0.848 and 0.645 V, regulation 0.490 and 0.414 V, parked 0.180 and 0.097 V; the parked figure at -40 C comes at the disable edge (21.0 us) and was not split. At -40 C a start-up within 15 us needs at least about 0.36 V with any plate drive, so overstress_junction stays in signoff/pending with these figures.
    * - E5
      - The pair row's pending reason said that the figure lay all in the clock generator, from the trapezoidal run.
      - minor

@@ -303,3 +303,34 @@ layout alike. The drawn 4.9 um capacitor then gave 3.020 V (tt), 3.007 V (slow)
 and 3.040 V (fast) at the first trip, with 51.3, 48.3 and 66.5 mV of ripple
 (``signoff sim signoff/kavra.toml regulate --corner tt``, slow and fast, run on
 2026-12-25).
+
+The bias switch's drain (bias_foot) carries 5.9 fF of wiring in the same
+extraction, 0.79 fF of it to en and 0.89 fF to en_buf, and hangs on the bias
+resistor alone while en is low. In the stress testbench at fast and -40 C it
+went 0.208 V below vss, the largest junction figure outside the stage switches
+in the whole circuit (row stress_junction_other, limit 0.3 V, met); with the
+regulator as a schematic, commit f071c03 gave 0.079 V for that row. A route of bias_foot away from the
+enable wires was not tried.
+
+Offset of the drawn pair
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset row on the extracted cells gives an offset sigma of 3.62 mV and a
+trip sigma of 19.8 mV over 50 samples at tt (``make test`` of commit 7a61f84:
+the offset row in signoff/kavra.toml and signoff/kavra_regulator.toml alike,
+the trip row in signoff/kavra.toml), against 2.66 and
+16.8 mV on the schematic in the run of commit f071c03. With 200 samples
+(``signoff sim signoff/kavra_regulator.toml offset --corner tt --samples 200``,
+with and without ``--schematic``, run on 2026-12-25 on commit 7a61f84) the
+extracted cells give 3.49 and 19.4 mV and the schematic 2.96 and 16.8 mV.
+
+The rise follows the fingers. Copies of the project whose schematic splits the
+devices as drawn, run the same way with ``--schematic``, gave 3.49 mV with both
+the pair (four 3.5/2.9 um fingers a device) and the mirror (four 0.75/3 um
+fingers a device) split, 3.12 mV with the pair alone split and 3.17 mV with the
+mirror alone. Each finger is a device card of its own with its own mismatch
+draw, and in the kit's cards four fingers carry more mismatch than one device
+of the same total area, so the split costs about 0.5 mV of sigma, shared
+between the pair and the mirror. The split schematic gives the extracted
+cells' 3.49 mV, so the drawn wiring adds nothing that 200 samples resolve.
+The row's limit is 5 mV. Wider mirror fingers (two of 1.5 um) were not tried.

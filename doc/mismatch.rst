@@ -18,172 +18,172 @@ offset_fast
      - offset_mv
      - trip_mv
    * - 1
-     - -0.6842
-     - 2980
+     - -1.626
+     - 2989
    * - 2
-     - -1.162
-     - 3000
+     - 5.43
+     - 3027
    * - 3
-     - 0.2672
-     - 3011
+     - -6.827
+     - 2961
    * - 4
-     - -3.508
-     - 2994
+     - 2.631
+     - 3000
    * - 5
-     - -0.283
-     - 2981
+     - -3.495
+     - 2980
    * - 6
-     - 1.958
-     - 3018
+     - -1.011
+     - 2985
    * - 7
-     - -1.276
-     - 2980
+     - 3.035
+     - 3026
    * - 8
-     - 7.648
-     - 3048
+     - 4.077
+     - 3004
    * - 9
-     - 4.64
-     - 3010
+     - -3.099
+     - 2972
    * - 10
-     - 0.0741
-     - 3000
+     - 0.6989
+     - 2996
    * - 11
-     - -5.042
-     - 2983
+     - 2.623
+     - 3012
    * - 12
-     - -5.273
-     - 2969
+     - -0.616
+     - 2996
    * - 13
-     - -1.718
-     - 2990
+     - 2.368
+     - 3016
    * - 14
-     - 2.591
-     - 3003
+     - 2.562
+     - 2996
    * - 15
-     - 2.305
-     - 3018
+     - 2.046
+     - 2999
    * - 16
-     - -2.043
-     - 2982
+     - 0.0056
+     - 2987
    * - 17
-     - -1.684
-     - 2994
-   * - 18
-     - 0.4472
-     - 3000
-   * - 19
-     - -0.1523
-     - 2989
-   * - 20
-     - 1.831
-     - 2989
-   * - 21
-     - -3.065
-     - 2980
-   * - 22
-     - 5.387
-     - 3029
-   * - 23
-     - -0.9225
+     - -0.151
      - 3001
+   * - 18
+     - 2.432
+     - 3002
+   * - 19
+     - 1.721
+     - 3003
+   * - 20
+     - 1.083
+     - 2999
+   * - 21
+     - -2.278
+     - 2985
+   * - 22
+     - 3.299
+     - 3004
+   * - 23
+     - 2.998
+     - 3007
    * - 24
-     - 0.2654
-     - 2991
+     - 1.722
+     - 3012
    * - 25
-     - 4.094
+     - 3.883
      - 3020
    * - 26
-     - 0.5076
-     - 2994
+     - -5.189
+     - 2958
    * - 27
-     - -0.4774
-     - 2980
+     - -2.475
+     - 2978
    * - 28
-     - 3.268
-     - 3023
+     - -4.672
+     - 2980
    * - 29
-     - 2.063
-     - 3013
+     - -1.79
+     - 2993
    * - 30
-     - 2.345
-     - 3016
+     - 0.0114
+     - 2982
    * - 31
-     - 1.953
-     - 3010
-   * - 32
-     - 3.419
-     - 3019
-   * - 33
-     - 0.1001
-     - 2988
-   * - 34
-     - -3.685
-     - 2977
-   * - 35
-     - -1.635
+     - -4.282
      - 2971
+   * - 32
+     - -7.785
+     - 2949
+   * - 33
+     - 6.12
+     - 3034
+   * - 34
+     - -5.573
+     - 2982
+   * - 35
+     - -4.527
+     - 2967
    * - 36
-     - 1.055
-     - 3007
+     - 0.3613
+     - 3003
    * - 37
-     - 1.209
-     - 3004
+     - -4.2
+     - 2976
    * - 38
-     - -0.4555
-     - 2979
+     - -9.16
+     - 2954
    * - 39
-     - -1.509
-     - 2991
+     - 7.734
+     - 3033
    * - 40
-     - 3.886
-     - 3021
+     - 1.012
+     - 3005
    * - 41
-     - 0.043
-     - 3009
-   * - 42
-     - 1.452
-     - 3008
-   * - 43
-     - -1.426
-     - 2981
-   * - 44
-     - 1.256
-     - 3000
-   * - 45
-     - -2.51
-     - 2999
-   * - 46
-     - 0.5468
+     - 2.674
      - 3020
+   * - 42
+     - 2.079
+     - 2994
+   * - 43
+     - -1.303
+     - 2998
+   * - 44
+     - -3.996
+     - 2979
+   * - 45
+     - -3.538
+     - 2972
+   * - 46
+     - -2.615
+     - 2976
    * - 47
-     - 5.647
-     - 3014
+     - -2.425
+     - 2995
    * - 48
-     - 2.369
-     - 3011
+     - 3.013
+     - 3013
    * - 49
-     - -0.5206
-     - 2991
+     - 5.403
+     - 3040
    * - 50
-     - 6.941
+     - 9.672
      - 3026
    * - least
-     - -5.273
-     - 2969
+     - -9.16
+     - 2949
    * - greatest
-     - 7.648
-     - 3048
+     - 9.672
+     - 3040
    * - mean
-     - 0.6107
-     - 3000
+     - -0.03875
+     - 2995
    * - sigma
-     - 2.811
-     - 17.18
+     - 4.006
+     - 21.35
 
 signoff's rows over the samples:
 
-* comparator_offset, met on the schematic: 2.810817 mV (at most 5) at fast, sigma of 50 samples
-* trip_spread, met on the schematic: 17.17611 mV (at most 25) at fast, sigma of 50 samples
+* comparator_offset, met: 4.00586 mV (at most 5) at fast, sigma of 50 samples
+* trip_spread, met: 21.35231 mV (at most 25) at fast, sigma of 50 samples
 
 
 offset_slow
@@ -198,172 +198,172 @@ offset_slow
      - offset_mv
      - trip_mv
    * - 1
-     - -0.9831
-     - 2978
+     - -1.291
+     - 2991
    * - 2
-     - -1.256
-     - 3000
+     - 5.514
+     - 3028
    * - 3
-     - 0.1391
-     - 3011
+     - -6.055
+     - 2965
    * - 4
-     - -3.232
-     - 2995
+     - 2.582
+     - 3000
    * - 5
-     - -1.093
-     - 2977
+     - -2.401
+     - 2985
    * - 6
-     - 2.05
-     - 3018
+     - -0.3163
+     - 2988
    * - 7
-     - -0.5633
-     - 2983
+     - 3.835
+     - 3030
    * - 8
-     - 5.739
-     - 3039
+     - 3.104
+     - 2999
    * - 9
-     - 4.984
-     - 3012
+     - -3.874
+     - 2968
    * - 10
-     - 0.5271
-     - 3002
+     - 0.2708
+     - 2994
    * - 11
-     - -4.262
-     - 2986
+     - 3.058
+     - 3014
    * - 12
-     - -6.266
-     - 2964
+     - 1.341
+     - 3005
    * - 13
-     - -1.418
-     - 2992
-   * - 14
-     - 3.35
-     - 3007
-   * - 15
-     - 2.826
+     - 3.218
      - 3020
+   * - 14
+     - 3.275
+     - 2999
+   * - 15
+     - 3.135
+     - 3004
    * - 16
-     - -1.108
+     - -0.0393
      - 2986
    * - 17
-     - -1.579
-     - 2994
+     - 1.027
+     - 3007
    * - 18
-     - 0.3779
-     - 2999
+     - 2.438
+     - 3002
    * - 19
-     - 0.417
-     - 2991
+     - 3.356
+     - 3011
    * - 20
-     - 1.857
-     - 2989
+     - 0.8548
+     - 2998
    * - 21
-     - -3.409
-     - 2978
-   * - 22
-     - 3.928
-     - 3021
-   * - 23
-     - -1.264
-     - 2999
-   * - 24
-     - -0.8988
+     - -2.211
      - 2985
+   * - 22
+     - 1.606
+     - 2996
+   * - 23
+     - 3.993
+     - 3011
+   * - 24
+     - 1.563
+     - 3011
    * - 25
-     - 4.285
-     - 3021
-   * - 26
-     - 0.8104
-     - 2995
-   * - 27
-     - -1.664
-     - 2974
-   * - 28
-     - 3.251
-     - 3022
-   * - 29
-     - 1.504
-     - 3011
-   * - 30
-     - 2.222
+     - 2.989
      - 3015
-   * - 31
-     - 2.47
-     - 3012
-   * - 32
-     - 3.724
-     - 3021
-   * - 33
-     - 0.7078
-     - 2991
-   * - 34
-     - -2.636
-     - 2982
-   * - 35
-     - -1.843
-     - 2970
-   * - 36
-     - 1.652
-     - 3009
-   * - 37
-     - 1.814
-     - 3007
-   * - 38
-     - -0.1749
-     - 2980
-   * - 39
-     - -1.048
-     - 2993
-   * - 40
-     - 3.957
-     - 3021
-   * - 41
-     - 0.9549
-     - 3013
-   * - 42
-     - 1.359
-     - 3007
-   * - 43
-     - -1.021
+   * - 26
+     - -3.524
+     - 2966
+   * - 27
+     - -0.9719
+     - 2985
+   * - 28
+     - -3.925
      - 2983
-   * - 44
-     - 1.196
-     - 3000
-   * - 45
-     - -2.556
+   * - 29
+     - -1.855
+     - 2992
+   * - 30
+     - -0.6848
+     - 2978
+   * - 31
+     - -4.712
+     - 2969
+   * - 32
+     - -6.5
+     - 2955
+   * - 33
+     - 4.84
+     - 3027
+   * - 34
+     - -5.67
+     - 2981
+   * - 35
+     - -5.364
+     - 2963
+   * - 36
+     - -0.4545
      - 2999
-   * - 46
-     - 1.543
-     - 3025
-   * - 47
-     - 5.011
-     - 3011
-   * - 48
-     - 2.521
-     - 3011
-   * - 49
-     - 0.1073
-     - 2994
-   * - 50
-     - 6.397
+   * - 37
+     - -3.103
+     - 2981
+   * - 38
+     - -7.319
+     - 2963
+   * - 39
+     - 5.149
+     - 3020
+   * - 40
+     - 1.334
+     - 3007
+   * - 41
+     - 3.425
      - 3023
+   * - 42
+     - 2.658
+     - 2997
+   * - 43
+     - -2.172
+     - 2993
+   * - 44
+     - -2.99
+     - 2984
+   * - 45
+     - -2.855
+     - 2975
+   * - 46
+     - -1.753
+     - 2980
+   * - 47
+     - -1.349
+     - 3000
+   * - 48
+     - 1.817
+     - 3007
+   * - 49
+     - 5.137
+     - 3039
+   * - 50
+     - 7.909
+     - 3017
    * - least
-     - -6.266
-     - 2964
+     - -7.319
+     - 2955
    * - greatest
-     - 6.397
+     - 7.909
      - 3039
    * - mean
-     - 0.6681
-     - 3000
+     - 0.1607
+     - 2996
    * - sigma
-     - 2.672
-     - 16.81
+     - 3.575
+     - 19.62
 
 signoff's rows over the samples:
 
-* comparator_offset, met on the schematic: 2.671698 mV (at most 5) at slow, sigma of 50 samples
-* trip_spread, met on the schematic: 16.8051 mV (at most 25) at slow, sigma of 50 samples
+* comparator_offset, met: 3.574681 mV (at most 5) at slow, sigma of 50 samples
+* trip_spread, met: 19.62296 mV (at most 25) at slow, sigma of 50 samples
 
 
 regulate_fast
@@ -381,159 +381,159 @@ regulate_fast
      - supply_ua
      - vout_first_trip_v
    * - 1
-     - 3.01
-     - 58.88
-     - 2.165
-     - 44.44
-     - 3.039
+     - 3.042
+     - 80.8
+     - 2.302
+     - 48.06
+     - 3.078
    * - 2
-     - 3.031
-     - 66.2
-     - 2.081
-     - 44.88
-     - 3.041
-   * - 3
-     - 3.05
-     - 71.39
-     - 2.211
-     - 43.7
-     - 3.087
-   * - 4
-     - 2.991
-     - 67.37
-     - 2.133
-     - 46.06
      - 2.992
-   * - 5
-     - 3.038
-     - 66.31
-     - 2.235
-     - 45.41
-     - 3.039
-   * - 6
-     - 3.024
-     - 66.34
-     - 2.174
-     - 46.09
-     - 3.036
-   * - 7
-     - 2.999
-     - 80.48
-     - 2.251
-     - 44.44
-     - 2.998
-   * - 8
-     - 3.023
-     - 66.41
-     - 2.122
-     - 46.52
-     - 3.04
-   * - 9
-     - 3.043
-     - 77.18
-     - 2.258
-     - 45.15
-     - 3.086
-   * - 10
+     - 67.43
+     - 2.335
+     - 48.02
+     - 2.996
+   * - 3
      - 3.02
-     - 66.8
-     - 2.215
-     - 46.8
+     - 66.05
+     - 2.376
+     - 47.19
+     - 3.039
+   * - 4
+     - 3.005
+     - 68.62
+     - 2.462
+     - 47.88
      - 3.044
-   * - 11
-     - 3.065
-     - 65.5
-     - 2.26
-     - 56.42
-     - 3.082
-   * - 12
-     - 2.997
-     - 62.66
-     - 2.139
-     - 48.18
-     - 2.994
-   * - 13
-     - 3.012
-     - 60.66
-     - 2.263
-     - 48.75
-     - 3.042
-   * - 14
-     - 2.999
-     - 80.55
-     - 2.105
-     - 44
-     - 3.047
-   * - 15
-     - 3.038
-     - 65.66
-     - 2.29
-     - 46.12
-     - 3.035
-   * - 16
+   * - 5
+     - 3.03
+     - 66.38
+     - 2.276
+     - 49.58
+     - 3.037
+   * - 6
+     - 3.026
+     - 66.33
+     - 2.221
+     - 47.87
+     - 3.043
+   * - 7
+     - 3.043
+     - 68.98
+     - 2.434
+     - 56.31
+     - 3.034
+   * - 8
+     - 3.089
+     - 68.55
+     - 2.228
+     - 55.76
+     - 3.081
+   * - 9
      - 3.022
-     - 66.59
-     - 2.269
-     - 47.44
+     - 66.58
+     - 2.324
+     - 49.86
+     - 3.037
+   * - 10
+     - 2.986
+     - 67.56
+     - 2.274
+     - 51.49
+     - 2.996
+   * - 11
+     - 3.076
+     - 64.33
+     - 2.282
+     - 49.72
+     - 3.08
+   * - 12
+     - 3.024
+     - 66.14
+     - 2.32
+     - 49.38
      - 3.042
+   * - 13
+     - 3.026
+     - 66.55
+     - 2.374
+     - 50.1
+     - 3.041
+   * - 14
+     - 3.013
+     - 61.03
+     - 2.364
+     - 46.73
+     - 3.043
+   * - 15
+     - 3.006
+     - 68.17
+     - 2.363
+     - 47.39
+     - 3.045
+   * - 16
+     - 3.024
+     - 66.7
+     - 2.176
+     - 47.19
+     - 3.041
    * - 17
-     - 3.028
-     - 66.24
-     - 2.177
-     - 45.03
+     - 3.024
+     - 66.55
+     - 2.269
+     - 51.45
      - 3.042
    * - 18
-     - 3.02
-     - 66.8
-     - 2.326
-     - 44.57
-     - 3.036
+     - 3.002
+     - 79.73
+     - 2.309
+     - 45.36
+     - 3.046
    * - 19
-     - 3.035
-     - 65.83
-     - 2.33
-     - 44.87
-     - 3.041
+     - 3.03
+     - 66.22
+     - 2.38
+     - 49.22
+     - 3.036
    * - 20
-     - 3.004
-     - 67.45
-     - 2.265
-     - 42.97
-     - 3.041
+     - 2.978
+     - 67.86
+     - 2.276
+     - 46.73
+     - 2.994
    * - least
-     - 2.991
-     - 58.88
-     - 2.081
-     - 42.97
-     - 2.992
+     - 2.978
+     - 61.03
+     - 2.176
+     - 45.36
+     - 2.994
    * - greatest
-     - 3.065
-     - 80.55
-     - 2.33
-     - 56.42
-     - 3.087
+     - 3.089
+     - 80.8
+     - 2.462
+     - 56.31
+     - 3.081
    * - mean
-     - 3.022
-     - 67.76
-     - 2.213
-     - 46.09
+     - 3.023
+     - 68.03
+     - 2.317
+     - 49.27
      - 3.04
    * - sigma
-     - 0.01935
-     - 5.667
-     - 0.07297
-     - 2.844
-     - 0.0256
+     - 0.0266
+     - 4.527
+     - 0.07109
+     - 2.81
+     - 0.02396
 
 signoff's rows over the samples:
 
-* vout_avg, met on the schematic: 3.021608 V (at least 2.88, at most 3.12) at fast
-* vout_avg_typical, met on the schematic: 3.021608 V (at least 2.88, at most 3.12) at fast
-* ripple, met on the schematic: 66.91 mV (at most 150) at fast
-* ripple_stretch, met on the schematic: 66.91 mV (at most 80) at fast
-* startup, met on the schematic: 2.223853 us (at most 15) at fast
-* startup_stretch, met on the schematic: 2.223853 us (at most 8) at fast
-* supply_current, met on the schematic: 44.92106 uA (at most 50) at fast
+* vout_avg, met on the schematic: 3.023225 V (at least 2.88, at most 3.12) at fast
+* vout_avg_typical, met on the schematic: 3.023225 V (at least 2.88, at most 3.12) at fast
+* ripple, met on the schematic: 66.518 mV (at most 150) at fast
+* ripple_stretch, met on the schematic: 66.518 mV (at most 80) at fast
+* startup, met on the schematic: 2.32222 us (at most 15) at fast
+* startup_stretch, met on the schematic: 2.32222 us (at most 8) at fast
+* supply_current, met on the schematic: 48.95852 uA (at most 50) at fast
 
 
 regulate_slow
@@ -551,159 +551,159 @@ regulate_slow
      - supply_ua
      - vout_first_trip_v
    * - 1
-     - 2.99
-     - 49.06
-     - 4.915
-     - 23.31
-     - 3.009
-   * - 2
-     - 3.019
-     - 53.13
-     - 4.776
-     - 24.06
-     - 3.031
-   * - 3
-     - 3.031
-     - 51.49
-     - 5.126
-     - 23.15
-     - 3.046
-   * - 4
-     - 2.966
-     - 54.62
-     - 4.848
-     - 23.92
-     - 2.969
-   * - 5
-     - 3.014
-     - 47.07
-     - 5.131
-     - 23.36
-     - 3.028
-   * - 6
-     - 2.999
-     - 48.01
-     - 4.964
-     - 23.39
-     - 3.021
-   * - 7
-     - 2.983
-     - 50.02
-     - 5.229
-     - 23.68
-     - 2.992
-   * - 8
-     - 3.006
-     - 51.24
-     - 4.84
-     - 23.8
-     - 3.008
-   * - 9
-     - 3.026
-     - 53.42
-     - 5.141
-     - 23.57
+     - 3.017
+     - 51.93
+     - 5.342
+     - 23.64
      - 3.029
-   * - 10
-     - 2.993
-     - 54.1
-     - 5.165
+   * - 2
+     - 2.976
+     - 54.11
+     - 5.523
+     - 24.4
+     - 2.99
+   * - 3
+     - 3.018
+     - 49.9
+     - 5.568
+     - 24.08
+     - 3.03
+   * - 4
+     - 2.99
+     - 46.71
+     - 5.874
      - 23.77
-     - 3.013
-   * - 11
-     - 3.013
-     - 47.13
-     - 5.089
-     - 23.46
-     - 3.026
-   * - 12
-     - 2.974
-     - 53.97
-     - 4.925
-     - 23.75
-     - 2.989
-   * - 13
-     - 2.986
-     - 54.03
-     - 5.219
-     - 23.57
-     - 3.007
-   * - 14
-     - 2.981
-     - 49.26
-     - 4.83
-     - 24.04
-     - 2.994
-   * - 15
-     - 3.011
-     - 52.12
-     - 5.235
-     - 23.43
+     - 3.01
+   * - 5
+     - 2.999
+     - 49.5
+     - 5.268
+     - 23.99
      - 3.023
-   * - 16
-     - 2.998
-     - 51.59
-     - 5.282
-     - 24.01
+   * - 6
+     - 2.997
+     - 56.72
+     - 5.159
+     - 24.19
      - 3.008
-   * - 17
-     - 3.014
-     - 51.44
-     - 5.077
-     - 23.41
-     - 3.024
-   * - 18
-     - 3.007
-     - 49.43
-     - 5.308
-     - 23.5
-     - 3.021
-   * - 19
-     - 3.013
-     - 47.49
-     - 5.477
-     - 23.36
-     - 3.027
-   * - 20
-     - 2.994
-     - 47.59
-     - 5.158
-     - 23.52
-     - 2.992
-   * - least
-     - 2.966
-     - 47.07
-     - 4.776
-     - 23.15
-     - 2.969
-   * - greatest
-     - 3.031
-     - 54.62
-     - 5.477
-     - 24.06
-     - 3.046
-   * - mean
+   * - 7
+     - 2.999
+     - 53.31
+     - 5.669
+     - 24.11
+     - 3.026
+   * - 8
+     - 3.042
+     - 66.99
+     - 5.121
+     - 24.1
+     - 3.063
+   * - 9
      - 3.001
-     - 50.81
-     - 5.087
-     - 23.6
+     - 50.25
+     - 5.346
+     - 24.24
+     - 3.011
+   * - 10
+     - 2.956
+     - 54.46
+     - 5.273
+     - 23.62
+     - 2.978
+   * - 11
+     - 3.048
+     - 52.28
+     - 5.231
+     - 23.86
+     - 3.064
+   * - 12
+     - 2.996
+     - 49.21
+     - 5.396
+     - 23.86
+     - 3.006
+   * - 13
+     - 3.001
+     - 51.87
+     - 5.563
+     - 23.85
+     - 3.025
+   * - 14
+     - 2.992
+     - 49.87
+     - 5.516
+     - 24.15
      - 3.013
+   * - 15
+     - 2.992
+     - 50.49
+     - 5.529
+     - 23.98
+     - 3.006
+   * - 16
+     - 3.01
+     - 47.2
+     - 5.032
+     - 23.67
+     - 3.023
+   * - 17
+     - 2.995
+     - 48.59
+     - 5.238
+     - 23.95
+     - 3.009
+   * - 18
+     - 2.988
+     - 49.92
+     - 5.415
+     - 23.99
+     - 3.008
+   * - 19
+     - 3.008
+     - 52.19
+     - 5.455
+     - 25.01
+     - 3.009
+   * - 20
+     - 2.961
+     - 54.39
+     - 5.244
+     - 24.02
+     - 2.97
+   * - least
+     - 2.956
+     - 46.71
+     - 5.032
+     - 23.62
+     - 2.97
+   * - greatest
+     - 3.048
+     - 66.99
+     - 5.874
+     - 25.01
+     - 3.064
+   * - mean
+     - 2.999
+     - 51.99
+     - 5.388
+     - 24.02
+     - 3.015
    * - sigma
-     - 0.0174
-     - 2.575
-     - 0.1875
-     - 0.264
-     - 0.01859
+     - 0.022
+     - 4.354
+     - 0.2036
+     - 0.3085
+     - 0.02269
 
 signoff's rows over the samples:
 
-* vout_avg, met on the schematic: 3.007016 V (at least 2.88, at most 3.12) at slow
-* vout_avg_typical, met on the schematic: 3.007016 V (at least 2.88, at most 3.12) at slow
-* ripple, met on the schematic: 50.161 mV (at most 150) at slow
-* ripple_stretch, met on the schematic: 50.161 mV (at most 80) at slow
-* startup, met on the schematic: 5.038511 us (at most 15) at slow
-* startup_stretch, met on the schematic: 5.038511 us (at most 8) at slow
-* supply_current, met on the schematic: 23.76124 uA (at most 50) at slow
+* vout_avg, met on the schematic: 2.997394 V (at least 2.88, at most 3.12) at slow
+* vout_avg_typical, met on the schematic: 2.997394 V (at least 2.88, at most 3.12) at slow
+* ripple, met on the schematic: 48.275 mV (at most 150) at slow
+* ripple_stretch, met on the schematic: 48.275 mV (at most 80) at slow
+* startup, met on the schematic: 5.39603 us (at most 15) at slow
+* startup_stretch, met on the schematic: 5.39603 us (at most 8) at slow
+* supply_current, met on the schematic: 23.80578 uA (at most 50) at slow
 
 Misses
 ------
