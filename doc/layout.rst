@@ -302,7 +302,8 @@ with 12 fF, so the capacitor is now 4.9 um (51 fF) in the schematic and the
 layout alike. The drawn 4.9 um capacitor then gave 3.020 V (tt), 3.007 V (slow)
 and 3.040 V (fast) at the first trip, with 51.3, 48.3 and 66.5 mV of ripple
 (``signoff sim signoff/kavra.toml regulate --corner tt``, slow and fast, run on
-2026-12-25).
+2026-12-25). The failure and its fix are in
+doc/failures/divider-speedup-extracted-load.rst.
 
 The bias switch's drain (bias_foot) carries 5.9 fF of wiring in the same
 extraction, 0.79 fF of it to en and 0.89 fF to en_buf, and hangs on the bias
