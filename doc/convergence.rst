@@ -22,104 +22,104 @@ clockloss
      - difference
    * - junction_clockgen_v
      - 0.07554
-     - 0.075296
-     - -0.0002443
+     - 0.075304
+     - -0.0002361
    * - junction_comparator_v
-     - 0.06794
-     - 0.075886
-     - +0.007947
+     - 0.20743
+     - 0.20626
+     - -0.001172
    * - junction_divider_v
-     - 0.036274
-     - 0.0359
-     - -0.000374
+     - 0.033887
+     - 0.033371
+     - -0.0005164
    * - junction_drivers_v
-     - 0.0019399
-     - 0.0019389
-     - -1.011e-06
+     - 0.0019308
+     - 0.0019293
+     - -1.467e-06
    * - junction_monitor_v
-     - 0.12269
+     - 0.1227
      - 0.12325
-     - +0.0005563
+     - +0.0005552
    * - junction_other_v
-     - 0.12269
-     - 0.12325
-     - +0.0005563
+     - 0.20743
+     - 0.20626
+     - -0.001172
    * - junction_park_v
-     - 0.15453
-     - 0.15505
-     - +0.0005134
+     - 0.13388
+     - 0.13387
+     - -1.39e-05
    * - junction_stage1_v
-     - 0.15453
-     - 0.15505
-     - +0.0005134
+     - 0.12629
+     - 0.12567
+     - -0.0006183
    * - junction_stage2_v
-     - 0.13489
-     - 0.13487
-     - -2.311e-05
+     - 0.13388
+     - 0.13387
+     - -1.39e-05
    * - junction_switches_v
-     - 0.15453
-     - 0.15505
-     - +0.0005134
+     - 0.13388
+     - 0.13387
+     - -1.39e-05
    * - ready_clear_high_us
-     - 0.2108
-     - 0.21079
-     - -1e-05
+     - 0.21248
+     - 0.21243
+     - -5e-05
    * - ready_clear_low_us
-     - 0.21022
-     - 0.21024
-     - +2e-05
+     - 0.21188
+     - 0.21189
+     - +1e-05
    * - ready_fall_high
-     - 4.8261e-05
-     - 4.8261e-05
-     - -1e-11
+     - 4.8262e-05
+     - 4.8262e-05
+     - -5e-11
    * - ready_fall_low
-     - 1.221e-05
-     - 1.221e-05
-     - +2e-11
+     - 1.2212e-05
+     - 1.2212e-05
+     - +1e-11
    * - restart_high_us
-     - 2.4123
-     - 2.4126
-     - +0.00024
+     - 2.5653
+     - 2.5656
+     - +0.00028
    * - restart_low_us
-     - 2.4122
-     - 2.4124
-     - +0.00024
+     - 2.5654
+     - 2.5657
+     - +0.00028
    * - restart_us
-     - 2.4123
-     - 2.4126
-     - +0.00024
+     - 2.5654
+     - 2.5657
+     - +0.00028
    * - startup_us
-     - 2.4123
-     - 2.4125
-     - +0.000236
+     - 2.5655
+     - 2.5658
+     - +0.000281
    * - trip_again_high
-     - 7.0462e-05
-     - 7.0463e-05
-     - +2.4e-10
+     - 7.0615e-05
+     - 7.0616e-05
+     - +2.8e-10
    * - trip_again_low
-     - 3.4412e-05
-     - 3.4412e-05
-     - +2.4e-10
+     - 3.4565e-05
+     - 3.4566e-05
+     - +2.8e-10
    * - trip_first
-     - 3.4123e-06
-     - 3.4125e-06
-     - +2.36e-10
+     - 3.5655e-06
+     - 3.5658e-06
+     - +2.81e-10
    * - vout_after_high_v
-     - 3.0139
-     - 3.0136
-     - -0.0003
+     - 3.0143
+     - 3.0143
+     - +1.4e-05
    * - vout_after_low_v
-     - 3.0138
-     - 3.0139
-     - +4.2e-05
+     - 3.0141
+     - 3.0145
+     - +0.000409
    * - vout_after_v
-     - 3.0139
-     - 3.0139
-     - -6.2e-05
+     - 3.0143
+     - 3.0145
+     - +0.0002
    * - vout_before_v
-     - 3.015
-     - 3.0148
-     - -0.000289
+     - 3.0149
+     - 3.0149
+     - -1.5e-05
    * - vout_parked_high_v
      - 1.9605
      - 1.9605
@@ -129,27 +129,27 @@ clockloss
      - 1.9605
      - +0
    * - CPU
-     - 438 s
-     - 930 s
+     - 878 s
+     - 2049 s
      - 
    * - signoff exit
      - 0
      - 0
      - 
 
-Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_comparator_v (+7.9 mV).
+Every voltage agrees within 5 mV at the quarter step.
 
-0.5 ns: row clockloss_junction, met on the schematic: 0.1226939 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row clockloss_junction, met on the schematic: 0.2074296 V (at most 0.3) at fast temp=-40.0
 
-0.5 ns: row clockloss_restart, met on the schematic: 2.41232 us (at most 15) at fast temp=-40.0
+0.5 ns: row clockloss_restart, met on the schematic: 2.56545 us (at most 15) at fast temp=-40.0
 
-0.5 ns: row clockloss_regulated, met on the schematic: 3.013937 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.5 ns: row clockloss_regulated, met on the schematic: 3.014312 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
-0.125 ns: row clockloss_junction, met on the schematic: 0.1232503 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row clockloss_junction, met on the schematic: 0.2062577 V (at most 0.3) at fast temp=-40.0
 
-0.125 ns: row clockloss_restart, met on the schematic: 2.41256 us (at most 15) at fast temp=-40.0
+0.125 ns: row clockloss_restart, met on the schematic: 2.56573 us (at most 15) at fast temp=-40.0
 
-0.125 ns: row clockloss_regulated, met on the schematic: 3.013875 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.125 ns: row clockloss_regulated, met on the schematic: 3.014512 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
 stress
 ------
@@ -169,154 +169,138 @@ stress
      - 1.0005e-06
      - 1.0005e-06
      - +0
-   * - en_rise_again
-     - 8.1001e-05
-     - 8.1001e-05
-     - +0
    * - junction_clockgen_v
-     - 0.07713
-     - 0.077143
-     - +1.262e-05
+     - 0.083252
+     - 0.076829
+     - -0.006423
    * - junction_comparator_v
-     - 0.036937
-     - 0.037127
-     - +0.0001906
+     - 0.20754
+     - 0.20749
+     - -5.482e-05
    * - junction_divider_v
-     - 0.036314
-     - 0.036537
-     - +0.0002233
+     - 0.033564
+     - 0.033524
+     - -3.954e-05
    * - junction_drivers_v
-     - 0.077543
-     - 0.077972
-     - +0.0004298
+     - 0.078077
+     - 0.077593
+     - -0.0004841
    * - junction_forward_v
-     - 0.84761
-     - 0.84781
-     - +0.0002012
+     - 0.84757
+     - 0.84882
+     - +0.001249
    * - junction_monitor_v
-     - 0.032528
-     - 0.032829
-     - +0.0003009
+     - 0.032487
+     - 0.025046
+     - -0.00744
    * - junction_other_v
-     - 0.078518
-     - 0.078282
-     - -0.0002353
+     - 0.20754
+     - 0.20749
+     - -5.482e-05
    * - junction_park_v
-     - 0.84761
-     - 0.84781
-     - +0.0002012
+     - 0.84757
+     - 0.84882
+     - +0.001249
    * - junction_stage1_v
-     - 0.84761
-     - 0.84781
-     - +0.0002012
+     - 0.84757
+     - 0.84882
+     - +0.001249
    * - junction_stage2_v
-     - 0.78847
-     - 0.78888
-     - +0.0004136
+     - 0.78859
+     - 0.79059
+     - +0.002004
    * - junction_switches_v
-     - 0.84761
-     - 0.84781
-     - +0.0002012
+     - 0.84757
+     - 0.84882
+     - +0.001249
    * - pair_clockgen_v
-     - 2.0571
-     - 2.0571
-     - +1.262e-05
+     - 2.0633
+     - 2.0568
+     - -0.006423
    * - pair_comparator_v
-     - 2.0102
-     - 2.0104
-     - +0.0001794
+     - 2.066
+     - 2.0661
+     - +0.0001524
    * - pair_divider_v
-     - 1.9956
-     - 1.996
-     - +0.0004261
+     - 1.9941
+     - 1.9942
+     - +9.298e-05
    * - pair_drivers_v
-     - 2.0575
-     - 2.058
-     - +0.0004298
+     - 2.0581
+     - 2.0576
+     - -0.0004841
    * - pair_max_v
-     - 2.0575
-     - 2.058
-     - +0.0004298
+     - 2.066
+     - 2.0661
+     - +0.0001524
    * - pair_monitor_v
      - 2.0125
-     - 2.0128
-     - +0.0003009
+     - 2.0066
+     - -0.005845
    * - pair_park_v
-     - 1.998
-     - 1.998
-     - -2.682e-05
+     - 2.0045
+     - 2.004
+     - -0.0005039
    * - pair_stage1_v
      - 1.0556
      - 1.0559
-     - +0.0003364
+     - +0.0002402
    * - pair_stage2_v
+     - 1.0525
      - 1.0526
-     - 1.0526
-     - -6.114e-05
+     - +0.0001029
    * - startup_us
-     - 2.1733
-     - 2.1735
-     - +0.000259
-   * - switches_parked_v
-     - 0.12641
-     - 0.12635
-     - -5.98e-05
-   * - switches_regulation_v
-     - 0.48964
-     - 0.48947
-     - -0.00017
-   * - switches_startup_v
-     - 0.84761
-     - 0.84781
-     - +0.0002011
-   * - trip_again
-     - 8.3174e-05
-     - 8.3174e-05
-     - +2.5e-10
+     - 2.3272
+     - 2.3275
+     - +0.000255
    * - trip_first
-     - 3.1738e-06
-     - 3.174e-06
-     - +2.59e-10
+     - 3.3277e-06
+     - 3.328e-06
+     - +2.55e-10
    * - CPU
-     - 599 s
-     - 1132 s
+     - 1211 s
+     - 2230 s
      - 
    * - signoff exit
      - 1
      - 1
      - 
 
-Every voltage agrees within 5 mV at the quarter step.
+Voltages that moved by more than 5 mV at the quarter step, so that their figure at 0.5 ns does not stand: junction_clockgen_v (-6.4 mV), junction_monitor_v (-7.4 mV), pair_clockgen_v (-6.4 mV), pair_monitor_v (-5.8 mV).
 
-0.5 ns: row overstress_peak, met on the schematic: 3.047375 V (at most 3.4) at fast temp=-40.0
+0.5 ns: row overstress_peak, met on the schematic: 3.049189 V (at most 3.4) at fast temp=-40.0
 
-0.5 ns: row overstress_pair, met on the schematic: 2.057543 V (at most 2.1) at fast temp=-40.0
+0.5 ns: row overstress_pair, met on the schematic: 2.065967 V (at most 2.1) at fast temp=-40.0
 
-0.5 ns: row overstress_junction, missed on the schematic: 0.8476088 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row overstress_junction, missed on the schematic: 0.8475732 V (at most 0.3) at fast temp=-40.0
 
-0.5 ns: row stress_startup, met on the schematic: 2.173258 us (at most 15) at fast temp=-40.0
+0.5 ns: row stress_startup, met on the schematic: 2.327222 us (at most 15) at fast temp=-40.0
 
-0.5 ns: row stress_vout_avg, met on the schematic: 3.023899 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.5 ns: row stress_vout_avg, met on the schematic: 3.023207 V (at least 2.88, at most 3.12) at fast temp=-40.0
 
-0.5 ns: row stress_junction_other, met on the schematic: 0.07851753 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row stress_junction_other, met on the schematic: 0.207543 V (at most 0.3) at fast temp=-40.0
 
-0.5 ns: row stress_junction_parked, met on the schematic: 0.1264069 V (at most 0.3) at fast temp=-40.0
+0.5 ns: row stress_junction_parked, met on the schematic: 0.1799608 V (at most 0.3) at fast temp=-40.0
 
-0.125 ns: row overstress_peak, met on the schematic: 3.047309 V (at most 3.4) at fast temp=-40.0
+0.125 ns: row overstress_peak, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
-0.125 ns: row overstress_pair, met on the schematic: 2.057972 V (at most 2.1) at fast temp=-40.0
+0.125 ns: row overstress_pair, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
-0.125 ns: row overstress_junction, missed on the schematic: 0.8478099 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row overstress_junction, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
-0.125 ns: row stress_startup, met on the schematic: 2.173517 us (at most 15) at fast temp=-40.0
+0.125 ns: row stress_startup, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
-0.125 ns: row stress_vout_avg, met on the schematic: 3.023486 V (at least 2.88, at most 3.12) at fast temp=-40.0
+0.125 ns: row stress_vout_avg, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
-0.125 ns: row stress_junction_other, met on the schematic: 0.0782822 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row stress_junction_other, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
-0.125 ns: row stress_junction_parked, met on the schematic: 0.1263471 V (at most 0.3) at fast temp=-40.0
+0.125 ns: row stress_junction_parked, not measured: 1 of 1 runs gave no value: at fast temp=-40.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.1e-05, timestep = 1.5625e-22: trouble with node "vss#branch", tran simulation(s) aborted and 1 more; see /work/main/build/convergence/runs/stress_quarter/spec/stress/fast_temp_-40.0/run.log
 
 Misses
 ------
 
-Every run printed its figures.
+* stress: en_rise_again printed by one run only
+* stress: switches_parked_v printed by one run only
+* stress: switches_regulation_v printed by one run only
+* stress: switches_startup_v printed by one run only
+* stress: trip_again printed by one run only

@@ -56,7 +56,7 @@ The figures below come from one `make test` of commit 7a61f84 on a clean clone w
 
 The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
-stress runs 92 us on the gear method at steps of up to 0.5 ns with trtol=1. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` (commit f071c03, run on 2026-12-25; doc/convergence.rst) ran stress and clockloss at fast and -40 C at their own step and at a quarter of it. Every voltage of stress agreed within 0.5 mV, and clockloss's row figure within 0.6 mV. trtol=1 came in after clockloss at its default of 7 read the clock monitor's kick 0.102 V at both steps and 0.122 V at 31 ps steps: the largest step did not set the steps across that edge, so the quarter-step check could not see it. With trtol=1 the 0.5 ns run reads 0.123 V. The comparator's own figure in clockloss still moves 8 mV at the quarter step, 47 mV under the row's. `make convergence` was not run again with the divider and comparator drawn, so the stress and clockloss figures of commit 7a61f84 (among them bias_foot's 0.208 V below) are not yet shown converged at a quarter of the step; signoff/pending holds that as convergence_regulator_drawn.
+stress runs 92 us on the gear method at steps of up to 0.5 ns with trtol=1. With the trapezoidal rule at 1 ns steps it rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's real 0.51 V junction kick as 0.12 V (doc/failures/stress-step-ringing.rst). `make convergence` (commit f071c03, run on 2026-12-25; doc/convergence.rst) ran stress and clockloss at fast and -40 C at their own step and at a quarter of it. Every voltage of stress agreed within 0.5 mV, and clockloss's row figure within 0.6 mV. trtol=1 came in after clockloss at its default of 7 read the clock monitor's kick 0.102 V at both steps and 0.122 V at 31 ps steps: the largest step did not set the steps across that edge, so the quarter-step check could not see it. With trtol=1 the 0.5 ns run reads 0.123 V. The comparator's own figure in clockloss still moves 8 mV at the quarter step, 47 mV under the row's. `make convergence` on commit 876d162 (run on 2026-12-26, divider and comparator drawn; doc/convergence.rst) gave clockloss at fast and -40 C within 1.2 mV at the quarter step, its row figure 0.207 V on the comparator against 0.206 V. The quarter-step stress run stopped at 81 us of its 92 us with a time step too small on vss, before the re-enable, so it printed no row figure and stress is not shown converged with the regulator drawn; over the 81 us that it ran, the comparator's junction and pair figures agreed within 0.2 mV, and the clock generator's and clock monitor's moved by 5.8 to 7.4 mV, which may be the missing re-enable. signoff/pending holds that as convergence_regulator_drawn.
 
 Three junction and pair figures moved when the divider and comparator were drawn, each by less than its margin. In a copy of the stress deck at fast and -40 C that printed every probe of the comparator (run on 2026-12-25 on the deck of that `make test`), the comparator's bias_foot, the drain of its bias switch xbiason, went 0.208 V below vss, against 0.079 V for the largest junction outside the stage switches before. The node hangs on the 0.69 MOhm bias resistor alone while xbiason is off, and the drawn layout couples it to en (0.79 fF) and en_buf (0.89 fF), which fall together with xbiason's gate when en falls; that edge is read as the cause from the coupling, and the waveform was not saved. The comparator's block figure also sets clockloss_junction (0.170 to 0.188 V against 0.111 to 0.128 V); its node was not printed in those runs. en_buf went 86 mV above vdd in the same run, which makes the comparator the worst pair of the whole circuit at -40 C, 2.066 V. A route of bias_foot away from the enable wires was not tried. The stage switches' parked figure rose from 0.126 to 0.180 V at -40 C, at the disable edge; it was not split.
 
