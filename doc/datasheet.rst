@@ -254,10 +254,14 @@ that are not met or not built are listed after the tables with their reasons
 from signoff/pending.
 
 stress and clockloss run on the gear method at steps of up to 0.5 ns with
-trtol=1. At a quarter of that step every voltage of stress and the
-clockloss_junction figure moved by at most 0.6 mV at fast and -40 C
-(doc/convergence.rst), and a clockloss run at 31 ps steps gave the row's figure
-within 0.6 mV (doc/failures/stress-step-ringing.rst).
+trtol=1. With the regulator as a schematic (commit f071c03), every voltage
+of stress and the clockloss_junction figure moved by at most 0.6 mV at a
+quarter of that step at fast and -40 C, and a clockloss run at 31 ps steps gave
+the row's figure within 0.6 mV (doc/failures/stress-step-ringing.rst). With the
+divider and comparator drawn (commit 876d162, doc/convergence.rst) clockloss
+agreed within 1.2 mV, but the quarter-step stress run stopped at 81 us with a
+time step too small, so the stress figures are not yet shown converged; this
+stands in signoff/pending.
 
 .. include:: datasheet-tables.rst
 
