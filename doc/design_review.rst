@@ -130,7 +130,7 @@ Findings
      - stress integrated 92 us with the trapezoidal rule at steps of up to 1 ns, which rang past the rails on the clock generator's small nodes (3.62 and 4.32 V) and read the park's 0.51 V kick as 0.12 V.
      - serious
      - stress and clockloss use the gear method at steps of up to 0.5 ns with trtol=1 (doc/failures/stress-step-ringing.rst). At 1 ns one step took a whole phase toggle of the clock generator. At the default trtol of 7, clockloss read the clock monitor's kick 0.102 V at largest steps of 0.5 and 0.125 ns alike and 0.122 V at 31 ps, so the step control, and not the largest step, had to be tightened. ``make convergence`` runs both at fast and -40 C at their own step and at a quarter of it (doc/convergence.rst).
-     - ``make convergence`` of commit f071c03 (2026-12-25), fast, -40 C. stress at 0.5 and 0.125 ns: every voltage within 0.5 mV, pair 2.058 V at both, junction 0.848 V at both, start-up 2.173 and 2.174 us, CPU 599 and 1132 s. clockloss at 0.5 and 0.125 ns: row figure 0.123 V at both (0.6 mV apart) against 0.122 V at 31 ps, restart 2.412 and 2.413 us, CPU 438 and 930 s. The comparator's own figure in clockloss moves 7.9 mV at the quarter step (0.068 and 0.076 V), 47 mV under the row's figure.
+     - ``make convergence`` of commit f071c03 (2026-12-25), fast, -40 C. stress at 0.5 and 0.125 ns: every voltage within 0.5 mV, pair 2.058 V at both, junction 0.848 V at both, start-up 2.173 and 2.174 us, CPU 599 and 1132 s. clockloss at 0.5 and 0.125 ns: row figure 0.123 V at both (0.6 mV apart) against 0.122 V at 31 ps, restart 2.412 and 2.413 us, CPU 438 and 930 s. The comparator's own figure in clockloss moves 7.9 mV at the quarter step (0.068 and 0.076 V), 47 mV under the row's figure. ``make convergence`` of commit 876d162, with the divider and comparator drawn: clockloss within 1.2 mV; the quarter-step stress run stopped at 81 us with a time step too small, so stress is pending (convergence_regulator_drawn).
    * - E4
      - The junction row was written up as out of reach from (\|Vtp\| − lift)/2, which assumes conduction only above \|Vtp\|. The stranded pump nodes rested 0.38 V (b1 − v1) and 0.45 V (b2 − vout) forward while parked, and the drains sat 0.43 to 0.47 V forward in regulation.
      - serious
