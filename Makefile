@@ -38,7 +38,7 @@ sim: tools rtl layout
 
 # overstress probes of the stress and clockgen testbenches, from cells/
 probes:
-	for bench in stress clockloss clockgen; do \
+	for bench in stress clockloss levels phase clockgen; do \
 	  python3 benches/probes.py write $$bench > benches/$${bench}_probes.inc.new && \
 	  mv benches/$${bench}_probes.inc.new benches/$${bench}_probes.inc || exit 1; \
 	done

@@ -14,13 +14,14 @@ vclock clock_source 0 pulse(0 {vdd} {tstart} 1n 1n {0.5/fclk-1n} {1/fclk})
 rclock clock_source clk 1k
 vrun run_source 0 {vdd}
 rrun run_source run 1k
-xclock clk run pa pb vdd vss kavra_clockgen
+xclock clk run vss pa pb vdd vss kavra_clockgen
 
 * park holds v1 and vout at vdd until the clock starts
 vready ready_source 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd})
 rready ready_source ready 1k
 
-xcore pa pb ready vout vdd vss kavra_core
+* both stages from the one generator, at the upper level
+xcore pa pb pa pb ready vss vout vdd vss kavra_core
 
 * load: the macro's 20 pf of mim in ten 2 pf units, load-switch gates, and the load plus 1 ua for divider and bleed
 xload1 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -70,16 +70,16 @@ def pump():
     saves = []
     for k, lift in enumerate(lifts):
         lines += [f"rclock{k} clock_source clk{k} 1k", f"rrun{k} run_source run{k} 1k", f"rready{k} vdd ready{k} 1k",
-                  f"xclock{k} clk{k} run{k} pa{k} pb{k} vdd vss kavra_clockgen",
-                  f"xcore{k} pa{k} pb{k} ready{k} out{k} vdd vss kavra_core",
+                  f"xclock{k} clk{k} run{k} vss pa{k} pb{k} vdd vss kavra_clockgen",
+                  f"xcore{k} pa{k} pb{k} pa{k} pb{k} ready{k} vss out{k} vdd vss kavra_core",
                   f"vmid{k} xcore{k}.v1 0 {{vdd+{lift:.3f}}}",
                   f"vout{k} out{k} 0 {{vdd+{2 * lift:.3f}}}"]
         saves += [f"i(vmid{k})", f"i(vout{k})"]
 
     # held clock, both nodes ramped from 0.6 v of lift a stage, 0.5 and 1 v/us
     lines += ["rclockc clock_source clkc 1k", "rrunc vss runc 1k", "rreadyc vdd readyc 1k",
-              "xclockc clkc runc pac pbc vdd vss kavra_clockgen",
-              "xcorec pac pbc readyc outc vdd vss kavra_core",
+              "xclockc clkc runc vss pac pbc vdd vss kavra_clockgen",
+              "xcorec pac pbc pac pbc readyc vss outc vdd vss kavra_core",
               "vmidc xcorec.v1 0 pwl(0 {vdd+0.6} 0.8u {vdd+0.6} 1.6u {vdd+1.0})",
               "voutc outc 0 pwl(0 {vdd+1.2} 0.8u {vdd+1.2} 1.6u {vdd+2.0})",
               "cgatesc outc 0 2p"] + load_lines("outc")
@@ -127,7 +127,7 @@ def loop():
         lines += [f"renable{copy} enable_source en{copy} 1k",
                   f"rreference{copy} reference_source vref{copy} 10k",
                   f"rrail{copy} rail{copy}_source vout{copy} 1k", f"crail{copy} vout{copy} 0 22p",
-                  f"xdivider{copy} vout{copy} tap{copy} en{copy} vdd vss kavra_divider",
+                  f"xdivider{copy} vout{copy} tap{copy} en{copy} vss vdd vss kavra_divider",
                   f"xcomparator{copy} tap{copy} vref{copy} en{copy} trip{copy} run{copy} ready{copy} vdd vss"
                   " kavra_comparator",
                   f"ctap{copy} tap{copy} 0 3f", f"ctrip{copy} trip{copy} 0 20f", f"crun{copy} run{copy} 0 15f"]
@@ -163,7 +163,8 @@ venable enable_source 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 1e-9} {{vdd}})
 renable enable_source en 1k
 vreference reference_source 0 {{vref}}
 rreference reference_source vref 10k
-xkavra vdd vss clk en vref vout trip kavra
+vlevel level 0 0
+xkavra vdd vss clk en level vref vout trip kavra
 cgates vout 0 2p
 iload vout 0 {{iload}}
 .save v(en) v(trip) v(vout) v(xkavra.xcore.v1)

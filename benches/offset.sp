@@ -16,7 +16,7 @@ vrail rail_source 0 pwl(0 {vstart} {tstart} {vstart} {tstop} {vstop})
 rrail rail_source vout 1k
 crail vout 0 22p
 
-xdivider vout tap en vdd vss kavra_divider
+xdivider vout tap en vss vdd vss kavra_divider
 xcomparator tap vref en trip run ready vdd vss kavra_comparator
 
 * wire and latch loads, estimates

@@ -11,6 +11,7 @@ COMMAND = "python3 benches/probes.py write {bench} > benches/{bench}_probes.inc"
 # for each testbench: its deck, the instances whose devices are probed, and the blocks by instance path
 WHOLE_CIRCUIT = [
         ("xkavra.xclock.", "clockgen"),
+        ("xkavra.xclock1.", "clockgen"),
         ("xkavra.xcore.xdrv", "drivers"),
         ("xkavra.xcore.xstage1.", "stage1"),
         ("xkavra.xcore.xstage2.", "stage2"),
@@ -26,10 +27,13 @@ WHOLE_CIRCUIT = [
 BENCHES = {
     "stress": ("benches/stress.sp", ["xkavra"], WHOLE_CIRCUIT),
     "clockloss": ("benches/clockloss.sp", ["xkavra"], WHOLE_CIRCUIT),
-    "clockgen": ("benches/clockgen.sp", ["xclock", "xdrva1", "xdrvb1", "xdrva2", "xdrvb2", "xrunn", "xrunp"], [
+    "levels": ("benches/levels.sp", ["xkavra"], WHOLE_CIRCUIT),
+    "phase": ("benches/phase.sp", ["xkavra"], WHOLE_CIRCUIT),
+    "clockgen": ("benches/clockgen.sp", ["xclock", "xdrva1", "xdrvb1", "xdrva2", "xdrvb2", "xrunn", "xrunp", "xstopn", "xstopp"], [
         ("xclock.", "clockgen"),
         ("xdrv", "drivers"),
         ("xrun", "source"),
+        ("xstop", "source"),
     ]),
 }
 # the stage switches, whose own source and drain junctions have a figure of their own

@@ -15,13 +15,13 @@ vrail2 rail2 0 2.80
 vrail3 rail3 0 2.95
 vrail4 rail4 0 3.05
 
-xdivider1 rail1 tap1 en vdd vss kavra_divider
+xdivider1 rail1 tap1 en vss vdd vss kavra_divider
 xcomparator1 tap1 vref en trip1 run1 ready1 vdd vss kavra_comparator
-xdivider2 rail2 tap2 en vdd vss kavra_divider
+xdivider2 rail2 tap2 en vss vdd vss kavra_divider
 xcomparator2 tap2 vref en trip2 run2 ready2 vdd vss kavra_comparator
-xdivider3 rail3 tap3 en vdd vss kavra_divider
+xdivider3 rail3 tap3 en vss vdd vss kavra_divider
 xcomparator3 tap3 vref en trip3 run3 ready3 vdd vss kavra_comparator
-xdivider4 rail4 tap4 en vdd vss kavra_divider
+xdivider4 rail4 tap4 en vss vdd vss kavra_divider
 xcomparator4 tap4 vref en trip4 run4 ready4 vdd vss kavra_comparator
 
 * wire and latch loads, estimates

@@ -14,8 +14,9 @@ venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+1n} {vdd} {tdisable} {vdd} 
 renable enable_source en 1k
 vreference reference_source 0 {vref}
 rreference reference_source vref 10k
+vlevel level 0 0
 
-xkavra vdd vss clk en vref vout trip kavra
+xkavra vdd vss clk en level vref vout trip kavra
 
 * load-switch gates and the load current, connected from rest
 cgates vout 0 2p
@@ -28,6 +29,10 @@ ccharge charge 0 100p
 
 .save v(vout) v(en) v(trip) v(vdd) v(charge)
 .save v(xkavra.xcomparator.tail)
+
+* gear, because with the trapezoidal rule one 1 ns step across run's fall flipped a closed
+* latch of the clock generator and fired an edge that no clk edge asked for
+.options method=gear
 
 .control
 set num_threads=1

@@ -13,8 +13,9 @@ venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+1n} {vdd} {tdisable} {vdd} 
 renable enable_source en 1k
 vreference reference_source 0 {vref}
 rreference reference_source vref 10k
+vlevel level 0 0
 
-xkavra vdd vss clk en vref vout trip kavra
+xkavra vdd vss clk en level vref vout trip kavra
 
 * load-switch gates only, no load current
 cgates vout 0 2p

@@ -1,11 +1,14 @@
 * kavra
-.subckt kavra vdd vss clk en vref vout trip
+.subckt kavra vdd vss clk en level vref vout trip
 
-* clock gate and phases
-xclock clk run pa pb vdd vss kavra_clockgen
+* clock gate and phases, one generator a stage
+* stage 1's phases stop while level is high, sampled on the clk edges as run is, so its plates
+* stop and start on whole edges whenever level changes
+xclock clk run vss pa pb vdd vss kavra_clockgen
+xclock1 clk run level pa1 pb1 vdd vss kavra_clockgen
 
 * pump core
-xcore pa pb ready vout vdd vss kavra_core
+xcore pa pb pa1 pb1 ready level vout vdd vss kavra_core
 
 * clock monitor
 * en reaches the regulator only while clk toggles, so a stopped clock clears ready and the
@@ -13,7 +16,7 @@ xcore pa pb ready vout vdd vss kavra_core
 xmonitor clk en en_run vdd vss kavra_clockmon
 
 * regulator
-xdivider vout tap en_run vdd vss kavra_divider
+xdivider vout tap en_run level vdd vss kavra_divider
 xcomparator tap vref en_run trip run ready vdd vss kavra_comparator
 
 * output load, 20 pf of mim in ten 2 pf units
@@ -32,6 +35,9 @@ xload10 vout vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 cwclk clk vss 10f
 cwpa pa vss 25f
 cwpb pb vss 25f
+cwpa1 pa1 vss 25f
+cwpb1 pb1 vss 25f
+cwlevel level vss 10f
 cwen en vss 10f
 cwenrun en_run vss 30f
 cwrun run vss 10f

@@ -1,5 +1,5 @@
 * kavra_clockgen
-.subckt kavra_clockgen clk run pa pb vdd vss
+.subckt kavra_clockgen clk run stop pa pb vdd vss
 
 * clock input, minimum sizes with the pfet at twice the nfet for even edges
 xnc1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -49,14 +49,28 @@ xnf3 open2 open2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xpf3 open2 open2n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * run gating
-* both latches take q xnor run, so q toggles on an edge when run is high and holds otherwise.
-* a transmission-gate mux leaves no series node to float while run and q change independently
+* both latches take q xnor fire, so q toggles on an edge while run is high and stop is low and
+* holds otherwise. stop joins run ahead of the latches, so both are sampled alike on each edge.
+* a transmission-gate mux leaves no series node to float while fire and q change independently
 xng1 runn run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpg1 runn run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xng2 toggle run q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpg2 toggle runn q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xng3 toggle runn qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpg3 toggle run qn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fire, a nor of runn and stop
+* run and stop change in either order, so a series pull-up always has an order that leaves its
+* shared node floating at vdd. with stop on the vdd side it was kicked 0.16 V above vdd when stop
+* rose with run low (fast, -40 C). one pfet that passes run while stop is low does the same job
+* with no series node, and run charges fire through it
+xng4 fire runn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xng5 fire stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpg4 fire stop run vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfets, as in the inverters
+xng6 firen fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpg6 firen fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* toggle mux
+xng2 toggle fire q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpg2 toggle firen q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xng3 toggle firen qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpg3 toggle fire qn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * rising-edge latch, minimum devices with the feedback through a gate
 xnl1 toggle open1 risex vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,9 +1,10 @@
-.subckt kavra_core pa pb ready vout vdd vss
+.subckt kavra_core pa pb pa1 pb1 ready level vout vdd vss
 
 * plate drivers
-* pa drives the a plates of both stages, so both stages transfer on the same edge
-xdrva1 pa pla1 vdd vss kavra_driver
-xdrvb1 pb plb1 vdd vss kavra_driver
+* each stage's phases come from its own clock generator, in step while both run, so both
+* stages transfer on the same edge
+xdrva1 pa1 pla1 vdd vss kavra_driver
+xdrvb1 pb1 plb1 vdd vss kavra_driver
 xdrva2 pa pla2 vdd vss kavra_driver
 xdrvb2 pb plb2 vdd vss kavra_driver
 
@@ -36,7 +37,7 @@ xres v1 vss sky130_fd_pr__cap_mim_m3_1 w=38.75 l=38.75 $ 3 pf, absorbs stage 1 d
 xbleed v1 vdd vss sky130_fd_pr__res_xhigh_po w=0.35 l=1355 $ 10 mohm, about 30 us with the reservoir
 
 * park, held until the comparator is ready, so the load cannot pull vout under v1 in the ready delay,
-* and while parked joins each pump node to its stage output
-xpark ready v1 vout a1 b1 a2 b2 vdd vss kavra_park
+* and while parked joins each pump node to its stage output. at the lower level it parks stage 1 alone
+xpark ready level v1 vout a1 b1 a2 b2 vdd vss kavra_park
 
 .ends kavra_core

@@ -8,7 +8,7 @@ import sys
 import pump
 from pump import Cell, STRIP, snap
 
-pump.LAYERS.update({"lvtn": (125, 44), "urpm": (79, 20), "poly_res": (66, 13)})
+pump.LAYERS.update({"lvtn": (125, 44), "urpm": (79, 20), "poly_res": (66, 13), "hvi": (75, 20), "hvntm": (125, 20)})
 
 # res_xhigh_po 0.69 um strips, heads as magic's generator draws them
 XHIGH_WIDTH = 0.69
@@ -544,6 +544,21 @@ def draw_divider(layout):
     def via1_at(xc, yc):
         cell.vias(xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
 
+    def pad_to_met4(xc, yc):
+        """A first-metal point stacked up to a fourth-metal landing at (xc, yc)."""
+        stack(cell, xc, yc)
+        cell.box("met3", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+        cell.vias3(xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+        cell.box("met4", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+    def gate_pad(xc, yc):
+        """A contacted poly pad on a gate, with its first-metal landing."""
+        cell.licons(xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+        cell.box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+        cell.box("li", xc - 0.085, yc - 0.165, xc + 0.085, yc + 0.165)
+        cell.mcons(xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+        cell.box("met1", xc - 0.13, yc - 0.2, xc + 0.13, yc + 0.2)
+
     # string order across the array, a digit a unit and d for a dummy
     # xr0 sits at 1, 6, 13 and 18 of the 20 active strips, in mirror pairs about the middle. Its centroid
     # is then that of the sixteen upper strips, so a linear gradient leaves the tap ratio alone.
@@ -553,7 +568,8 @@ def draw_divider(layout):
     segment = snap(317 / 4)
     ring_width = 0.29
 
-    band = 9.0
+    # the array stands on the speed-up caps, two rows of units under it
+    band = 15.5
     body = band + ring_width + 0.48 + XHIGH_HEAD
     top = body + segment
     x0 = 0.125 + ring_width + 0.48 + XHIGH_WIDTH / 2
@@ -601,25 +617,55 @@ def draw_divider(layout):
             y0, y1 = head(side)
             cell.box("met1", ring_middle, y0 + 0.03, xs[index], y1 - 0.03)
 
-    # device band under the array
-    # The speed-up cap's bottom plate is on vout, which is driven, so its plate parasitic loads vout
-    # and not the tap.
-    # 4.9 um, as in the schematic; its top edge stays 1 um under the band for the vout bar
-    speedup = (4.2, band - 5.9)
-    mim_cap(cell, *speedup, 4.9)
-    # the foot cap's bottom plate is on vss, where its plate parasitic is shorted out
-    foot_cap = (19.4, band - 6.84)
+    # speed-up caps, four equal units in two rows, xlower bottom left and the three xtop units round it
+    # xlower sits nearest the tap column, and upper3 and vout come down on the right onto the top units.
+    # units of different plates keep 1.7 um apart, for the 1.34 um from a cap to other third metal
+    unit, gap = 5.7, 1.7
+    lower = (4.2, 1.5)
+    column, row = snap(lower[0] + unit + gap), snap(lower[1] + unit + gap)
+    tops = [(column, lower[1]), (lower[0], row), (column, row)]
+    for x, y in [lower] + tops:
+        mim_cap(cell, x, y, unit)
+
+    # top units: bottom plates and top plates each joined across the gaps between them
+    cell.box("met3", tops[0][0] - 0.3, lower[1] + unit + 0.3, tops[0][0] + unit + 0.3, tops[2][1] - 0.3)
+    cell.box("met3", lower[0] + unit + 0.3, tops[1][1] - 0.3, tops[2][0] - 0.3, tops[1][1] + unit + 0.3)
+    cell.box("met4", tops[0][0] + 0.1, lower[1] + unit - 0.1, tops[0][0] + unit - 0.1, tops[2][1] + 0.1)
+    cell.box("met4", lower[0] + unit - 0.1, tops[1][1] + 0.1, tops[2][0] + 0.1, tops[1][1] + unit - 0.1)
+
+    # xlower's bottom plate reaches upper3 through a tab under it and fourth metal into the top plates
+    tab_x = lower[0] + 0.2
+    cell.box("met3", lower[0] - 0.3, 0.35, tab_x + 0.5, lower[1] - 0.3)
+    cell.vias3(tab_x - 0.1, 0.5, tab_x + 0.1, 0.7)
+    strap_x = tops[0][0] + unit / 2
+    cell.box("met4", tab_x - 0.3, 0.35, strap_x + 0.5, 0.85)
+    cell.box("met4", strap_x - 0.5, 0.35, strap_x + 0.5, tops[0][1] + 0.2)
+
+    # foot cap, its bottom plate on vss, where its plate parasitic is shorted out
+    foot_cap = (19.4, 2.16)
     mim_cap(cell, *foot_cap, 4.5)
     cell.box("met3", foot_cap[0] - 0.3, 1.5, foot_cap[0] + 4.8, foot_cap[1])
 
-    # vout column from the last strip to the bottom edge, with a met3 bar back to the speed-up plate
-    # The bar keeps 1.44 um from the foot cap's capm, which is another plate's.
+    # vout column from the last strip down, with a met3 bar back to the top units' bottom plates
+    # the bar keeps 1.39 um from the foot cap's capm, which is another plate's
     vout_x = xs[upper[0]]
     via1_at(vout_x, track("bottom", 1.65))
-    via_column(vout_x, 0, track("bottom", 1.65) + 0.16)
-    cell.box("met3", speedup[0] - 0.3, band - 0.9, vout_x + 0.265, band - 0.2)
-    cell.vias2(vout_x - 0.1, band - 0.65, vout_x + 0.1, band - 0.45)
-    cell.label("met2", "vout", vout_x, 0.2)
+    via_column(vout_x, 0.8, track("bottom", 1.65) + 0.16)
+    bar = (8.05, 8.55)
+    cell.box("met3", tops[0][0] + unit, bar[0], vout_x + 0.265, bar[1])
+    cell.vias2(vout_x - 0.1, bar[0] + 0.15, vout_x + 0.1, bar[1] - 0.15)
+    cell.label("met2", "vout", vout_x, 1.0)
+
+    # upper3 from the bridge between xr4 and xr3 down to a stack right of the top units, fourth metal
+    # across to their top plates and a met3 bar out to the level switch
+    upper3_x = snap((xs[upper[3]] + xs[upper[4]]) / 2)
+    upper3_y = 12.0
+    via1_at(upper3_x, track("bottom", 1.65))
+    via_column(upper3_x, upper3_y - 0.25, track("bottom", 1.65) + 0.16)
+    cell.box("met3", upper3_x - 0.25, upper3_y - 0.25, upper3_x + 0.25, upper3_y + 0.25)
+    cell.vias2(upper3_x - 0.1, upper3_y - 0.1, upper3_x + 0.1, upper3_y + 0.1)
+    cell.vias3(upper3_x - 0.1, upper3_y - 0.1, upper3_x + 0.1, upper3_y + 0.1)
+    cell.box("met4", tops[2][0] + unit - 0.1, upper3_y - 0.3, upper3_x + 0.3, upper3_y + 0.3)
 
     # foot stacked up to met4 on its head, met4 down to the foot cap and met2 down to the foot switch
     foot_x = xs[bottom[-1]]
@@ -682,18 +728,148 @@ def draw_divider(layout):
     cell.box("met1", hold_gate + 0.1, 0.2, gate + 0.22, 0.5)
     cell.label("met1", "en", 12.0, 0.35)
 
-    # tap column from the first strip down to the hold drain, met4 across to the speed-up top plate
+    # tap column from the first strip down to the hold drain, met4 across to xlower's top plate
     # The tap crosses no vout or en metal, and leaves at the left edge.
     via1_at(tap_x, track("bottom", 1.65))
     via_column(tap_x, hold[1], track("bottom", 1.65) + 0.16)
     via1_at(tap_x, 1.21)
-    landing = speedup[1] + 2.3
+    landing = lower[1] + 2.8
     cell.box("met3", tap_x - 0.25, landing - 0.25, tap_x + 0.25, landing + 0.25)
     cell.vias2(tap_x - 0.1, landing - 0.1, tap_x + 0.1, landing + 0.1)
     cell.vias3(tap_x - 0.1, landing - 0.1, tap_x + 0.1, landing + 0.1)
-    cell.box("met4", tap_x - 0.3, landing - 0.3, speedup[0] + 0.5, landing + 0.3)
+    cell.box("met4", tap_x - 0.3, landing - 0.3, lower[0] + 0.5, landing + 0.3)
     cell.box("met2", 0, 2.4, tap_x, 2.7)
     cell.label("met2", "tap", 0.2, 2.55)
+
+    # level switch beside the top unit's strips, right of the ring, in an n-well on vout with its own n+ tap
+    # two 15 um fingers share one upper3 drain, which halves the drain junction whose leakage reaches
+    # upper3, with the sources on vout outside and the gates on a bar below
+    # the well keeps 0.475 um from the ring's p+ tap and its p+ 0.875 um, over the kit's 0.43 and 0.76 um
+    well = (27.4, 12.8, 32.7, 31.0)
+    switch_x, switch_y, switch_w, switch_l = 27.8, band, 15.0, 1.5
+    sstrips, sgates = finger_row(cell, "p", switch_x, switch_y, switch_w, switch_l, 2)
+    smiddle = [snap(x + STRIP / 2) for x in sstrips]
+    bypass_y = gate_bar(cell, sgates[0], sstrips[-1], sgates, switch_l, switch_y, False)
+    well_tap = (31.94, 13.2, 32.35, switch_y + switch_w)
+    wc = (well_tap[0] + well_tap[2]) / 2
+    tap_side(cell, "n", *well_tap, (wc - 0.085, well_tap[1] + 0.15, wc + 0.085, well_tap[3] - 0.15))
+    cell.box("nwell", *well)
+
+    # shifter pmos pair under the switch in the same well, bypass_b drain left and bypass right
+    # the pitch and the nmos pair's below match, so each drain drops straight onto its nmos drain
+    # xshiftpb's gate runs up into the switch's gate bar, both being bypass_b
+    shift_pitch = 1.29
+    pstrips, pgates = finger_row(cell, "p", switch_x, 13.2, 0.42, 1.0, 2, pitch=shift_pitch)
+    pmiddle = [snap(x + STRIP / 2) for x in pstrips]
+    cell.box("poly", pgates[1], 13.75, pgates[1] + 1.0, bypass_y)
+    cross_y = 12.75
+    cell.box("poly", pgates[0], cross_y - 0.165, pgates[0] + 1.0, 13.2)
+    gate_pad(pgates[0] + 0.5, cross_y)
+
+    # shifter nmos pair below the well, gates on level and level_b, with hvntm over their n+
+    # their 0.79 um strips centre each drain under the pmos drain above it
+    nstrips, ngates = finger_row(cell, "n", switch_x - 0.25, 10.2, 2.0, 0.5, 2, pitch=shift_pitch)
+    nright = snap(nstrips[-1] + shift_pitch - 0.5)
+    input_y = 9.825
+    for x in ngates:
+        cell.box("poly", x, input_y - 0.165, x + 0.5, 10.2)
+        gate_pad(x + 0.25, input_y)
+    cell.box("hvntm", nstrips[0] - 0.185, 10.2 - 0.185, nright + 0.185, 12.2 + 0.185)
+    # one hvi over every thick-oxide device and the well, 0.275 um clear of the ring's tap
+    cell.box("hvi", 27.2, input_y - 0.425, 33.0, well[3] + 0.2)
+
+    # bypass_b: drains up to the switch's gate bar, bypass: drains over to xshiftp's gate
+    left, middle, right = pmiddle
+    cell.box("met1", left - 0.13, 10.2, left + 0.13, bypass_y + 0.13)
+    cell.box("met1", left - 0.13, bypass_y - 0.13, sgates[0] + 0.11, bypass_y + 0.13)
+    cell.box("met1", right - 0.13, 10.2, right + 0.13, 13.62)
+    cell.box("met1", pgates[0] + 0.37, cross_y - 0.13, right + 0.13, cross_y + 0.13)
+
+    # the ring's right side runs on down past the nmos pair as its substrate tap, and takes its source
+    ring_tap = (ring[2] - ring_width, 10.0, ring[2], band + ring_width)
+    rc = (ring_tap[0] + ring_tap[2]) / 2
+    tap_side(cell, "p", *ring_tap, (rc - 0.085, ring_tap[1] + 0.15, rc + 0.085, band - 0.15))
+    source_y = 11.2
+    via1_at(middle, source_y)
+    via1_at(rc, source_y)
+    cell.box("met2", rc - 0.16, source_y - 0.16, middle + 0.16, source_y + 0.16)
+
+    # vout: a met2 bar from the vout column across the switch's sources, its well tap and the pmos sources
+    vout_y = track("bottom", 1.65)
+    cell.box("met2", vout_x - 0.16, vout_y - 0.15, wc + 0.16, vout_y + 0.15)
+    for xc in (smiddle[0], smiddle[2], wc):
+        via1_at(xc, vout_y)
+    via1_at(middle, 13.41)
+    cell.box("met2", middle - 0.16, 13.25, middle + 0.16, vout_y)
+
+    # upper3: the bar from the top units rises in met3 to the switch's drain
+    drain_x, drain_y = smiddle[1], switch_y + 4.5
+    cell.box("met3", upper3_x, upper3_y - 0.25, drain_x + 0.25, upper3_y + 0.25)
+    cell.box("met3", drain_x - 0.25, upper3_y - 0.25, drain_x + 0.25, drain_y + 0.25)
+    cell.box("met2", drain_x - 0.25, drain_y - 0.25, drain_x + 0.25, drain_y + 0.25)
+    cell.vias2(drain_x - 0.1, drain_y - 0.1, drain_x + 0.1, drain_y + 0.1)
+    via1_at(drain_x, drain_y)
+
+    # shifter loads below the shifter, their bottom plates on vss and joined to the foot cap's
+    # each top plate rises in met4 straight up to its drain column
+    loads = [(24.9, foot_cap[1]), (30.3, foot_cap[1])]
+    for x, y in loads:
+        mim_cap(cell, x, y, 4.5)
+    cell.box("met3", foot_cap[0] + 4.8, foot_cap[1] - 0.3, loads[1][0] + 4.8, foot_cap[1] + 4.8)
+    load_y = 10.7
+    for (x, y), xc in zip(loads, (left, right)):
+        pad_to_met4(xc, load_y)
+        cell.box("met4", xc - 0.25, y + 4.0, xc + 0.25, load_y)
+
+    # level inverter over the second load, in its own n-well on vdd, over 2 um from the hvi well
+    # the n+ tap sits between the two devices, beside the pmos source
+    inverter_y = 7.4
+    ptap = (32.85, inverter_y, 33.26, inverter_y + 0.42)
+    pins_n, n_right = logic_device(cell, "n", 33.6, inverter_y, 0.42, 0.15, 1.0)
+    itap = (35.7, 6.9, 36.11, inverter_y + 0.42)
+    pins_p, p_right = logic_device(cell, "p", 36.4, inverter_y, 0.42, 0.15, 1.0)
+    for kind, box in (("p", ptap), ("n", itap)):
+        cell.box("tap", *box)
+        cell.box("psdm" if kind == "p" else "nsdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        cell.strip_contacts(*box)
+    cell.box("nwell", 35.52, 6.72, snap(p_right + 0.18), inverter_y + 0.6)
+    # one n implant over the nmos and the tap, which would otherwise stand 0.28 um apart
+    cell.box("nsdm", n_right, inverter_y - 0.125, itap[0], itap[3] + 0.125)
+    n_source, p_source = pins_n["source"][0], pins_p["source"][0]
+    n_drain, p_drain = pins_n["drain"][0], pins_p["drain"][0]
+    icx = (itap[0] + itap[2]) / 2
+    cell.box("met1", (ptap[0] + ptap[2]) / 2 - 0.13, inverter_y + 0.05, n_source + 0.13, inverter_y + 0.37)
+    cell.box("met1", icx - 0.13, inverter_y + 0.05, p_source + 0.13, inverter_y + 0.37)
+
+    # inverter vss, the nmos source down onto a tab of the loads' plate
+    cell.box("met1", n_source - 0.13, 6.85, n_source + 0.13, inverter_y)
+    stack(cell, n_source, 7.05)
+    cell.box("met3", n_source - 0.25, loads[1][1] + 4.7, n_source + 0.25, 7.215)
+
+    # vdd: a met2 track along the bottom edge from the hold's vdd bar to the inverter's n+ tap
+    vdd_y = (0.1, 0.45)
+    cell.box("met2", 0.15, vdd_y[0], icx + 0.15, vdd_y[1])
+    cell.box("met2", 0.14, vdd_y[0], 0.46, 1.37)
+    via1_at(0.3, 1.21)
+    cell.box("met2", icx - 0.16, vdd_y[0], icx + 0.16, 7.26)
+    via1_at(icx, 7.1)
+
+    # level: both inverter gates and xshiftn's gate on one first-metal line
+    level_y = pins_n["gate"][1] + 0.145
+    cell.box("met1", ngates[0] + 0.12, level_y - 0.15, pins_p["gate"][0] + 0.2, level_y + 0.15)
+    cell.box("met1", ngates[0] + 0.12, level_y - 0.15, ngates[0] + 0.38, input_y)
+    cell.label("met1", "level", pins_p["gate"][0], level_y)
+
+    # level_b: both drains on met2, then over to xshiftnb's gate
+    output_y = inverter_y + 0.21
+    for xc in (n_drain, p_drain):
+        via1_at(xc, output_y)
+    cell.box("met2", n_drain - 0.16, output_y - 0.16, p_drain + 0.16, output_y + 0.16)
+    cell.box("met2", n_drain - 0.16, output_y - 0.16, n_drain + 0.16, 9.46)
+    level_b_x = ngates[1] + 0.25
+    cell.box("met2", level_b_x - 0.16, 9.14, n_drain + 0.16, 9.46)
+    cell.box("met2", level_b_x - 0.16, 9.14, level_b_x + 0.16, input_y + 0.16)
+    via1_at(level_b_x, input_y)
     return cell
 
 

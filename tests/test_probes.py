@@ -265,8 +265,8 @@ def test_circuit_devices():
     thin = [item for item in devices if item.thin_oxide]
     thick = [item for item in devices if item.kind in ("nmos", "pmos") and not item.thin_oxide]
     diodes = [item for item in devices if item.kind == "diode"]
-    assert (len(thin), len(thick), len(diodes)) == (203, 10, 4)
-    assert all(item.name.startswith("xkavra.xcore.xpark.") for item in thick)
+    assert (len(thin), len(thick), len(diodes)) == (318, 19, 4)
+    assert all(item.name.startswith(("xkavra.xcore.xpark.", "xkavra.xdivider.")) for item in thick)
     stage = {item.name: item for item in devices}["xkavra.xcore.xstage2.xmpa"]
     assert stage.nodes == ["xkavra.xcore.a2", "xkavra.xcore.b2", "vout", "vout"]
 

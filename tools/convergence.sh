@@ -8,7 +8,7 @@ rm -rf "$out"
 mkdir -p "$out/logs"
 
 # the long benches that judge maxima
-benches="stress clockloss"
+benches="stress clockloss levels"
 
 # copy with each bench's tran step, which is also its largest step, cut to a quarter
 copy=$out/quarter

@@ -74,6 +74,15 @@ stress_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml stress f
 reenable_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml reenable fast -
 regulate_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml regulate fast -
 stress_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml stress fast 105
+regulate_low_fast_low_supply . signoff/crossings/kavra.toml regulate_low fast_low_supply -
+regulate_low_fast_cold . signoff/crossings/kavra.toml regulate_low fast_cold -
+regulate_low_slow_low_rc . signoff/crossings/kavra.toml regulate_low slow_low_rc -
+regulate_low_fast_high_rc . signoff/crossings/kavra.toml regulate_low fast_high_rc -
+regulate_low_sf . signoff/crossings/kavra.toml regulate_low sf -
+regulate_low_fs . signoff/crossings/kavra.toml regulate_low fs -
+regulate_low_poly_slow_cold build/crossings/poly_slow_cold signoff/kavra.toml regulate_low slow -
+regulate_low_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml regulate_low fast -40
+regulate_low_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml regulate_low fast -
 clockloss_fast_low_supply . signoff/crossings/kavra.toml clockloss fast_low_supply -
 clockloss_fast_cold . signoff/crossings/kavra.toml clockloss fast_cold -
 clockloss_slow_low_rc . signoff/crossings/kavra.toml clockloss slow_low_rc -

@@ -18,6 +18,8 @@ run() {
 
 run regulate_slow regulate slow 20
 run regulate_fast regulate fast 20
+run regulate_low_slow regulate_low slow 20
+run regulate_low_fast regulate_low fast 20
 run offset_slow offset slow 50
 run offset_fast offset fast 50
 python3 tools/mismatch_report.py "$out" > doc/mismatch.rst

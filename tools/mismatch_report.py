@@ -10,14 +10,22 @@ from record import misses_section, usage
 
 FIGURES = {
     "regulate": ["vout_avg_v", "ripple_mv", "startup_us", "supply_ua", "vout_first_trip_v"],
+    "regulate_low": ["vout_avg_v", "ripple_mv", "startup_us", "supply_ua", "vout_first_trip_v"],
     "offset": ["offset_mv", "trip_mv"],
 }
-LIMITS = {"vout_avg_v": "vout_avg", "ripple_mv": "ripple", "startup_us": "startup"}
+# rows by bench: the locked ones at 3.0 v, the project's own at 2.4 v
+LIMITS = {
+    "regulate": {"vout_avg_v": "vout_avg", "ripple_mv": "ripple", "startup_us": "startup"},
+    "regulate_low": {"vout_avg_v": "low_vout_avg", "ripple_mv": "low_ripple", "startup_us": "low_startup"},
+    "offset": {},
+}
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
 def limits():
-    rows = tomllib.loads(pathlib.Path("signoff/kavra.limits.toml").read_text())["spec"]
+    rows = []
+    for path in ("signoff/kavra.limits.toml", "signoff/kavra.toml"):
+        rows += tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
     return {row["name"]: row for row in rows}
 
 
@@ -56,7 +64,7 @@ def main(out):
     misses = []
     for log in sorted(out.glob("*.log")):
         label = log.stem
-        bench, corner = label.split("_", 1)
+        bench, corner = label.rsplit("_", 1)
         names = FIGURES[bench]
         lines = log.read_text().splitlines()
         print()
@@ -78,8 +86,8 @@ def main(out):
                 print(f"     - {number(value)}")
                 if value is None:
                     misses.append(f"{label} sample {sample}: {name} was not printed")
-                elif name in LIMITS:
-                    row = spec[LIMITS[name]]
+                elif name in LIMITS[bench]:
+                    row = spec[LIMITS[bench][name]]
                     if value < row.get("min", -1e30) or value > row.get("max", 1e30):
                         misses.append(f"{label} sample {sample}: {name} = {value:.4g} against row {row['name']}")
         for word, pick in (("least", min), ("greatest", max), ("mean", statistics.mean), ("sigma", statistics.stdev)):
