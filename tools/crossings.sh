@@ -74,15 +74,6 @@ stress_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml stress f
 reenable_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml reenable fast -
 regulate_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml regulate fast -
 stress_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml stress fast 105
-regulate_low_fast_low_supply . signoff/crossings/kavra.toml regulate_low fast_low_supply -
-regulate_low_fast_cold . signoff/crossings/kavra.toml regulate_low fast_cold -
-regulate_low_slow_low_rc . signoff/crossings/kavra.toml regulate_low slow_low_rc -
-regulate_low_fast_high_rc . signoff/crossings/kavra.toml regulate_low fast_high_rc -
-regulate_low_sf . signoff/crossings/kavra.toml regulate_low sf -
-regulate_low_fs . signoff/crossings/kavra.toml regulate_low fs -
-regulate_low_poly_slow_cold build/crossings/poly_slow_cold signoff/kavra.toml regulate_low slow -
-regulate_low_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml regulate_low fast -40
-regulate_low_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml regulate_low fast -
 clockloss_fast_low_supply . signoff/crossings/kavra.toml clockloss fast_low_supply -
 clockloss_fast_cold . signoff/crossings/kavra.toml clockloss fast_cold -
 clockloss_slow_low_rc . signoff/crossings/kavra.toml clockloss slow_low_rc -
@@ -94,6 +85,9 @@ clockloss_poly_fast_cold build/crossings/poly_fast_cold signoff/kavra.toml clock
 clockloss_poly_fast_hot build/crossings/poly_fast_hot signoff/kavra.toml clockloss fast -
 LIST
 )
+
+# regulate_low at every crossing of regulate
+runs+=$'\n'$(printf '%s\n' "$runs" | sed -n 's/^regulate_\([^ ]*\) \(.*\) regulate \(.*\)$/regulate_low_\1 \2 regulate_low \3/p')
 
 run_one() {
   local label=$1 folder=$2 config=$3 bench=$4 corner=$5 temp=$6
