@@ -11,6 +11,10 @@ regulation within 15 us of enable. A sequencer in SystemVerilog counts clock
 cycles from enable to the first trip under test mode, so that a production
 tester can read the start-up time as a number.
 
+A second output level of 2.4 V is selected by the level pin. At that level
+stage 2 runs alone from v1 held at vdd, and stage 1 is parked with its plates
+still.
+
 Each stage's NMOS pair sits in its own isolated p-well tied to the stage
 input, inside a deep n-well that is tied to the stage output together with the
 PMOS n-well. No switch sees body effect. While the rail is disabled a park
@@ -22,11 +26,12 @@ Block diagram
 
 .. code-block:: text
 
-    clk ──► kavra_clockgen ── pa, pb ──► kavra_driver x4 ── plates a1 b1 a2 b2
-              ▲ run                                          │
-              │                                              ▼
+    clk ──► kavra_clockgen (stop at vss) ── pa, pb ──► kavra_driver x2 ──► plates of stage 2
+    clk ──► kavra_clockgen (stop = level) ── pa1, pb1 ──► kavra_driver x2 ──► plates of stage 1
+              ▲ run
+              │
     vref ──► kavra_comparator ◄── tap ── kavra_divider ◄── vout ◄── stage 2 ◄── v1 ◄── stage 1 ◄── vdd
-              ▲  │ trip, ready                20 pF load ─┘           reservoir, bleed, kavra_park
+              ▲  │ trip, ready                ▲ level     20 pF load     reservoir, bleed, kavra_park (ready, level)
               │  ▼
     clk, en ─► kavra_clockmon ── en_run to the divider and comparator
 
@@ -34,8 +39,11 @@ Block diagram
 
 The clock generator turns each clk edge that run lets through into a change
 of its two phases (pa, pb), which are never both low, and four inverter
-drivers carry them to the bottom plates of the pump capacitors. The divider's
-tap sits at one fifth of vout, so the comparator trips at 3.00 V. The
+drivers carry them to the bottom plates of the pump capacitors. Each stage has
+its own generator, and stage 1's holds its phases while level is high. The
+divider's tap sits at one fifth of vout, so the comparator trips at 3.00 V, or
+at one fourth with level high, where a thick-oxide switch shorts the divider's
+top unit, so that it trips at 2.40 V. The
 comparator's ready delay holds trip and run low after en rises, and ready
 releases the park cell. The clock monitor passes en on to the divider and
 comparator only while clk toggles.
@@ -71,9 +79,13 @@ Pins
      - input
      - 0.6 V
      - reference, high impedance, valid before the comparator is ready (see Integrator constraints)
+   * - level
+     - input
+     - vdd
+     - low selects 3.0 V, high 2.4 V (see Output levels)
    * - vout
      - output
-     - 3.0 V
+     - 3.0 V or 2.4 V
      - the rail, with its 20 pF load capacitor inside the macro
    * - trip
      - output
@@ -143,6 +155,72 @@ Start-up is the time from en crossing vdd/2 to the first rising edge of trip
 across vdd/2, and it includes the ready delay. Under test mode the sequencer
 counts the same interval in clk cycles. The count is read when done rises,
 and pass compares it with the window set on window_min and window_max.
+
+Output levels
+-------------
+
+level low selects 3.0 V, where the tap sits at vout/5 and both stages run.
+level high selects 2.4 V: a thick-oxide switch shorts the divider's top unit,
+so the tap sits at vout/4, the park holds v1 at vdd and joins stage 1's pump
+nodes to it, and stage 1's clock generator holds its plates still, so stage 2
+runs alone from vdd. The pin is asynchronous to clk.
+
+While the rail runs, a change takes effect at once. From 3.0 to 2.4 V stage 1
+is parked at once, its plates stop on the next whole clk edge, and the pump
+skips until the load and the divider have taken the output below 2.4 V. From
+2.4 to 3.0 V stage 1 is released from zero lift, as at start-up, and the pump
+runs until the first trip at 3.0 V. A level set while en is low takes effect at
+the next enable, since the park holds both stages while en is low.
+
+.. list-table:: Level changes, from the level change to the first trip at the new level
+   :header-rows: 1
+
+   * - Change
+     - 4 uA, tt
+     - No load, fast, -40 C
+     - No load, fast, 105 C
+   * - 3.0 to 2.4 V (skip until the output falls through 2.4 V)
+     - 2.85 us
+     - 15.9 us
+     - 10.6 us
+   * - 2.4 to 3.0 V
+     - 0.90 us
+     - 0.68 us
+     - 0.59 us
+
+The no-load figures come from the levels testbench (``signoff sim
+signoff/kavra.toml levels --corner fast --at temp=-40`` and ``--at temp=105``
+on commit 88b4f7d, stage, driver, divider and comparator extracted), and the
+4 uA figures from the same testbench with ``--corner tt --at temp=27 --at
+load=4e-6``. At 2.4 V and 4 uA, regulate_low on the same commit gives:
+
+.. list-table:: The 2.4 V level at 4 uA (regulate_low, commit 88b4f7d)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Start-up, en to the first trip
+     - 2.47 us
+     - 4.06 us
+     - 1.62 us
+   * - Output at the first trip
+     - 2.410 V
+     - 2.405 V
+     - 2.419 V
+   * - Average output, 5 us after start-up
+     - 2.410 V
+     - 2.400 V
+     - 2.430 V
+   * - Ripple, same window
+     - 60.7 mV
+     - 66.5 mV
+     - 73.9 mV
+   * - Supply current, same window
+     - 22.6 uA
+     - 19.8 uA
+     - 42.4 uA
 
 Operating conditions
 --------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1 to D4, whose figures come from the whole circuit with the stage and driver extracted, from the ``make test`` run recorded in the README where the row names a row of the specification. A review of the drawn core, the model and the logic added E1 to E6, whose figures come from stress and clockloss on the gear method with the stage and driver extracted. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
+The architecture was reviewed against the specification before any design work, by working concrete cases through it at the worst corner. Each finding below has its failing case, its severity, the fix built into the first circuit, and the bench figure that covers it with where that figure stands now. A second reading of the plan added the cases C1 to C4, and a review of the first circuit added D1 to D4, whose figures come from the whole circuit with the stage and driver extracted, from the ``make test`` run recorded in the README where the row names a row of the specification. A review of the drawn core, the model and the logic added E1 to E6, whose figures come from stress and clockloss on the gear method with the stage and driver extracted. A review of the park, the clock blocks and the second level added G1 to G8, whose figures come from ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on commit 88b4f7d (run on 2026-12-26) with the stage, driver, divider and comparator extracted, unless the row says otherwise. Every figure is from the schematic, by ``signoff sim signoff/kavra.toml BENCH --corner CORNER`` on the first whole circuit, unless the row says otherwise.
 
 Findings
 --------
@@ -146,6 +146,46 @@ Findings
      - minor
      - clockloss stops clk low for 20 us and then high for 20 us, and runs at the crossings and with the poly resistors at their real values at -40 C and 105 C. Both records made again on this circuit.
      - ``make crossings`` of commit 752a0b0 and ``make mismatch`` of commit a36e2fe, both run on 2026-12-25, before stress and clockloss took trtol=1. Crossings: no row missed but the junction row, 0.844 V (-40 C) and 0.640 V (105 C) with the poly resistors at their real values. clockloss at the seven crossings and with the poly resistors at their real values at -40 C and 105 C: every junction outside the stage switches at most 0.116 V, restart at most 5.52 us, average output 2.991 to 3.032 V. Mismatch: every regulate sample met the limits, one sample at fast had 80.55 mV of ripple, over the 80 mV stretch figure, and the offset sigma was 2.67 mV (slow) and 2.81 mV (fast).
+   * - G1
+     - Second level with both stages running: from 1.98 V each stage lifts only 0.09 to 0.42 V, and through regulation at 2.4 V the stage PMOS drains sit 0.80 V forward, against 0.55 V at 3.0 V in the same run.
+     - serious
+     - One stage runs at the lower level. Stage 2 runs from v1 held at vdd by the park's xp1, and stage 1 is parked with its pump nodes joined to v1 and its plates still, held by its own clock generator whose stop input is level. Stage 2 rather than stage 1, because with ideal phases at slow and vout held at 2.4 V, stage 2 behind a 20 um xp1 delivered 13.9 uA (9.7 uA at 4 um), and stage 1 behind xp2 10.0 uA. The parked stage's p-well junction, vdd over v1, then carries stage 2's intake dip (0.22 V at ff, -40 C, continuous pumping, in that run).
+     - levels at fast: stage switches in regulation at 2.4 V 0.541 V (-40 C) and 0.471 V (105 C), against 0.486 and 0.407 V at 3.0 V in the same run, a difference of 0.054 and 0.065 V (row levels_switches_difference, at most 0.1 V, met). regulate_low at fast and -40 C with 4 uA: 0.559 V (row low_switches_regulation, at most 0.7 V, met); the planted fault both_stages_low reads 0.799 V there (schematic divider, run while building). Every junction outside the stage switches in levels: 0.221 V (-40 C) and 0.203 V (105 C), met.
+   * - G2
+     - Level changed from 3.0 to 2.4 V: v1 stays at 2.45 V behind the bleed while vout falls to 2.39 V, and stage 2's p-well junction and drains are forward-biased.
+     - serious
+     - Stage 1 parks at once on the change: level reaches the park's gate for xp1 and the pump-node switches directly, while stage 1's plates stop on the next whole clk edge.
+     - levels at fast: largest v1 - vout from enable on 0.018 V (-40 C) and 0.016 V (105 C) (row levels_v1_over_vout, at most 0.3 V, met). The park testbench, level changed from 3.0 to 2.4 V and back twice with a stand-in pump, every park junction at most 0.209 V (-40 C) and 0.189 V (105 C) (row park_junction, met), after stage 1's pump-node switches went from 0.42 to 2 um (doc/failures/park-stage1-node-lag.rst).
+   * - G3
+     - A speed-up capacitor switched in at the lower level leaves a floating plate that the disable or the enable kicks past a junction or across a 1.8 V device.
+     - serious
+     - No capacitor is switched. Three 5.7 um MIM units (about 205 fF) across the top unit and one (68 fF) across the next three, 51.3 fF in series against the 51 fF before; the level switch shorts the top unit and its capacitor together. The level switch is W/L 20 (30/1.5 um), not 30 to 40, to keep its off leakage under 1 pA at ff and 105 C (doc/failures/divider-level-switch-leakage.rst).
+     - levels at fast over enable, both changes, disable and re-enable: the divider's own junctions at most 0.088 V (-40 C) and 0.086 V (105 C), and its terminal pairs at most 1.994 V. The drawn divider passes DRC and LVS (``signoff run signoff/kavra_regulator.toml``, SIGNOFF PASS, offset sigma 3.13 mV at tt).
+   * - G4
+     - The first trip reads 2.488 V at a 2.4 V start-up and 3.127 V after a change from 2.4 to 3.0 V with stand-in compensation.
+     - serious
+     - The unit capacitor was set from a ramp at each level on the drawn divider and comparator: at 0.5 V/us the tap leads vout/5 by 3 to 54 ns and vout/4 by 28 to 97 ns over the corners, and lags nowhere.
+     - regulate_low, vout at the first trip: 2.410 V (tt), 2.405 V (slow), 2.419 V (fast) (row low_first_trip, within 50 mV of 2.40 V, met). regulate at 3.0 V: 3.024 V (tt), 3.013 V (slow) and 3.041 V (fast), within the 50 mV of D4. levels at fast: largest output after the change to 3.0 V 3.046 V (-40 C) and 3.054 V (105 C) (row levels_after_raise, at most 3.12 V, met).
+   * - G5
+     - The skip after a change from 3.0 to 2.4 V lasts about 3 us at 4 uA but 7 to 31 us with no load, where the overstress benches run.
+     - minor
+     - levels changes back to 2.4 V at 20 us and regulates until 58 us, long enough for the no-load skip, and prints it.
+     - levels at fast, no load: skip 15.9 us (-40 C) and 10.6 us (105 C), then regulation at 2.427 and 2.433 V. With 4 uA at tt (``--corner tt --at temp=27 --at load=4e-6``): skip 2.85 us, and 0.90 us from the change to 3.0 V to the first trip. In that run the stage switches read 0.348 V while parked, from the disable at 2.4 V to the re-enable, over the junction limit; no row judges the parked state with a load (stress_junction_parked runs with no load, 0.111 and 0.071 V in levels), the phase within the parked window was not read from the waveform, and it stands in signoff/pending.
+   * - G6
+     - The park's pump-node switches have their drains on the stage's pump nodes, forward-biased as the stage drains are, yet the park testbench claimed every junction of the park and left them out, and stress counted them in no row.
+     - serious
+     - benches/park.sp measures all 23 source and drain junctions of the park, the four pump-node switches among them. In stress and levels their drain junctions are the same node pairs as the stage PMOS drains (a1, b1 over v1, a2, b2 over vout), so the probes count them with the stage switches; the pending reason of overstress_junction says so, and the park's cell comment says what they add.
+     - park testbench: 0.209 V (fast, -40 C) and 0.189 V (fast, 105 C), the largest on a1 over v1 after the change to 2.4 V (row park_junction, met). stress at fast: stage switches and pump-node switches at start-up 0.840 V (-40 C) and 0.644 V (105 C), in the pending row.
+   * - G7
+     - The pump-node switches are thick-oxide devices, whose n-wells cannot share the stage's ring, so each forward-biased p+ drain injects into bare substrate; the cell comment said they add no junction.
+     - serious
+     - The cell comment now says that their drains carry the stage's forward bias and, drawn in their own thick-oxide wells, inject it into the substrate. The park's layout, with an n+ tap ring on each thick-oxide well and an outer p+ ring to vss, is not drawn yet.
+     - Open until the park is drawn. Stage 1's pump-node switches grew to 2 um (G2), so their drains are 0.58 um2 each instead of 0.122 um2.
+   * - G8
+     - The first plate edges can come while the park's hold is still releasing, in about 40 % of clk alignments at slow.
+     - serious
+     - benches/phase.sp enables the rail at four phases of clk across one period (0, 25, 50 and 75 ns) and prints the start-up and every junction outside the stage switches until the first trip.
+     - phase at the four phases: start-up 3.254 to 3.283 us (tt), 5.360 to 5.390 us (slow) and 2.321 to 2.349 us (fast), every junction outside the stage switches at most 0.107, 0.119 and 0.147 V (rows phase_startup and phase_junction_other, met). The start-up moves by no more than the 50 ns between clk edges, so the race costs no limit and run does not wait for the park's release. The park testbench gives hold1's release by ready in 25.7 ns at slow (20.6 ns before the second gate), against first plate edges 24 to 32 ns after ready in the review's runs.
 
 Points checked and found sound
 ------------------------------

@@ -190,12 +190,24 @@ joined in first metal at their heads; the jumps over another unit's strips run
 in second metal over the head rows. The upper chain leaves vout at the bottom
 row, so all of its jumps over xr0 land on the top row.
 
-Under the array lie the speed-up capacitor (4.9 um MIM) with its bottom plate
-on vout, the foot capacitor (4.5 um MIM) with its bottom plate on vss, the foot
-switch with its substrate tap, and the hold switch in its own n-well at the left
-edge. tap, vdd and vss leave at the left edge and en and vout at the bottom, on
-metal labels. The cell is 27.05 by 94.08 um (2544.7 um2). The drawn divider is
-shown in doc/layout-divider.png, written by ``python3 layout/plot.py
+Under the array lie the four speed-up capacitor units (5.7 um MIM, about
+68 fF each) in a two by two block, xlower next to the tap column and the three
+xtop units round it, so the 3 to 1 ratio of the two capacitors is one of equal
+units. xtop's bottom plates are on vout, and xlower's on upper3 through a tab
+under it, so that no bottom plate sits on the tap. Beside them lie the foot
+capacitor (4.5 um MIM) with its bottom plate on vss, the foot switch with its
+substrate tap, and the hold switch in its own n-well at the left edge.
+
+The level switch xbypass sits to the right of the array's ring, beside the top
+unit's strips, as two 15 um fingers round one upper3 drain in an hvi n-well on
+vout with its own n+ tap. The level shifter's PMOS pair shares that well and
+tap, since both sit on vout, and its NMOS pair lies just under the well, with
+one hvi over every thick-oxide device. The shifter's two 4.5 um loads share the
+foot capacitor's vss plate, and the level inverter has its own n-well on vdd,
+more than 2 um from the hvi well. tap, vdd and vss leave at the left edge, en
+and vout at the bottom and level at the right, on metal labels. The cell is
+38.13 by 100.48 um (3831.1 um2). The drawn divider is shown in
+doc/layout-divider.png, written by ``python3 layout/plot.py
 build/gds/kavra_divider.gds doc/layout-divider.png``.
 
 Comparator
@@ -241,8 +253,8 @@ of the decision inverter above are its fix.
 Results
 ~~~~~~~
 
-From ``signoff run signoff/kavra_regulator.toml --only drc,lvs,pex`` on the
-cells of this section (run on 2026-12-25):
+From ``signoff run signoff/kavra_regulator.toml`` on the cells of this
+section, with the level switch drawn (run on 2026-12-26, SIGNOFF PASS):
 
 .. list-table::
    :header-rows: 1
@@ -254,13 +266,14 @@ cells of this section (run on 2026-12-25):
    * - LVS
      - both cells match their schematics
    * - Divider area
-     - 2544.7 um2
+     - 3831.1 um2 with the level switch (2544.7 um2 before)
    * - Comparator area
      - 4075.6 um2
    * - Planted fault (one divider segment joined to the wrong unit)
      - caught by LVS
 
-Wiring capacitance from Magic's extraction of the same run, summed a net:
+Wiring capacitance from Magic's extraction of the run of 2026-12-25, before the
+level switch was drawn, summed a net:
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +317,14 @@ and 3.040 V (fast) at the first trip, with 51.3, 48.3 and 66.5 mV of ripple
 (``signoff sim signoff/kavra.toml regulate --corner tt``, slow and fast, run on
 2026-12-25). The failure and its fix are in
 doc/failures/divider-speedup-extracted-load.rst.
+
+For the second level the 51 fF capacitor became four 5.7 um units, three across
+the top unit and one across the next three, 51.3 fF in series. The unit was set
+on the extracted divider and comparator from a ramp of vout at 0.5 V/us, where
+5.7 um made the tap lead vout/5 as the single capacitor had. With it, vout at
+the first trip is 3.024 V (tt), 3.013 V (slow) and 3.041 V (fast) in regulate
+and 2.410, 2.405 and 2.419 V in regulate_low (``signoff sim signoff/kavra.toml
+regulate --corner tt`` and so on, on commit 88b4f7d, run on 2026-12-26).
 
 The bias switch's drain (bias_foot) carries 5.9 fF of wiring in the same
 extraction, 0.79 fF of it to en and 0.89 fF to en_buf, and hangs on the bias

@@ -75,7 +75,8 @@ through 200 Ohm and by the bottom plate, 0.1 pF as first estimated and 25 fF
 1 kOhm, and run from an inverter firing single rising and falling edges, whole
 cycles and runs of four, and moving 1 ns and 0.5 ns before and after single
 edges. Every MOSFET's terminal pairs and junctions are taken over the whole
-2.8 us at 10 ps steps. At 50 ps steps the trapezoidal rule rang up to 0.15 V
+2.8 us at 10 ps steps (the testbench as it was for these runs; it now also
+drives the stop input and runs 5.01 us). At 50 ps steps the trapezoidal rule rang up to 0.15 V
 past the rails on the fastest gates and missed 0.03 V of the chain's kicks.
 Figures are from the schematic, by
 ``signoff sim signoff/kavra.toml clockgen --corner fast`` (1.98 V, -40 C and
