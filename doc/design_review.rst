@@ -170,7 +170,7 @@ Findings
      - The skip after a change from 3.0 to 2.4 V lasts about 3 us at 4 uA but 7 to 31 us with no load, where the overstress benches run.
      - minor
      - levels changes back to 2.4 V at 20 us and regulates until 58 us, long enough for the no-load skip, and prints it.
-     - levels at fast, no load: skip 15.9 us (-40 C) and 10.6 us (105 C), then regulation at 2.427 and 2.433 V. With 4 uA at tt (``--corner tt --at temp=27 --at load=4e-6``): skip 2.85 us, and 0.90 us from the change to 3.0 V to the first trip. In that run the stage switches read 0.348 V while parked, from the disable at 2.4 V to the re-enable, over the junction limit; no row judges the parked state with a load (stress_junction_parked runs with no load, 0.111 and 0.071 V in levels), the moment within the parked window was not read from that run's waveform, and it stands in signoff/pending. A 15 us copy that enables at 2.4 V and disables at 8 us with 4 uA read at most 0.120 V over the parked window, so the figure follows from the level changes before the disable.
+     - levels at fast, no load: skip 15.9 us (-40 C) and 10.6 us (105 C), then regulation at 2.427 and 2.433 V. levels at a quarter of its step (``make convergence`` on commit 88b4f7d, fast, -40 C): every voltage within 2.8 mV (doc/convergence.rst). With 4 uA at tt (``--corner tt --at temp=27 --at load=4e-6``): skip 2.85 us, and 0.90 us from the change to 3.0 V to the first trip. In that run the stage switches read 0.348 V while parked, from the disable at 2.4 V to the re-enable, over the junction limit; no row judges the parked state with a load (stress_junction_parked runs with no load, 0.111 and 0.071 V in levels), the moment within the parked window was not read from that run's waveform, and it stands in signoff/pending. A 15 us copy that enables at 2.4 V and disables at 8 us with 4 uA read at most 0.120 V over the parked window, so the figure follows from the level changes before the disable.
    * - G6
      - The park's pump-node switches have their drains on the stage's pump nodes, forward-biased as the stage drains are, yet the park testbench claimed every junction of the park and left them out, and stress counted them in no row.
      - serious
