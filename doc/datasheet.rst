@@ -317,8 +317,8 @@ Every figure below comes from a signoff run named in the runs table under it.
 The rows come from signoff/kavra.toml and signoff/kavra_core.toml and the
 limits files that they include. In the whole circuit (signoff/kavra.toml) the
 pump stage, the plate driver, the divider and the comparator are simulated
-from their extracted layout and the clock generator, clock monitor and park
-from their schematics, with estimated wire loads between blocks. signoff calls
+from their extracted layout and the two clock generators, the clock monitor
+and the park from their schematics, with estimated wire loads between blocks. signoff calls
 such a run schematic, since one of its cells is, and the Source column follows
 it. The drawn core alone (signoff/kavra_core.toml) and the drawn regulator
 alone (signoff/kavra_regulator.toml, whose offset row repeats the whole
@@ -331,15 +331,22 @@ says why in its configuration, and its other corners read "not judged". Rows
 that are not met or not built are listed after the tables with their reasons
 from signoff/pending.
 
-stress and clockloss run on the gear method at steps of up to 0.5 ns with
-trtol=1. With the regulator as a schematic (commit f071c03), every voltage
+stress, clockloss, levels and phase run on the gear method at steps of up to
+0.5 ns with trtol=1, and regulate and regulate_low on the gear method at 1 ns. With the regulator as a schematic (commit f071c03), every voltage
 of stress and the clockloss_junction figure moved by at most 0.6 mV at a
 quarter of that step at fast and -40 C, and a clockloss run at 31 ps steps gave
 the row's figure within 0.6 mV (doc/failures/stress-step-ringing.rst). With the
 divider and comparator drawn (commit 876d162, doc/convergence.rst) clockloss
 agreed within 1.2 mV, but the quarter-step stress run stopped at 81 us with a
 time step too small, so the stress figures are not yet shown converged; this
-stands in signoff/pending.
+stands in signoff/pending. With the second level (commit 88b4f7d) levels
+agreed within 2.8 mV at the quarter step, and clockloss within 1.2 mV again;
+the stress runs were stopped by hand and are not compared.
+
+The tables below were written from the ``make test`` run of commit 6a36133
+by ``build/venv/bin/python tools/datasheet.py --benches`` with every bench but
+phase, because tools/datasheet.py has no column for a row swept over the phase
+of clk. The phase rows are in the README's results table.
 
 .. include:: datasheet-tables.rst
 
@@ -370,9 +377,11 @@ Offset and trip spread on the drawn divider and comparator
      - 21.4 mV
      - 17.2 mV
 
-The extracted figures at tt come from the offset runs of ``make test`` on
-commit 7a61f84 (the table above), those at slow and fast from ``make mismatch``
-on the same commit (doc/mismatch.rst). The schematic figures they replace come
+The extracted figures come from the offset runs of ``make test`` (tt) and
+``make mismatch`` (slow and fast) on commit 7a61f84, before the level switch.
+With the level switch and the split speed-up capacitor drawn, ``make test`` on
+commit 6a36133 gives 3.13 mV and 18.0 mV at tt (the table above); slow and fast
+were not run again (mismatch_record in signoff/pending). The schematic figures they replace come
 from ``make test`` on commit f071c03 (tt) and ``make mismatch`` on commit
 a36e2fe (slow and fast). The limits are 5 mV and 25 mV at tt. The drawn pair
 and mirror are split into fingers, and in the kit's cards the fingers carry

@@ -150,7 +150,7 @@ Findings
      - Second level with both stages running: from 1.98 V each stage lifts only 0.09 to 0.42 V, and through regulation at 2.4 V the stage PMOS drains sit 0.80 V forward, against 0.55 V at 3.0 V in the same run.
      - serious
      - One stage runs at the lower level. Stage 2 runs from v1 held at vdd by the park's xp1, and stage 1 is parked with its pump nodes joined to v1 and its plates still, held by its own clock generator whose stop input is level. Stage 2 rather than stage 1, because with ideal phases at slow and vout held at 2.4 V, stage 2 behind a 20 um xp1 delivered 13.9 uA (9.7 uA at 4 um), and stage 1 behind xp2 10.0 uA. The parked stage's p-well junction, vdd over v1, then carries stage 2's intake dip (0.22 V at ff, -40 C, continuous pumping, in that run).
-     - levels at fast: stage switches in regulation at 2.4 V 0.541 V (-40 C) and 0.471 V (105 C), against 0.486 and 0.407 V at 3.0 V in the same run, a difference of 0.054 and 0.065 V (row levels_switches_difference, at most 0.1 V, met). regulate_low at fast and -40 C with 4 uA: 0.559 V (row low_switches_regulation, at most 0.7 V, met); the planted fault both_stages_low reads 0.799 V there (schematic divider, run while building). Every junction outside the stage switches in levels: 0.221 V (-40 C) and 0.203 V (105 C), met.
+     - levels at fast: stage switches in regulation at 2.4 V 0.541 V (-40 C) and 0.471 V (105 C), against 0.486 and 0.407 V at 3.0 V in the same run, a difference of 0.054 and 0.065 V (row levels_switches_difference, at most 0.1 V, met). regulate_low at fast and -40 C with 4 uA: 0.559 V (row low_switches_regulation, at most 0.7 V, met); the planted fault both_stages_low reads 0.734 V there in ``make test`` of commit 6a36133 (0.799 V with the schematic divider while building). Every junction outside the stage switches in levels: 0.221 V (-40 C) and 0.203 V (105 C), met.
    * - G2
      - Level changed from 3.0 to 2.4 V: v1 stays at 2.45 V behind the bleed while vout falls to 2.39 V, and stage 2's p-well junction and drains are forward-biased.
      - serious
