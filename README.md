@@ -140,7 +140,7 @@ The commands below work on a fresh machine of this kind (SKY130 under $PDK_ROOT,
 | `make params` | runs the model bench at the three corners and writes the rail model's parameters to model/params/ |
 | `make rail-runs` | runs the real-number rail model through load steps and 100 duty-cycled enables at each corner and writes doc/rail-runs.rst (outside CI) |
 | `make constraints` | runs the testbench of a reference that starts with the rail at the three corners and writes doc/constraints.rst (outside CI) |
-| `make datasheet` | writes the tables and curves of doc/datasheet.rst (doc/datasheet-tables.rst, doc/datasheet-\*.png) from the folders that `make test` leaves in build/signoff/ |
+| `make datasheet` | writes the tables and curves of doc/datasheet.rst (doc/datasheet-tables.rst, doc/datasheet-\*.png) from the folders that `make test` leaves in build/signoff/; it stops at the phase rows unless DATASHEET_RUNS passes `--benches` without phase (datasheet_phase_rows in signoff/pending) |
 
 `make sim BENCH=stress CORNER=fast` runs one bench at one corner. .ci/run calls `make test`.
 
