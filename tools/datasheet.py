@@ -39,8 +39,6 @@ LOGIC_SOURCES = {"sequencer": "RTL and the rail model", "reset": "RTL", "flow": 
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$")
 SUBCIRCUIT = re.compile(r"^\.subckt (\w+)", re.IGNORECASE)
 WHERE = re.compile(r"^(\w+)(?: temp=(-?[0-9.]+))?(?:, ([\w/]+) of (\d+) samples)?$")
-# a row swept over a parameter other than the temperature (phase's tphase) has no column here
-SWEPT = re.compile(r"^\w+ (?!temp=)\w+=\S+$")
 SAMPLE = re.compile(r"^(.*)_sample_\d+$")
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TABLES = "datasheet-tables.rst"
@@ -110,7 +108,7 @@ def expected_places(row, corners):
 
 # run folders
 
-def read_values(folder, rows):
+def read_values(folder, rows, benches=None):
     table = Path(folder) / "spec" / "values.csv"
     if not table.is_file():
         raise DatasheetError(f"no {table}")
@@ -122,7 +120,8 @@ def read_values(folder, rows):
         records = []
         for line, record in enumerate(reader, 2):
             match = WHERE.match(record["where"])
-            if not match and SWEPT.match(record["where"]):
+            if benches is not None and record["row"] in rows \
+                    and rows[record["row"]]["figure"].split(".")[0] not in benches:
                 continue
             if not match:
                 raise DatasheetError(f"{table}:{line}: where {record['where']!r} not understood")
@@ -147,10 +146,10 @@ def read_values(folder, rows):
     return records
 
 
-def merge(folders, rows):
+def merge(folders, rows, benches=None):
     values = {}
     for folder in folders:
-        for record in read_values(folder, rows):
+        for record in read_values(folder, rows, benches):
             key = (record["row"], record["corner"], record["temp"])
             if key in values:
                 raise DatasheetError(f"row {key[0]} at {where_text(key[1], key[2])} is in both "
@@ -523,7 +522,7 @@ def main(argv):
     for folder in options.folders:
         if not Path(folder).is_dir():
             raise DatasheetError(f"no run folder {folder}")
-    values = merge(options.folders, rows)
+    values = merge(options.folders, rows, benches)
     pending = load_pending(options.pending)
 
     out = Path(options.out)
