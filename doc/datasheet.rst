@@ -74,15 +74,15 @@ Pins
    * - en
      - input
      - vdd
-     - high runs the rail, low parks v1 and vout at vdd
+     - high runs the rail, low parks v1 and vout at vdd, with edges as in Operating conditions
    * - vref
      - input
      - 0.6 V
-     - reference, high impedance, valid before the comparator is ready (see Integrator constraints)
+     - reference, high impedance, from a source within the bound in Operating conditions and valid before the comparator is ready (see Integrator constraints)
    * - level
      - input
      - vdd
-     - low selects 3.0 V, high 2.4 V (see Output levels)
+     - low selects 3.0 V, high 2.4 V (see Output levels), with edges as in Operating conditions
    * - vout
      - output
      - 3.0 V or 2.4 V
@@ -237,8 +237,15 @@ Operating conditions
      - -40 to 105 C
    * - clk
      - 10 MHz, vdd swing
+   * - en and level
+     - vdd swing, with edges of about 1 ns, as in the testbenches (a 1 ns ramp
+       through 1 kOhm). A much faster en edge, as from a strong standard-cell
+       buffer, lifts a node of the clock monitor above vdd and was seen failing
+       the 2.1 V terminal-pair row at fast.
    * - vref
-     - 0.6 V
+     - 0.6 V, from a source of 10 kOhm or less, as in the testbenches. Each
+       comparator decision kicks vref, so a much higher source impedance widens
+       the ripple, and one was seen taking it over the 150 mV limit at fast.
    * - load on vout
      - up to 4 uA, and 2 pF of load-switch gates beside the 20 pF inside the macro
 

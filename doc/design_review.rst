@@ -186,6 +186,11 @@ Findings
      - serious
      - benches/phase.sp enables the rail at four phases of clk across one period (0, 25, 50 and 75 ns) and prints the start-up and every junction outside the stage switches until the first trip.
      - phase at the four phases: start-up 3.254 to 3.283 us (tt), 5.360 to 5.390 us (slow) and 2.321 to 2.349 us (fast), every junction outside the stage switches at most 0.107, 0.119 and 0.147 V (rows phase_startup and phase_junction_other, met). The start-up moves by no more than the 50 ns between clk edges, so the race costs no limit and run does not wait for the park's release. The park testbench gives hold1's release by ready in 25.7 ns at slow (20.6 ns before the second gate), against first plate edges 24 to 32 ns after ready in the review's runs.
+   * - H1
+     - At fast, en from a strong buffer lifts the clock monitor's fresh_low over the 2.1 V pair limit, and vref through 1 MOhm widens ripple past 150 mV.
+     - serious
+     - The datasheet's Operating conditions bound both.
+     - No row judges them.
 
 Points checked and found sound
 ------------------------------

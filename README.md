@@ -114,9 +114,9 @@ signoff/pending lists every row, cell and fault that is not met or not built, ea
 | vdd | supply | 1.62 to 1.98 V | core supply, pump input and all control |
 | vss | ground | 0 V | ground and p-substrate |
 | clk | input | vdd | 10 MHz clock, free-running. If it stops while en is high, the clock monitor parks the rail at vdd within 0.2 to 0.6 us and starts it afresh when clk runs again (clockloss testbench) |
-| en | input | vdd | high runs the rail, low parks v1 and vout at vdd |
-| vref | input | 0.6 V | reference, high impedance. It must be valid before the comparator is ready, 1.28 us after en rises at fast (model bench, drawn divider and comparator). A reference that starts with the rail trips at ready on a rail that never started and forward-biases stage 2's p-well junction by up to 0.46 V (doc/constraints.rst) |
-| level | input | vdd | low selects 3.0 V, high 2.4 V. A change takes effect at once while the rail runs, and a level set while en is low at the next enable |
+| en | input | vdd | high runs the rail, low parks v1 and vout at vdd, with edges as in the datasheet's Operating conditions |
+| vref | input | 0.6 V | reference, high impedance, from a source within the bound in the datasheet's Operating conditions. It must be valid before the comparator is ready, 1.28 us after en rises at fast (model bench, drawn divider and comparator). A reference that starts with the rail trips at ready on a rail that never started and forward-biases stage 2's p-well junction by up to 0.46 V (doc/constraints.rst) |
+| level | input | vdd | low selects 3.0 V, high 2.4 V, with edges as in the datasheet's Operating conditions. A change takes effect at once while the rail runs, and a level set while en is low at the next enable |
 | vout | output | 3.0 V or 2.4 V | the rail, with its 20 pF load capacitor inside the macro |
 | trip | output | vdd | high while the divided output is above vref, held low until the comparator is ready |
 
