@@ -39,8 +39,7 @@ fresh_low, or a capacitor from it to vdd, was not tried.
 Run
 ---
 
-Whole-circuit runs under the conditions above, at fast (ff, 1.98 V, R and C
-low), -40 C and 105 C, no load, vref 0.6 V, clk 10 MHz, with the stage,
-driver, divider and comparator extracted, on the cells and layout of commit
-88b4f7d, which have not changed since. Their testbenches were not kept in the
+Whole-circuit runs under the conditions above (ff, 1.98 V, R and C low, vref
+0.6 V, clk 10 MHz), with the stage, driver, divider and comparator extracted,
+on the cells and layout of commit 88b4f7d, which have not changed since. Their testbenches were not kept in the
 project, and they were not run again when the condition was written.

@@ -168,7 +168,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` of commit 6a36133 on a clean clone with an empty HOME took 84.9 min (5093 s) of wall time on 8 cores (`signoff run` on signoff/kavra.toml: spec 3726 s, faults 1327 s), with the last ngspice run of `make convergence` and two short ngspice runs beside it in its first 23 minutes, against 46.2 min for commit 7a61f84, before the second level. The specification aims at 30 minutes and the second-level issue at 40, and the row ci_wall_time of signoff/pending holds the miss. The second level added two levels runs of about 20 minutes at fast and twelve phase runs, the second clock generator slows every whole-circuit run, and signoff started the levels runs 38 minutes into the run, after the benches whose rows come first in the configuration. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine and were not all measured again with the regulator drawn and the second level; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. signoff/kavra.toml and signoff/kavra_core.toml set patience = 3, which triples each of signoff's time-outs. On a slower 8-core machine `make test` of commit ef2ba13 overran the time-outs of regulate and clockloss at tt, stress and levels at fast and -40 C, the core bench and the divider fault, where `signoff sim signoff/kavra.toml regulate --corner tt` alone took 23 min and the core bench 2.5 min (89 s before). The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit 6a36133 on a clean clone with an empty HOME took 84.9 min (5093 s) of wall time on 8 cores (`signoff run` on signoff/kavra.toml: spec 3726 s, faults 1327 s), with the last ngspice run of `make convergence` and two short ngspice runs beside it in its first 23 minutes, against 46.2 min for commit 7a61f84, before the second level. The specification aims at 30 minutes and the second-level issue at 40, and the row ci_wall_time of signoff/pending holds the miss. The second level added two levels runs of about 20 minutes at fast and twelve phase runs, the second clock generator slows every whole-circuit run, and signoff started the levels runs 38 minutes into the run, after the benches whose rows come first in the configuration. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine and were not all measured again with the regulator drawn and the second level; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. signoff/kavra.toml and signoff/kavra_core.toml set patience = 3, which triples each of signoff's time-outs. On a slower 8-core machine `make test` of commit ef2ba13 overran the time-outs of regulate and clockloss at tt, stress and levels at fast and -40 C, the core bench and the divider fault, where `signoff sim signoff/kavra.toml regulate --corner tt` alone took 23 min and the core bench 2.5 min. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
