@@ -41,5 +41,7 @@ Run
 
 Whole-circuit runs under the conditions above (ff, 1.98 V, R and C low, vref
 0.6 V, clk 10 MHz), with the stage, driver, divider and comparator extracted,
-on the cells and layout of commit 88b4f7d, which have not changed since. Their testbenches were not kept in the
-project, and they were not run again when the condition was written.
+on the cells and layout of commit 88b4f7d, which have not changed since. Their
+testbenches were not kept in the project, and they were not run again when the
+condition was written. Their figures were not shown converged at a quarter of
+the step or on the other integration method.

@@ -37,3 +37,5 @@ Whole-circuit runs under the conditions above, with the stage, driver,
 divider and comparator extracted, on the cells and layout of commit 88b4f7d,
 which have not changed since. Their testbenches were not kept in the project,
 and they were not run again when the condition was written.
+Their figures were not shown converged at a quarter of the step or on the
+other integration method.
