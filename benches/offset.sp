@@ -28,6 +28,9 @@ crun run 0 15f
 
 .control
 set num_threads=1
+
+* every measure reads the first trip, so the run ends there
+stop when v(trip) > 1.2
 tran 2n 22u
 let half = v(vdd)[0]/2
 meas tran trip_time when v(trip)=$&half rise=1

@@ -3,6 +3,7 @@ kavra regulate: start-up, regulation window and re-enable at the load current
 .include $ROOT/cells/kavra.sp
 
 .param tenable=1u tdisable=22u treenable=24u tstop=40u
+.csparam treenable={treenable}
 
 * supplies and inputs
 vdd vdd_source 0 {vdd}
@@ -36,6 +37,9 @@ ccharge charge 0 100p
 
 .control
 set num_threads=1
+
+* the run ends at the re-enable's first trip, the last event that a measure reads
+stop when time > $&treenable when v(trip) > 1.2
 tran 1n 40u
 let half = v(vdd)[0]/2
 

@@ -36,6 +36,9 @@ ccharge charge 0 100p
 
 .control
 set num_threads=1
+
+* the run pauses at the first trip and goes on to the end of the window, the last time that a measure reads
+stop when v(trip) > 1.2
 tran 1n 22u
 let half = v(vdd)[0]/2
 
@@ -47,6 +50,14 @@ meas tran vout_first_trip_v find v(vout) at=$&trip_first
 
 * regulation window of 5 us after start-up
 let window_end = trip_first + 5e-6
+
+* the run ends 0.1 us past the window, because the last steps before a pause differ from those
+* of a run without it
+let run_end = window_end + 0.1e-6
+delete all
+stop when time > $&run_end
+resume
+
 meas tran vout_avg_v avg v(vout) from=$&trip_first to=$&window_end
 meas tran vout_max max v(vout) from=$&trip_first to=$&window_end
 meas tran vout_min min v(vout) from=$&trip_first to=$&window_end

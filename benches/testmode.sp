@@ -62,5 +62,11 @@ aseq_out [seq_count9 seq_count8 seq_count7 seq_count6 seq_count5 seq_count4 seq_
 
 .control
 set num_threads=1
+
+* done rises once the count is held, so the run ends there; quit keeps batch mode from running
+* the analysis again, where the param measures fail
+stop when v(done) > 1.2
+run
+quit
 .endc
 .end
