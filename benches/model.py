@@ -13,6 +13,10 @@ FIGURE = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)")
 
 T_ENABLE = 1e-6
 
+# the loop bench's two rails ramp through the trip at these slopes (V/s)
+RAMP_FAST = 1e6
+RAMP_SLOW = 0.05e6
+
 
 def simulate(name, title, body):
     """Runs one deck in the run folder and returns the figures that it printed."""
@@ -118,10 +122,12 @@ def pump():
 # loop: ready delay, static trip, loop delay and divider current
 # Copy a ramps the rail at 1 v/us, about the start-up slope, copy b at 0.05 v/us through the trip.
 def loop():
+    # the fast ramp starts from the supply, so its end follows it to keep the slope
+    ramp_end = 4.5e-6 + (3.4 - float(os.environ["SIGNOFF_VDD"])) / RAMP_FAST
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0",
              f"venable enable_source 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 1e-9} {{vdd}})",
              "vreference reference_source 0 {vref}",
-             "vraila raila_source 0 pwl(0 {vdd} 4.5u {vdd} 6.1u 3.4)",
+             f"vraila raila_source 0 pwl(0 {{vdd}} 4.5u {{vdd}} {ramp_end:.6g} 3.4)",
              "vrailb railb_source 0 pwl(0 {vdd} 4.5u {vdd} 5u 2.9 5.5u 2.9 9.5u 3.1)"]
     for copy in "ab":
         lines += [f"renable{copy} enable_source en{copy} 1k",
@@ -146,8 +152,8 @@ def loop():
                        + "\n".join(control).replace("{vdd}", os.environ["SIGNOFF_VDD"]))
     enable_time, run_time, vout_fast, vout_slow, divider_current = need(
         figures, ["enable_time", "run_time", "vout_fast", "vout_slow", "divider_current"], "loop")
-    t_delay = (vout_fast - vout_slow) / (1e6 - 0.05e6)
-    return dict(t_ready=run_time - enable_time, v_trip=vout_slow - 0.05e6 * t_delay, t_delay=t_delay,
+    t_delay = (vout_fast - vout_slow) / (RAMP_FAST - RAMP_SLOW)
+    return dict(t_ready=run_time - enable_time, v_trip=vout_slow - RAMP_SLOW * t_delay, t_delay=t_delay,
                 r_div=2.9 / -divider_current)
 
 
@@ -204,6 +210,7 @@ def main():
 
     for name in rail.SCALARS:
         print(f"{name} = {getattr(parameters, name):.6g}")
+    print(f"loop_delay_ns = {parameters.t_delay * 1e9:.3f}")
     print(f"startup_model_us = {predicted * 1e6:.4f}")
     print(f"startup_transistors_us = {measured * 1e6:.4f}")
     print(f"startup_error_pct = {abs(predicted - measured) / measured * 100:.3f}")

@@ -32,12 +32,12 @@ Parameters
 The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds the parameters at the corner that signoff gives it, from three block simulations on the netlists that signoff supplies, the stage and driver extracted:
 
 * pump: ten periods of the clock generator and kavra_core at each of seven lifts, v1 and vout held by sources at equal stage lifts, then run low for the held currents. A copy with the clock held and both nodes ramped gives C_v1 and C_out, with the macro's load capacitors read from cells/kavra.sp and 2 pF of load-switch gates.
-* loop: the divider and comparator, en raised at 1 us with the rail at vdd. run rising gives t_ready. A ramp of 0.05 V/us through the trip gives v_trip and the divider current, and a ramp of 1 V/us, about the start-up slope, gives t_delay.
+* loop: the divider and comparator, en raised at 1 us with the rail at vdd. run rising gives t_ready. A ramp of 0.05 V/us through the trip gives v_trip and the divider current, and a ramp of 1 V/us from vdd, about the start-up slope, gives t_delay. The row loop_delay holds t_delay at fast to 50 ns, the delay that the ripple budget allows there.
 * start-up: the whole circuit from rest to its first trip at 4 uA, for the comparison.
 
 ``make params`` runs the bench at the three corners and copies the parameters to model/params/, from which the real-number model reads them.
 
-.. list-table:: Parameters from ``make params`` (model bench, extracted stage, driver, divider and comparator, other cells schematic, run on 2026-12-25)
+.. list-table:: Parameters from the commands of ``make params``, run side by side (model bench, extracted stage, driver, divider and comparator, other cells schematic, run on 2026-12-26)
    :header-rows: 1
 
    * - Parameter
@@ -45,29 +45,29 @@ The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds 
      - slow
      - fast
    * - t_ready, enable to run (us)
-     - 1.751
+     - 1.750
      - 2.618
      - 1.276
    * - v_trip, static trip of the output (V)
      - 2.9981
-     - 3.0004
-     - 2.9965
+     - 3.0005
+     - 2.9962
    * - t_delay, loop delay on the start-up ramp (ns)
-     - 40.3
-     - 24.5
-     - 41.1
+     - 38.0
+     - 22.4
+     - 44.4
    * - C_v1 (pF)
-     - 4.78
-     - 3.77
-     - 4.64
+     - 4.76
+     - 3.76
+     - 4.62
    * - C_out (pF)
-     - 24.47
-     - 26.31
-     - 21.04
+     - 24.54
+     - 26.38
+     - 21.09
    * - R_div (MOhm)
-     - 4.99
-     - 5.73
-     - 4.24
+     - 4.97
+     - 5.70
+     - 4.23
    * - q2 at lifts of 0, 0.6 and 1.0 V (pC)
      - 1.339, 1.104, 0.279
      - 1.123, 0.763, 0.236
@@ -78,7 +78,7 @@ Model against the transistors
 
 The bench prints startup_error_pct, the difference between the model's start-up and the whole circuit's in the same run, which the row model_startup holds to 10 %.
 
-.. list-table:: ``signoff sim signoff/kavra.toml model --corner CORNER``, run by ``make params``
+.. list-table:: ``signoff sim signoff/kavra.toml model --corner CORNER``, the same runs
    :header-rows: 1
 
    * - Corner
@@ -86,21 +86,21 @@ The bench prints startup_error_pct, the difference between the model's start-up 
      - Transistors (us)
      - Error (%)
    * - tt
-     - 3.290
-     - 3.286
-     - 0.14
+     - 3.338
+     - 3.283
+     - 1.67
    * - slow
-     - 5.375
-     - 5.392
-     - 0.33
+     - 5.372
+     - 5.389
+     - 0.31
    * - fast
-     - 2.291
-     - 2.322
-     - 1.35
+     - 2.294
+     - 2.321
+     - 1.15
 
-The largest error is at fast, where the model trips 31 ns early. The parameters were last written before that at commit aeeecd7, before the clock generator's loads, the driver's hold PMOS, the park's switches, the divider's foot capacitor and the drawn divider and comparator; the same bench then gave 3.089 against 3.079 us (tt), 4.928 against 5.080 us (slow) and 2.192 against 2.219 us (fast). t_ready grew by 10 to 14 %, and the start-up with it. The ready delay node of the drawn comparator carries 59 fF of wiring beside its 0.81 pF capacitor, about 7 % of its load; the rest of the change was not split. The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
+The largest error is at tt, where the model trips 55 ns late. The parameters were written before at commit 7a61f84 (run on 2026-12-25), before the second level, and the same bench then gave 3.290 against 3.286 us (tt), 5.375 against 5.392 us (slow) and 2.291 against 2.322 us (fast). The second level's clock generator and level switch came in since, and the loop simulation's fast ramp now rises at 1 V/us at every supply (doc/failures/model-loop-ramp-slope.rst); the change at tt was not split. The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
 
-The planted fault divider_speedup_to_ground ties the divider's speed-up capacitor from the tap to vss. On the circuit of commit aeeecd7, at fast it moved t_delay from 41.5 to 156.6 ns, and the model's start-up from 2.19 to 2.31 us against 2.35 us on the transistors, and the regulate testbench showed 214 mV of ripple at fast, so the ripple row failed; that run was not repeated on the drawn divider.
+The planted fault divider_speedup_to_ground ties the top units of the divider's speed-up capacitor to vss instead of vout. At fast it moves t_delay from 44.4 to 204.9 ns, over the 50 ns of the row loop_delay, and the model's start-up from 2.29 to 2.45 us against 2.49 us on the transistors (`signoff run signoff/kavra.toml --only faults`, run on 2026-12-26).
 
 Long runs
 ---------
