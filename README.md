@@ -48,7 +48,8 @@ The figures below come from one `make test` of commit 6a36133 on a clean clone w
 | Comparator offset sigma at the OTA input | at most 5 mV | 3.13 mV extracted |  |  | offset, 50 samples (kavra.toml and kavra_regulator.toml) | met |
 | Trip point sigma at the output | at most 25 mV | 18.0 mV extracted |  |  | offset, 50 samples | met |
 | Test-mode count against the start-up | at most 2 cycles | 0.17 | 0.07 | 0.79 | testmode | met |
-| Model start-up against transistors | at most 10 % | 1.67 % | 0.32 % | 1.37 % | model | met |
+| Model start-up against transistors | at most 10 % | 1.67 % | 0.31 % | 1.15 % | model | met |
+| Loop delay, vout to trip on a 1 V/us ramp (own row) | at most 50 ns |  |  | 44.4 ns | model | met |
 | Sequencer bench around the rail model, failures | at most 0 failures | 0 |  |  | sequencer | met |
 | Sequencer outputs unknown after reset | at most 0 outputs | 0 |  |  | reset | met |
 | Routed sequencer: setup slack (ss and ff at -40 C, 5 % derate) | at least 0 ns | 76.762 ns |  |  | flow | met |
@@ -103,7 +104,7 @@ Runs too long for CI are recorded in doc/, failures too. `make crossings` (commi
 
 The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
 
-signoff's fault check planted eight faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length in the schematic and the layout (offset row, 10.1 mV), the top units of the divider's speed-up capacitor tied to vss instead of vout in the schematic and the layout (ripple row, 173.5 to 230.1 mV over the three corners; on an earlier circuit the single capacitor tied to vss also moved the model's loop delay at fast from 41.5 to 156.6 ns in the model bench, doc/model.rst), stage 1 left running at the lower level by tying its clock generator's stop and the park's level input to vss (row low_switches_regulation, 0.734 V at fast and -40 C against 0.7 V, 0.559 V without the fault, so it is caught with 34 mV to spare), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), one divider segment joined to the wrong unit in the layout script (LVS, signoff/kavra_regulator.toml: the tap lacks one resistor end), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 141 failures).
+signoff's fault check planted eight faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length in the schematic and the layout (offset row, 10.1 mV), the top units of the divider's speed-up capacitor tied to vss instead of vout in the schematic and the layout (loop-delay row, 204.9 ns at fast against 44.4 ns without it, in `signoff run signoff/kavra.toml --only faults` on 2026-12-26; in that `make test` it failed the ripple row, judged then, at 173.5 to 230.1 mV over the three corners), stage 1 left running at the lower level by tying its clock generator's stop and the park's level input to vss (row low_switches_regulation, 0.734 V at fast and -40 C against 0.7 V, 0.559 V without the fault, so it is caught with 34 mV to spare), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), one divider segment joined to the wrong unit in the layout script (LVS, signoff/kavra_regulator.toml: the tap lacks one resistor end), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 141 failures).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
@@ -150,20 +151,20 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 | Bench | Deck | What it runs | CPU of one run |
 |---|---|---|---|
-| regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable | 184 s |
+| regulate | benches/regulate.sp | whole circuit with 4 uA from rest: enable, start-up, 5 us window, disable for 2 us and re-enable, ending at the re-enable's first trip | 1031 s at tt |
 | stress | benches/stress.sp | whole circuit, no load: enable, start-up, regulation, disable, 60 us off, re-enable, on the gear method, every junction and terminal pair by block and the stage switches' junctions by phase | 599 s at fast, -40 C |
-| regulate_low | benches/regulate_low.sp | whole circuit with 4 uA from rest at level high (2.4 V): enable, start-up and 5 us window, on the gear method, with the stage switches' drains over the window | 273 s at fast, 645 s at fast and -40 C (wall time, 9 runs on 8 cores) |
+| regulate_low | benches/regulate_low.sp | whole circuit with 4 uA from rest at level high (2.4 V): enable, start-up and 5 us window, ending 0.1 us after it, on the gear method, with the stage switches' drains over the window | 739 s at tt and tt at -40 C together |
 | levels | benches/levels.sp | whole circuit, no load, at fast: enable at 2.4 V, change to 3.0 V at 10 us, back to 2.4 V at 20 us with the skip to its end, disable at 58 us and re-enable at 63 us, on the gear method, every junction and terminal pair and the stage switches by phase | 1600 s at -40 C (wall time, 9 runs on 8 cores) |
 | phase | benches/phase.sp | whole circuit with 4 uA, enabled at one of four phases of clk (0, 25, 50 and 75 ns), until the first trip, on the gear method, every junction through the generated probes | 66 to 184 s a phase (wall time, 9 runs on 8 cores) |
-| testmode_low | benches/testmode_low.sp | testmode at level high, window 14 to 150 cycles | not measured alone |
-| offset | benches/offset.sp | divider and comparator, vout ramped through the trip, one mismatch sample a run | 2 to 3 s |
+| testmode_low | benches/testmode_low.sp | testmode at level high, window 14 to 150 cycles | 215 s at tt |
+| offset | benches/offset.sp | divider and comparator, vout ramped through the trip until the trip, one mismatch sample a run | about 30 s a sample, 50 samples on 8 cores |
 | reenable | benches/reenable.sp | four dividers and comparators enabled with the rail held at 2.60, 2.80, 2.95 and 3.05 V | a few seconds |
 | clockgen | benches/clockgen.sp | clock generator and its four plate drivers on MIM plate loads, run firing and skipping single edges and moving close to clk edges, stop moved across the edge-order window of both clk edges and held over seven edges, every MOSFET's terminal pairs and junctions at 10 ps steps | about 5.5 min a temperature |
-| testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA | 140 s |
+| testmode | benches/testmode.sp | whole circuit with the sequencer in Verilator through d_cosim, 4 uA, until done rises | 271 s at tt |
 | core | benches/core.sp | drawn pump core through the clock generator, every edge, 22 pF and 5 uA (signoff/kavra_core.toml) | 89 s |
 | clockloss | benches/clockloss.sp | whole circuit at 4 uA on the gear method, clk held low for 20 us in regulation, running again, then held high for 20 us and running again, the clock monitor's park and restart, every junction through the stress probes | 438 s at fast, -40 C |
 | park | benches/park.sp | the park alone on the core's loads at steps under 10 ps, released and parked twice by ready from an inverter and, with ready high, changed from 3.0 to 2.4 V and back twice by level, all 23 of its junctions | about 5.3 min |
-| model | benches/model.py | block simulations of the pump core, divider and comparator give the rail model's parameters, then the model's start-up is compared with the whole circuit's from rest at 4 uA | 2 to 3 min |
+| model | benches/model.py | block simulations of the pump core, divider and comparator give the rail model's parameters, then the model's start-up is compared with the whole circuit's from rest at 4 uA | 595 to 688 s |
 | reset | benches/reset.sh, benches/reset_tb.sv | the sequencer in Icarus, reset from unknown inputs and from 40 seeded random ones, counting outputs still unknown | under 1 s |
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
