@@ -104,7 +104,7 @@ Runs too long for CI are recorded in doc/, failures too. `make crossings` (commi
 
 The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
 
-signoff's fault check planted eight faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length in the schematic and the layout (offset row, 10.1 mV), the top units of the divider's speed-up capacitor tied to vss instead of vout in the schematic and the layout (loop-delay row, 204.9 ns at fast against 44.4 ns without it, in `signoff run signoff/kavra.toml --only faults` on 2026-12-26; in that `make test` it failed the ripple row, judged then, at 173.5 to 230.1 mV over the three corners), stage 1 left running at the lower level by tying its clock generator's stop and the park's level input to vss (row low_switches_regulation, 0.734 V at fast and -40 C against 0.7 V, 0.559 V without the fault, so it is caught with 34 mV to spare), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), one divider segment joined to the wrong unit in the layout script (LVS, signoff/kavra_regulator.toml: the tap lacks one resistor end), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 141 failures).
+signoff's fault check planted eight faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length in the schematic and the layout (offset row, 10.1 mV, now in signoff/kavra_regulator.toml), the top units of the divider's speed-up capacitor tied to vss instead of vout in the schematic and the layout (loop-delay row, 204.9 ns at fast against 44.4 ns without it, in `signoff run signoff/kavra.toml --only faults` on 2026-12-26; in that `make test` it failed the ripple row, judged then, at 173.5 to 230.1 mV over the three corners), stage 1 left running at the lower level by tying its clock generator's stop and the park's level input to vss (row low_switches_regulation, 0.734 V at fast and -40 C against 0.7 V, 0.559 V without the fault, so it is caught with 34 mV to spare), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), one divider segment joined to the wrong unit in the layout script (LVS, signoff/kavra_regulator.toml: the tap lacks one resistor end), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 141 failures).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
