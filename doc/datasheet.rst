@@ -348,9 +348,20 @@ agreed within 1.2 mV, but the quarter-step stress run stopped at 81 us with a
 time step too small, so the stress figures are not yet shown converged; this
 stands in signoff/pending. With the second level (commit 88b4f7d) levels
 agreed within 2.8 mV at the quarter step, and clockloss within 1.2 mV again;
-the stress runs were stopped by hand and are not compared.
+the stress runs were stopped by hand and are not compared. These comparisons
+ran on the Sparse 1.3 matrix solver. Since commit bbfccd9 every simulation
+uses KLU, and no convergence run was made on it. Against ``make test`` of
+commit 6a36133, on Sparse with the same circuit and before the model bench's
+ramp fix (doc/failures/model-loop-ramp-slope.rst), most voltages of the tables
+below moved by 4 mV or less and the test-mode counts by 0.013 cycles or less. Those that hinge on single events moved more:
+regulate_low at fast trips one clock edge later (1.678 against 1.624 us), so
+its ripple window reads 79.2 against 73.9 mV; levels_switches_difference reads
+0.039 against 0.054 V at -40 C and 0.058 against 0.065 V at 105 C; the clock
+generator's pair at 105 C reads 2.069 against 2.059 V; and the model's start-up
+error at tt reads 0.15 against 1.67 %, because the held clock of the model
+bench sits in the other phase (doc/failures/model-held-clock-phase.rst).
 
-The tables below were written from the ``make test`` run of commit 6a36133
+The tables below were written from the ``make test`` run of commit bbfccd9
 by ``build/venv/bin/python tools/datasheet.py --benches`` with every bench but
 phase, because tools/datasheet.py has no column for a row swept over the phase
 of clk. The phase rows are in the README's results table.
@@ -387,7 +398,7 @@ Offset and trip spread on the drawn divider and comparator
 The extracted figures come from the offset runs of ``make test`` (tt) and
 ``make mismatch`` (slow and fast) on commit 7a61f84, before the level switch.
 With the level switch and the split speed-up capacitor drawn, ``make test`` on
-commit 6a36133 gives 3.13 mV and 18.0 mV at tt (the table above); slow and fast
+commit bbfccd9 gives 3.13 mV and 18.0 mV at tt (the table above), as on commit 6a36133; slow and fast
 were not run again (mismatch_record in signoff/pending). The schematic figures they replace come
 from ``make test`` on commit f071c03 (tt) and ``make mismatch`` on commit
 a36e2fe (slow and fast). The limits are 5 mV and 25 mV at tt. The drawn pair

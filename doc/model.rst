@@ -24,7 +24,7 @@ where q1 and q2 are each stage's charge per edge at its own lift. Stage 2 takes 
 
 h1 contains the bleed and the leakage of the stage switches into v1, h2 the leakage out of vout, which reaches 1.1 uA at ff and 105 C. Both models integrate these in Euler steps of 1 ns. The tables are linear between lifts of 0 to 1.2 V in steps of 0.2 V and extrapolated beyond, and a negative charge per edge counts as zero.
 
-The charge per edge is what makes the pump a current source at start-up. The delivering PMOS of a stage is gated by the opposite pump node, which sits at the stage input, so each edge moves nearly the same charge while the lift is below \|Vtp\| (1.22 to 1.34 pC at tt for lifts up to 0.4 V) and falls towards zero at 1.2 V. The stage model in doc/sizing.rst derives the same behaviour from the devices.
+The charge per edge is what makes the pump a current source at start-up. The delivering PMOS of a stage is gated by the opposite pump node, which sits at the stage input, so each edge moves nearly the same charge while the lift is below \|Vtp\| (1.24 to 1.34 pC at tt for lifts up to 0.4 V) and falls towards zero at 1.2 V. The stage model in doc/sizing.rst derives the same behaviour from the devices.
 
 Parameters
 ----------
@@ -37,7 +37,7 @@ The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds 
 
 ``make params`` runs the bench at the three corners and copies the parameters to model/params/, from which the real-number model reads them.
 
-.. list-table:: Parameters from the commands of ``make params``, run side by side (model bench, extracted stage, driver, divider and comparator, other cells schematic, run on 2026-12-26)
+.. list-table:: Parameters from the commands of ``make params``, run side by side on commit bbfccd9 (model bench, extracted stage, driver, divider and comparator, other cells schematic, run on 2026-12-27); the files equal those that the model bench of ``make test`` of that commit wrote
    :header-rows: 1
 
    * - Parameter
@@ -57,11 +57,11 @@ The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds 
      - 22.4
      - 44.4
    * - C_v1 (pF)
-     - 4.76
+     - 4.58
      - 3.76
      - 4.62
    * - C_out (pF)
-     - 24.54
+     - 24.62
      - 26.38
      - 21.09
    * - R_div (MOhm)
@@ -69,9 +69,9 @@ The model bench (benches/model.py, bench ``model`` of signoff/kavra.toml) finds 
      - 5.70
      - 4.23
    * - q2 at lifts of 0, 0.6 and 1.0 V (pC)
-     - 1.339, 1.104, 0.279
+     - 1.340, 1.105, 0.283
      - 1.123, 0.763, 0.236
-     - 1.476, 1.101, 0.233
+     - 1.476, 1.100, 0.234
 
 Model against the transistors
 -----------------------------
@@ -86,19 +86,19 @@ The bench prints startup_error_pct, the difference between the model's start-up 
      - Transistors (us)
      - Error (%)
    * - tt
-     - 3.338
+     - 3.288
      - 3.283
-     - 1.67
+     - 0.15
    * - slow
      - 5.372
-     - 5.389
-     - 0.31
+     - 5.388
+     - 0.30
    * - fast
      - 2.294
      - 2.321
-     - 1.15
+     - 1.16
 
-The largest error is at tt, where the model trips 55 ns late. The parameters were written before at commit 7a61f84 (run on 2026-12-25), before the second level, and the same bench then gave 3.290 against 3.286 us (tt), 5.375 against 5.392 us (slow) and 2.291 against 2.322 us (fast). The second level's clock generator and level switch came in since, and the loop simulation's fast ramp now rises at 1 V/us at every supply (doc/failures/model-loop-ramp-slope.rst); the change at tt was not split. The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
+The largest error is at fast, where the model trips 27 ns early. On Sparse 1.3, in ``make params`` of 2026-12-26 on the same circuit, the held clock of the pump simulation sat in the other phase at tt, C_v1 read 4.76 pF and the model tripped at 3.338 us, 1.67 % late; the bench leaves that phase to the operating point (doc/failures/model-held-clock-phase.rst, model_held_clock_phase in signoff/pending). At commit 7a61f84, before the second level and the fix of the loop simulation's fast ramp (doc/failures/model-loop-ramp-slope.rst), the same bench gave 3.290 against 3.286 us (tt), 5.375 against 5.392 us (slow) and 2.291 against 2.322 us (fast). The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
 
 The planted fault divider_speedup_to_ground ties the top units of the divider's speed-up capacitor to vss instead of vout. At fast it moves t_delay from 44.4 to 204.9 ns, over the 50 ns of the row loop_delay, and the model's start-up from 2.29 to 2.45 us against 2.49 us on the transistors (`signoff run signoff/kavra.toml --only faults`, run on 2026-12-26).
 

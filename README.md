@@ -23,32 +23,32 @@ kavra_clockmon passes en on to the regulator (en_run) only while clk toggles, so
 
 ## Results
 
-The figures below come from one `make test` of commit 6a36133 on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml and signoff/kavra_regulator.toml, which ended SIGNOFF PASS). The stage, the plate driver, the divider and the comparator are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The two clock generators, the clock monitor and the park are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
+The figures below come from one `make test` of commit bbfccd9 on a clean clone with an empty HOME (`signoff run` on signoff/kavra.toml, which ended SIGNOFF OPEN, and on signoff/kavra_core.toml and signoff/kavra_regulator.toml, which ended SIGNOFF PASS). The stage, the plate driver, the divider and the comparator are drawn (doc/layout.rst) and every simulation uses their extracted netlists. The two clock generators, the clock monitor and the park are schematic, with estimated junction areas and wire loads between blocks. doc/datasheet.rst carries the same figures in tables generated from that run by `make datasheet`. signoff marks a row "schematic" while any cell of its run is schematic. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 105 C, low resistance and capacitance, and also -40 C where a row says so).
 
 | Row | Limit | Typical | Slow | Fast | Bench | Status |
 |---|---|---|---|---|---|---|
 | Average output at 4 uA, 5 us after start-up | 2.88 to 3.12 V | 3.008 V | 2.999 V | 3.021 V | regulate | met |
-| Ripple, peak to peak, same window | at most 150 mV | 52.0 mV | 63.3 mV | 66.8 mV | regulate | met |
-| Ripple, stretch | at most 80 mV | 52.0 mV | 63.3 mV | 66.8 mV | regulate | met |
+| Ripple, peak to peak, same window | at most 150 mV | 51.8 mV | 63.1 mV | 66.6 mV | regulate | met |
+| Ripple, stretch | at most 80 mV | 51.8 mV | 63.1 mV | 66.6 mV | regulate | met |
 | Start-up, enable to first trip, 4 uA | at most 15 us | 3.28 us | 5.38 us | 2.32 us | regulate | met |
 | Start-up, stretch | at most 8 us | 3.28 us | 5.38 us | 2.32 us | regulate | met |
 | Supply current at 1.8 V, 27 C, 4 uA | at most 50 uA | 29.4 uA |  |  | regulate | met |
 | Output peak, no load, from enable | at most 3.4 V |  |  | 3.047 V (-40 C), 3.056 V (105 C) | stress | met |
-| Terminal pair of any 1.8 V MOSFET | at most 2.1 V |  |  | 2.064 V (-40 C), 2.059 V (105 C) | stress | met |
-| Junction forward bias | at most 0.3 V |  |  | 0.840 V (-40 C), 0.644 V (105 C) | stress | **not met**, pending |
+| Terminal pair of any 1.8 V MOSFET | at most 2.1 V |  |  | 2.063 V (-40 C), 2.059 V (105 C) | stress | met |
+| Junction forward bias | at most 0.3 V |  |  | 0.840 V (-40 C), 0.648 V (105 C) | stress | **not met**, pending |
 | Start-up in the overstress run, no load (own row) | at most 15 us |  |  | 2.34 us (-40 C), 2.17 us (105 C) | stress | met |
 | Average output in the overstress run, 5 us before disable (own row) | 2.88 to 3.12 V |  |  | 3.023 V (-40 C), 3.025 V (105 C) | stress | met |
-| Junction forward bias outside the stage switches' own sources and drains, same run (own row) | at most 0.3 V |  |  | 0.206 V (-40 C), 0.189 V (105 C) | stress | met |
-| Junction forward bias of the stage switches while parked, same run (own row) | at most 0.3 V |  |  | 0.170 V (-40 C), 0.117 V (105 C) | stress | met |
-| Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V |  |  | 2.069 V (-40 C), 2.059 V (105 C) | clockgen | met |
-| Junction forward bias, clock generator and plate drivers (own row) | at most 0.3 V |  |  | 0.089 V (-40 C), 0.079 V (105 C) | clockgen | met |
+| Junction forward bias outside the stage switches' own sources and drains, same run (own row) | at most 0.3 V |  |  | 0.207 V (-40 C), 0.188 V (105 C) | stress | met |
+| Junction forward bias of the stage switches while parked, same run (own row) | at most 0.3 V |  |  | 0.170 V (-40 C), 0.118 V (105 C) | stress | met |
+| Terminal pair, clock generator and plate drivers (own row) | at most 2.1 V |  |  | 2.069 V (-40 C), 2.069 V (105 C) | clockgen | met |
+| Junction forward bias, clock generator and plate drivers (own row) | at most 0.3 V |  |  | 0.089 V (-40 C), 0.076 V (105 C) | clockgen | met |
 | Clock edges missing or extra, run and stop (own row) | at most 0 edges | 0 | 0 | 0 | clockgen | met |
 | Phases or plates both low (own row) | at most 0 points | 0 | 0 | 0 | clockgen | met |
 | Junction forward bias of the park, both gates released and parked twice (own row) | at most 0.3 V |  |  | 0.209 V (-40 C), 0.189 V (105 C) | park | met |
 | Comparator offset sigma at the OTA input | at most 5 mV | 3.13 mV extracted |  |  | offset, 50 samples (kavra.toml and kavra_regulator.toml) | met |
 | Trip point sigma at the output | at most 25 mV | 18.0 mV extracted |  |  | offset, 50 samples | met |
-| Test-mode count against the start-up | at most 2 cycles | 0.17 | 0.07 | 0.79 | testmode | met |
-| Model start-up against transistors | at most 10 % | 1.67 % | 0.31 % | 1.15 % | model | met |
+| Test-mode count against the start-up | at most 2 cycles | 0.17 | 0.08 | 0.79 | testmode | met |
+| Model start-up against transistors | at most 10 % | 0.15 % | 0.30 % | 1.16 % | model | met |
 | Loop delay, vout to trip on a 1 V/us ramp (own row) | at most 50 ns |  |  | 44.4 ns | model | met |
 | Sequencer bench around the rail model, failures | at most 0 failures | 0 |  |  | sequencer | met |
 | Sequencer outputs unknown after reset | at most 0 outputs | 0 |  |  | reset | met |
@@ -56,29 +56,29 @@ The figures below come from one `make test` of commit 6a36133 on a clean clone w
 | Routed sequencer: hold slack | at least 0 ns | 0.087 ns |  |  | flow | met |
 | Routed sequencer: routing violations | at most 0 violations | 0 |  |  | flow | met |
 | Decision after enable from a decayed rail (own row) | at most 0 decisions | 0 | 0 | 0 | reenable | met |
-| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.169 V | 0.188 V | 0.186 V | clockloss | met |
+| Junction forward bias outside the stage switches' own sources and drains, clk stopped low and then high for 20 us each (own row) | at most 0.3 V | 0.168 V | 0.189 V | 0.187 V | clockloss | met |
 | Start-up after clk runs again, the longer of the two restarts (own row) | at most 15 us | 3.28 us | 5.39 us | 2.32 us | clockloss | met |
 | Average output after clk runs again, the one farther from 3.0 V (own row) | 2.88 to 3.12 V | 3.007 V | 2.998 V | 3.021 V | clockloss | met |
-| 2.4 V: average output at 4 uA, 5 us after start-up (own row) | 2.304 to 2.496 V | 2.410 V | 2.400 V | 2.430 V | regulate_low | met |
-| 2.4 V: ripple, same window (own row) | at most 150 mV | 60.7 mV | 66.5 mV | 73.9 mV | regulate_low | met |
-| 2.4 V: start-up, enable to first trip, 4 uA (own row) | at most 15 us | 2.47 us | 4.06 us | 1.62 us | regulate_low | met |
+| 2.4 V: average output at 4 uA, 5 us after start-up (own row) | 2.304 to 2.496 V | 2.410 V | 2.399 V | 2.429 V | regulate_low | met |
+| 2.4 V: ripple, same window (own row) | at most 150 mV | 61.0 mV | 66.6 mV | 79.2 mV | regulate_low | met |
+| 2.4 V: start-up, enable to first trip, 4 uA (own row) | at most 15 us | 2.47 us | 4.06 us | 1.68 us | regulate_low | met |
 | 2.4 V: supply current at 1.8 V, 27 C, 4 uA (own row) | at most 50 uA | 22.6 uA |  |  | regulate_low | met |
-| 2.4 V: output at the first trip (own row) | 2.35 to 2.45 V | 2.410 V | 2.405 V | 2.419 V | regulate_low | met |
-| 2.4 V: stage switches' drains in regulation at 4 uA (own row) | at most 0.7 V |  |  | 0.559 V (-40 C) | regulate_low | met |
-| 2.4 V: test-mode count against the start-up (own row) | at most 2 cycles | 0.29 | 0.17 | 0.22 | testmode_low | met |
+| 2.4 V: output at the first trip (own row) | 2.35 to 2.45 V | 2.410 V | 2.405 V | 2.413 V | regulate_low | met |
+| 2.4 V: stage switches' drains in regulation at 4 uA (own row) | at most 0.7 V |  |  | 0.554 V (-40 C) | regulate_low | met |
+| 2.4 V: test-mode count against the start-up (own row) | at most 2 cycles | 0.29 | 0.16 | 0.22 | testmode_low | met |
 | Level changes: start-up at 2.4 V, from rest and re-enable, no load (own row) | at most 15 us |  |  | 1.71 us (-40 C), 1.62 us (105 C) | levels | met |
 | Level changes: change to 3.0 V to the first trip (own row) | at most 15 us |  |  | 0.68 us (-40 C), 0.59 us (105 C) | levels | met |
 | Level changes: average output at 2.4 V (own row) | 2.304 to 2.496 V |  |  | 2.427 V (-40 C), 2.433 V (105 C) | levels | met |
 | Level changes: average output at 3.0 V (own row) | 2.88 to 3.12 V |  |  | 3.022 V (-40 C), 3.025 V (105 C) | levels | met |
 | Level changes: output peak (own row) | at most 3.4 V |  |  | 3.046 V (-40 C), 3.054 V (105 C) | levels | met |
 | Level changes: output after the change to 3.0 V (own row) | at most 3.12 V |  |  | 3.046 V (-40 C), 3.054 V (105 C) | levels | met |
-| Level changes: terminal pair of any 1.8 V MOSFET (own row) | at most 2.1 V |  |  | 2.063 V (-40 C), 2.056 V (105 C) | levels | met |
+| Level changes: terminal pair of any 1.8 V MOSFET (own row) | at most 2.1 V |  |  | 2.065 V (-40 C), 2.057 V (105 C) | levels | met |
 | Level changes: junction forward bias outside the stage switches (own row) | at most 0.3 V |  |  | 0.221 V (-40 C), 0.203 V (105 C) | levels | met |
 | Level changes: v1 over vout, stage 2's p-well junction (own row) | at most 0.3 V |  |  | 0.018 V (-40 C), 0.016 V (105 C) | levels | met |
-| Level changes: stage switches in regulation at 2.4 V less at 3.0 V (own row) | at most 0.1 V |  |  | 0.054 V (-40 C), 0.065 V (105 C) | levels | met |
+| Level changes: stage switches in regulation at 2.4 V less at 3.0 V (own row) | at most 0.1 V |  |  | 0.039 V (-40 C), 0.058 V (105 C) | levels | met |
 | Start-up, enable at four phases of clk (own row) | at most 15 us | 3.25 us to 3.28 us | 5.36 us to 5.39 us | 2.32 us to 2.35 us | phase | met |
-| Junction forward bias outside the stage switches, enable at four phases of clk (own row) | at most 0.3 V | 0.101 V to 0.107 V | 0.116 V to 0.119 V | 0.141 V to 0.147 V | phase | met |
-| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.823 V | 3.612 V | 3.957 V | core (kavra_core.toml) | met |
+| Junction forward bias outside the stage switches, enable at four phases of clk (own row) | at most 0.3 V | 0.101 V to 0.107 V | 0.120 V | 0.145 V to 0.150 V | phase | met |
+| Open-loop output of the drawn core at 5 uA, every edge clocked | at least 3.12 V | 3.824 V | 3.612 V | 3.957 V | core (kavra_core.toml) | met |
 
 The terminal-pair figure covers every pair of terminals of every 1.8 V MOSFET of the whole circuit, and the junction figure every well and deep n-well diode and every source and drain junction of every MOSFET to its own body, from enable on. The probes are generated from cells/ by `make probes`, and after every run `python3 benches/probes.py check` reads the deck that signoff simulated and fails the testbench if a MOSFET or diode of it, extracted cells included, has a pair or junction that the probes leave out. stress also prints the worst of each block.
 
@@ -104,7 +104,7 @@ Runs too long for CI are recorded in doc/, failures too. `make crossings` (commi
 
 The rail model (doc/model.rst) takes its parameters from block simulations at each corner in the model bench and predicts the start-up within 3 % of the transistors. Its real-number twin in SystemVerilog drives the sequencer testbench and the long runs of `make rail-runs` (doc/rail-runs.rst). The sizing code (doc/sizing.rst) sizes the pump and load capacitors from the kit's device cards.
 
-signoff's fault check planted eight faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length in the schematic and the layout (offset row, 10.1 mV, now in signoff/kavra_regulator.toml), the top units of the divider's speed-up capacitor tied to vss instead of vout in the schematic and the layout (loop-delay row, 204.9 ns at fast against 44.4 ns without it, in `signoff run signoff/kavra.toml --only faults` on 2026-12-26; in that `make test` it failed the ripple row, judged then, at 173.5 to 230.1 mV over the three corners), stage 1 left running at the lower level by tying its clock generator's stop and the park's level input to vss (row low_switches_regulation, 0.734 V at fast and -40 C against 0.7 V, 0.559 V without the fault, so it is caught with 34 mV to spare), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), one divider segment joined to the wrong unit in the layout script (LVS, signoff/kavra_regulator.toml: the tap lacks one resistor end), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 141 failures).
+signoff's fault check planted eight faults in copies of the project in that run and each one failed its check: the comparator's input pair at minimum length in the schematic and the layout (offset row, 10.1 mV, now in signoff/kavra_regulator.toml), the top units of the divider's speed-up capacitor tied to vss instead of vout in the schematic and the layout (loop-delay row, 204.9 ns at fast against 44.4 ns without it), stage 1 left running at the lower level by tying its clock generator's stop and the park's level input to vss (row low_switches_regulation, 0.750 V at fast and -40 C against 0.7 V, 0.554 V without the fault, so it is caught with 50 mV to spare), an open pump-capacitor half in the layout (LVS, signoff/kavra_core.toml), one divider segment joined to the wrong unit in the layout script (LVS, signoff/kavra_regulator.toml: the tap lacks one resistor end), the sign of the ripple term of equation 12 and a missing load-cap parameter in the sizing code (its tests), and a one-flop trip synchronizer in the sequencer (sequencer testbench, 141 failures, and 139 in `signoff sim signoff/kavra.toml sequencer` on a patched copy with the parameter files that the model bench now gives, in model/params/).
 
 signoff/pending lists every row, cell and fault that is not met or not built, each with its reason, and CI prints it.
 
@@ -169,7 +169,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` of commit 6a36133 on a clean clone with an empty HOME took 84.9 min (5093 s) of wall time on 8 cores (`signoff run` on signoff/kavra.toml: spec 3726 s, faults 1327 s), with the last ngspice run of `make convergence` and two short ngspice runs beside it in its first 23 minutes, against 46.2 min for commit 7a61f84, before the second level. The specification aims at 30 minutes and the second-level issue at 40, and the row ci_wall_time of signoff/pending holds the miss. The second level added two levels runs of about 20 minutes at fast and twelve phase runs, the second clock generator slows every whole-circuit run, and signoff started the levels runs 38 minutes into the run, after the benches whose rows come first in the configuration. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine and were not all measured again with the regulator drawn and the second level; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries rshunt=1e12 and abstol=1e-10, set once in signoff/kavra.toml. signoff/kavra.toml and signoff/kavra_core.toml set patience = 3, which triples each of signoff's time-outs. On a slower 8-core machine `make test` of commit ef2ba13 overran the time-outs of regulate and clockloss at tt, stress and levels at fast and -40 C, the core bench and the divider fault, where `signoff sim signoff/kavra.toml regulate --corner tt` alone took 23 min and the core bench 2.5 min. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit bbfccd9 on a clean clone with an empty HOME took 77.5 min (4651 s) of wall time on 8 cores (`signoff run` on signoff/kavra.toml: spec 4365 s, faults 224 s; signoff/kavra_core.toml and signoff/kavra_regulator.toml ran beside it and ended within its first 10 minutes), against 84.9 min for commit 6a36133, while `make test` of commit a2ece53 did not finish within the 7200 s of CI on another machine. The stress run at fast and -40 C alone took 68.4 min of it, with every core busy. Since commit a2ece53 the benches end at the last time that a measure reads, the divider fault fails the loop-delay row of the model bench at fast in place of the ripple row at three corners, the comparator fault runs in signoff/kavra_regulator.toml, and every configuration uses the KLU matrix solver, which ran 8 us slices of stress, levels and clockloss about 15 % faster than Sparse 1.3; no bench window, step or tolerance was changed. signoff starts benches in the order of their first rows, so the project's rows put the longest benches first after the locked ones. The specification aims at 30 minutes and the second-level issue at 40, and the row ci_wall_time of signoff/pending holds the miss. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, on Sparse 1.3, and were not all measured again with the regulator drawn, the second level and KLU; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries the KLU solver, rshunt=1e12 and abstol=1e-10, set in the [spice] table of each configuration in signoff/. signoff/kavra.toml and signoff/kavra_core.toml set patience = 3, which triples each of signoff's time-outs. On a slower 8-core machine `make test` of commit ef2ba13 overran the time-outs of regulate and clockloss at tt, stress and levels at fast and -40 C, the core bench and the divider fault, where `signoff sim signoff/kavra.toml regulate --corner tt` alone took 23 min and the core bench 2.5 min. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
