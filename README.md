@@ -169,7 +169,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | sequencer | benches/sequencer.sh, benches/sequencer_tb.sv | the sequencer in Icarus around the rail model with the tt, slow and fast parameter files, one log line a case | 12 s for the three parameter files |
 | flow | flow/run.sh | stock OpenROAD flow on the sequencer (sky130hd), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5 % derate | 119 s (94 s of wall time on 2 threads) |
 
-The whole `make test` of commit bbfccd9 on a clean clone with an empty HOME took 77.5 min (4651 s) of wall time on 8 cores (`signoff run` on signoff/kavra.toml: spec 4365 s, faults 224 s; signoff/kavra_core.toml and signoff/kavra_regulator.toml ran beside it and ended within its first 10 minutes), against 84.9 min for commit 6a36133, while `make test` of commit a2ece53 did not finish within the 7200 s of CI on another machine. The stress run at fast and -40 C alone took 68.4 min of it, with every core busy. Since commit a2ece53 the benches end at the last time that a measure reads, the divider fault fails the loop-delay row of the model bench at fast in place of the ripple row at three corners, the comparator fault runs in signoff/kavra_regulator.toml, and every configuration uses the KLU matrix solver, which ran 8 us slices of stress, levels and clockloss about 15 % faster than Sparse 1.3; no bench window, step or tolerance was changed. signoff starts benches in the order of their first rows, so the project's rows put the longest benches first after the locked ones. The specification aims at 30 minutes and the second-level issue at 40, and the row ci_wall_time of signoff/pending holds the miss. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, on Sparse 1.3, and were not all measured again with the regulator drawn, the second level and KLU; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries the KLU solver, rshunt=1e12 and abstol=1e-10, set in the [spice] table of each configuration in signoff/. signoff/kavra.toml and signoff/kavra_core.toml set patience = 3, which triples each of signoff's time-outs. On a slower 8-core machine `make test` of commit ef2ba13 overran the time-outs of regulate and clockloss at tt, stress and levels at fast and -40 C, the core bench and the divider fault, where `signoff sim signoff/kavra.toml regulate --corner tt` alone took 23 min and the core bench 2.5 min. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
+The whole `make test` of commit bbfccd9 on a clean clone with an empty HOME took 77.5 min (4651 s) of wall time on 8 cores (`signoff run` on signoff/kavra.toml: spec 4365 s, faults 224 s; signoff/kavra_core.toml and signoff/kavra_regulator.toml ran beside it and ended within its first 10 minutes), against 84.9 min for commit 6a36133, while `make test` of commit a2ece53 did not finish within the 7200 s of CI on another machine. The stress run at fast and -40 C alone took 68.4 min of it, with every core busy. `make test` of commit b8ab648, later the same day on the same machine, read the same figures and took 93.6 min (5618 s; spec 5260 s, faults 299 s), its stress run at fast and -40 C 78.3 min. Since commit a2ece53 the benches end at the last time that a measure reads, the divider fault fails the loop-delay row of the model bench at fast in place of the ripple row at three corners, the comparator fault runs in signoff/kavra_regulator.toml, and every configuration uses the KLU matrix solver, which ran 8 us slices of stress, levels and clockloss about 15 % faster than Sparse 1.3; no bench window, step or tolerance was changed. signoff starts benches in the order of their first rows, so the project's rows put the longest benches first after the locked ones. The specification aims at 30 minutes and the second-level issue at 40, and the row ci_wall_time of signoff/pending holds the miss. The CPU figures above are the user time of one `signoff sim` of the bench at one corner on a shared machine, on Sparse 1.3, and were not all measured again with the regulator drawn, the second level and KLU; those of stress, clockloss and park are user and system time of signoff and its ngspice from the kernel's child accounting (stress and clockloss in doc/convergence.rst). Every simulation carries the KLU solver, rshunt=1e12 and abstol=1e-10, set in the [spice] table of each configuration in signoff/. signoff/kavra.toml and signoff/kavra_core.toml set patience = 3, which triples each of signoff's time-outs. On a slower 8-core machine `make test` of commit ef2ba13 overran the time-outs of regulate and clockloss at tt, stress and levels at fast and -40 C, the core bench and the divider fault, where `signoff sim signoff/kavra.toml regulate --corner tt` alone took 23 min and the core bench 2.5 min. The well junctions are plain diode cards with the kit's junction figures, because the kit's pw2dn and ps2dn cards lose their anode current to rounding in ngspice (doc/failures/sim-kit-diode-current.rst).
 
 ## Repository
 
