@@ -98,7 +98,7 @@ The bench prints startup_error_pct, the difference between the model's start-up 
      - 2.321
      - 1.16
 
-The largest error is at fast, where the model trips 27 ns early. On Sparse 1.3, in ``make params`` of 2026-12-26 on the same circuit, the held clock of the pump simulation sat in the other phase at tt, C_v1 read 4.76 pF and the model tripped at 3.338 us, 1.67 % late; the bench leaves that phase to the operating point (doc/failures/model-held-clock-phase.rst, model_held_clock_phase in signoff/pending). At commit 7a61f84, before the second level and the fix of the loop simulation's fast ramp (doc/failures/model-loop-ramp-slope.rst), the same bench gave 3.290 against 3.286 us (tt), 5.375 against 5.392 us (slow) and 2.291 against 2.322 us (fast). The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
+The largest error is at fast, where the model trips 27 ns early. The bench leaves the phase of its held clock to the operating point, which on Sparse 1.3 gave 1.67 % at tt (doc/failures/model-held-clock-phase.rst). At commit 7a61f84, before the second level and the fix of the loop simulation's fast ramp (doc/failures/model-loop-ramp-slope.rst), the same bench gave 3.290 against 3.286 us (tt), 5.375 against 5.392 us (slow) and 2.291 against 2.322 us (fast). The real-number model agrees with the Python model within 1 % on the start-up with each committed parameter file (tests/test_rail.py, in Icarus).
 
 The planted fault divider_speedup_to_ground ties the top units of the divider's speed-up capacitor to vss instead of vout. At fast it moves t_delay from 44.4 to 204.9 ns, over the 50 ns of the row loop_delay, and the model's start-up from 2.29 to 2.45 us against 2.49 us on the transistors (`signoff run signoff/kavra.toml --only faults`, run on 2026-12-26).
 
